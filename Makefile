@@ -1,9 +1,49 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/coral_rx.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := build/venv
+export TMPDIR := /tmp
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: gmid
+.PHONY: all sim check signoff test venv gmid prbs crossings clean
+
+all: sim
+
+# ENVIRONMENT
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# GM/ID TABLES
 gmid: build/gmid/nfet_01v8.csv
 
-build/gmid/nfet_01v8.csv: tools/gmid/gmid.py
-	$(PYTHON) tools/gmid/gmid.py --out build/gmid
+build/gmid/nfet_01v8.csv: tools/gmid/gmid.py | venv
+	python tools/gmid/gmid.py --out build/gmid
+
+# STIMULUS
+prbs: venv
+	python -m coralrx.prbs --out tests/cases/prbs7.inc
+
+# MAIN JOB
+sim: venv
+	@for bench in ac noise eye; do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# SIGN-OFF AND TESTS
+check: signoff test
+
+signoff: venv
+	@for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: venv
+	python -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+coral-rx whole chain, eye of 1.25 Gb/s PRBS7
+.include benches/include/chain.sp
+.include tests/cases/prbs7.inc
+
+xdut iin outp outn ibias dret re1 re0 ce1 ce0 vdd 0 coral_rx
+xsource 0 iin prbs7_photocurrent
+
+.control
+set num_threads=1
+
+* The source starts at its average current, so the operating point is the settled
+* offset loop and three pattern periods need no start-up time.
+tran 4p 310n 0 4p
+let pd_resistor_mv = 1000*(v(iin)[0] - v(pdret)[0])
+echo "pd_resistor_mv = $&pd_resistor_mv"
+if abs(pd_resistor_mv) > 1
+  echo "Error: no DC operating point, the photodiode resistor carries $&pd_resistor_mv mV"
+end
+
+* WAVEFORM
+set wr_singlescale
+set wr_vecnames
+wrdata eye.txt v(outp)-v(outn)
+.endc
+.end

@@ -1,0 +1,17 @@
+* CODE PER PROCESS
+* Slow 1001, typical 1010, fast 1011 (re1 re0 ce1 ce0). The code follows the process only, so it
+* is held across supply and temperature.
+.param re1_code = 1
+.param re0_code = 0
+.param ce1_code = {process_skew < 0 ? 0 : 1}
+.param ce0_code = {process_skew == 0 ? 0 : 1}
+
+* TRIM PIN DRIVERS
+vtrim_re1 re1_drive 0 {re1_code*vdd}
+vtrim_re0 re0_drive 0 {re0_code*vdd}
+vtrim_ce1 ce1_drive 0 {ce1_code*vdd}
+vtrim_ce0 ce0_drive 0 {ce0_code*vdd}
+rtrim_re1 re1_drive re1 1k
+rtrim_re0 re0_drive re0 1k
+rtrim_ce1 ce1_drive ce1 1k
+rtrim_ce0 ce0_drive ce0 1k

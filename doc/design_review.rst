@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, against the specification and its
+locked limits. The reviewers worked concrete cases by hand arithmetic and the kit's model
+files and simulated nothing. Each fault below was folded into the plan before design
+started, and no limit was eased. A second reading of the plan and the specification added
+DR8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - The photodiode's 2 kOhm on iin alone with a tailed pair. The common-mode half of the
+       input current sees RF + RL, so the unequal shunts turn it into a differential signal:
+       Zt about 60.4 dBOhm, a shelf of +2.5 dB near 450 MHz, 2.6 dB of chain peaking.
+     - serious
+     - The dummy on inn copies the whole photodiode model, 0.3 pF MIM in parallel with
+       2 kOhm res_high_po returned through pin dret. RF raised to 2.8 kOhm. The dummy's
+       noise is budgeted.
+     - ac bench at every corner and both iavg, printing Zt at 1, 100 and 500 MHz; rows
+       transimpedance, peaking and tia_peaking; block bench of the TIA with and without the
+       dummy resistor
+   * - DR2
+     - Integrator offset. An 8 um x 2 um PMOS pair with weak-inversion loads and a finite
+       gain with vc far from the mirror level gives 9 mV to 13 mV against 8 mV.
+     - serious
+     - Two-stage Miller integrator, pair of 16 um x 4 um, long strong-inversion loads,
+       separate instances, 100 kOhm ahead of each input. Budget 5.5 mV.
+     - offset row, 30 samples at both iavg
+   * - DR3
+     - Offset-loop range. A five-transistor OTA cannot reach the sink gate voltage that
+       50 uA needs at ss_cold, and the steeper sink then raises the cutoff to 314 kHz.
+     - serious
+     - Miller integrator with vc from 0.3 V to 1.4 V. gm_sink about 0.3 mS, C_int about
+       4.5 pF, Gm_int about 2 uS, with 0.15 V of vc margin at both ends.
+     - offset and lf_cutoff rows at every corner and both iavg; the offset bench prints vc
+       and its margins
+   * - DR4
+     - Transimpedance margin. The budget's items did not add up, and the buffer's body
+       effect costs 2.1 dB to 2.8 dB. Low resistors at 85 C and 1.71 V give about 61.5 dBOhm.
+     - serious
+     - Typical target 66 dBOhm from items that add up. The trim choice keeps Zt at
+       62.5 dBOhm or more.
+     - ac rows at every corner
+   * - DR5
+     - A failed operating point silently becomes a short transient. The 1 uF photodiode
+       return stays uncharged and pulls about 0.5 mA from iin, while ngspice exits 0.
+     - serious
+     - Every deck prints the voltage across the bench's 2 kOhm and an Error line above
+       1 mV. The eye measurement also fails on the fallback note in the log.
+     - test of the operating-point guard, which forces the fallback on the real chain;
+       tests of the eye measurement's log check
+   * - DR6
+     - TIA tail headroom at ss_cold is 0.15 V to 0.23 V, not 0.45 V.
+     - minor
+     - Tail sized for a saturation voltage of 0.12 V or less.
+     - the ac and offset benches print the tail's VDS minus VDSAT at every corner
+   * - DR7
+     - Sink noise at 50 uA is 106 nA to 115 nA, not 60 nA.
+     - minor
+     - Sinks budgeted at 110 nA with a degenerated tail. Total about 230 nA.
+     - noise row at iavg 50 uA at every corner
+   * - DR8
+     - The rows that the specification binds to the extracted core (transimpedance,
+       bandwidth, peaking, noise and eye) can all pass on the schematic alone. Wiring on
+       iin, inn, tp, tn and the equalizer sources could take ss_hot from 830 MHz to
+       760 MHz while CI stays green.
+     - serious
+     - A configuration of kind analog for coral_core runs ac, noise and eye on the whole
+       chain with the extracted core, at every locked corner and with the same limits. It
+       is not built yet, because the core is not drawn. It stays on the pending list until
+       it passes.
+     - pending item coral_core_extracted
