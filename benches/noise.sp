@@ -1,19 +1,12 @@
 coral-rx whole chain, input-referred noise from 1 MHz to 1 GHz
 .include benches/include/chain.sp
+.include benches/include/operating_point.sp
 
 xdut iin outp outn ibias dret re1 re0 ce1 ce0 vdd 0 coral_rx
 ipd 0 iin dc {iavg} ac 1
 
 .control
 set num_threads=1
-
-* OPERATING POINT
-op
-let pd_resistor_mv = 1000*(v(iin) - v(pdret))
-echo "pd_resistor_mv = $&pd_resistor_mv"
-if abs(pd_resistor_mv) > 1
-  echo "Error: no DC operating point, the photodiode resistor carries $&pd_resistor_mv mV"
-end
 
 * MIDBAND TRANSIMPEDANCE
 ac lin 1 10meg 10meg

@@ -56,6 +56,8 @@ let pair_vds_v = v(iin) - v(xdut.cs)
 let pair_vdsat_v = @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 let pair_margin_v = pair_vds_v - pair_vdsat_v
 echo "pair_margin_v = $&pair_margin_v"
+let tail_ua = 1e6*(@m.xdut.xmsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[id])
+echo "tail_ua = $&tail_ua"
 let supply_ua = -1e6*i(vsupply)
 echo "supply_ua = $&supply_ua"
 noise v(iin,inn) vtia dec 20 1meg 1g

@@ -21,12 +21,23 @@ def point(table, length, gm_id):
     lengths = np.unique(table["l_um"])
     if length not in lengths:
         raise SystemExit(f"length {length} is not in the table: {lengths}")
-    mask = table["l_um"] == length
-    ratio = table["gm_id"][mask]
-    order = np.argsort(ratio)
+    # Below about 1 nA/um the sweep reads junction leakage, not the channel.
+    mask = (table["l_um"] == length) & (table["id_per_w"] > 1e-9)
+    vgs = table["vgs"][mask]
+    order = np.argsort(vgs)
+    ratio = table["gm_id"][mask][order]
+
+    # gm/ID is flat or even rises a little in weak inversion, so only the branch from
+    # its peak upward in VGS is single-valued.
+    start = int(np.argmax(ratio))
+    branch = order[start:]
+    ratio = ratio[start:]
+    if gm_id > ratio[0] or gm_id < ratio[-1]:
+        raise SystemExit(f"gm/ID {gm_id} is outside {ratio[-1]:.3g} to {ratio[0]:.3g} at L {length}")
     result = {}
     for key in ("vgs", "id_per_w", "gm_gds", "ft_ghz", "vdsat", "cgg_per_w_ff"):
-        result[key] = float(np.interp(gm_id, ratio[order], table[key][mask][order]))
+        values = table[key][mask][branch]
+        result[key] = float(np.interp(gm_id, ratio[::-1], values[::-1]))
     return result
 
 

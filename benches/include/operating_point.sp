@@ -1,0 +1,38 @@
+.control
+set num_threads=1
+
+* OPERATING POINT
+* ngspice falls back to a short transient when every DC method fails, and that leaves
+* the photodiode's 1 uF return uncharged. A true DC point has no volt across its 2 kOhm.
+op
+let pd_resistor_mv = 1000*(v(iin) - v(pdret))
+echo "pd_resistor_mv = $&pd_resistor_mv"
+if abs(pd_resistor_mv) > 1
+  echo "Error: no DC operating point, the photodiode resistor carries $&pd_resistor_mv mV"
+end
+
+* LEVELS
+let tia_in_v = v(iin)
+let tia_out_v = v(xdut.xopen.tp)
+let eq_out_v = v(xdut.xopen.ep)
+let buf_out_v = v(outp)
+let vc_v = v(xdut.vc)
+echo "tia_in_v = $&tia_in_v"
+echo "tia_out_v = $&tia_out_v"
+echo "eq_out_v = $&eq_out_v"
+echo "buf_out_v = $&buf_out_v"
+echo "vc_v = $&vc_v"
+
+* HEADROOM
+* VDS minus VDSAT of the tails and sinks that sit lowest at the slow corners.
+let tia_tail_margin_v = v(xdut.xopen.xcore.xtia.tail) - @m.xdut.xopen.xcore.xtia.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
+let eq_tail_margin_v = v(xdut.xopen.xcore.xeq.sp) - @m.xdut.xopen.xcore.xeq.xmtailp.msky130_fd_pr__nfet_01v8[vdsat]
+let buf_sink_margin_v = v(outp) - @m.xdut.xopen.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_tail_margin_v = v(xdut.xopen.xsnk.cs) - v(xdut.xopen.xsnk.t1) - @m.xdut.xopen.xsnk.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let int_tail_margin_v = v(vdd) - v(xdut.xopen.xint.cs) - abs(@m.xdut.xopen.xint.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+echo "tia_tail_margin_v = $&tia_tail_margin_v"
+echo "eq_tail_margin_v = $&eq_tail_margin_v"
+echo "buf_sink_margin_v = $&buf_sink_margin_v"
+echo "sink_tail_margin_v = $&sink_tail_margin_v"
+echo "int_tail_margin_v = $&int_tail_margin_v"
+.endc
