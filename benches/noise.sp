@@ -15,11 +15,18 @@ let zt_dbohm = db(zt_mid)
 echo "zt_dbohm = $&zt_dbohm"
 
 * OUTPUT NOISE
-noise v(outp,outn) ipd dec 40 1meg 1g
+* The summary argument makes ngspice keep every device's integrated noise, which
+* coralrx.noise_split groups by block.
+noise v(outp,outn) ipd dec 40 1meg 1g 1
 setplot noise2
 let onoise_uv = 1e6*onoise_total
 let irn_na = 1e9*onoise_total/ac1.zt_mid
 echo "onoise_uv = $&onoise_uv"
 echo "irn_na = $&irn_na"
+
+* CONTRIBUTIONS
+let zt_mid = ac1.zt_mid
+set filetype=ascii
+write noise_contributions.raw
 .endc
 .end

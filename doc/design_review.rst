@@ -66,7 +66,8 @@ DR8.
      - Sink noise at 50 uA is 106 nA to 115 nA, not 60 nA.
      - minor
      - Sinks budgeted at 110 nA with a degenerated tail. Total about 230 nA.
-     - noise row at iavg 50 uA at every corner
+     - noise row at every corner and both iavg; the noise bench prints the input-referred
+       noise of every block
    * - DR8
      - The rows that the specification binds to the extracted core (transimpedance,
        bandwidth, peaking, noise and eye) can all pass on the schematic alone. Wiring on

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from
+schematic simulations of the named bench at the named corner, run through
+``signoff sim``.
+
+TIA and equalizer
+-----------------
+
+- **TIA tail margin of 0.022 V at ss_hot, iavg 0.** The load drop is largest at ss_hot, so
+  that corner, not ss_cold, is the tightest. RL went from 480 Ohm to 450 Ohm, the pair from
+  70 um to 90 um and the tail from 648 um to 864 um, which gives 0.078 V (core_ac).
+- **Buffer sinks with 0.254 V at ss_cold.** The equalizer outputs sat at 1.18 V. RL_eq went
+  from 500 Ohm to 450 Ohm, which lifts them and gives 0.276 V (core_ac).
+- **Noise of 276 nA at tt, 98 nA of it from the equalizer tails.** The separate tail on each
+  side puts its noise into the differential output through Re at low frequency. The tails
+  now run at L = 1 um and gm/ID 10 with a lower Re, and give 61 nA (core_ac).
+- **Equalizer tails with 0.013 V of margin at ss_hot.** They ran at gm/ID 8. They now run at
+  gm/ID 10 with a wider pair for a lower VGS, which gives 0.077 V (core_ac).
+- **Re trim with its best code at the end of the bank.** The first bank spanned 400 Ohm to
+  250 Ohm and the best code was the lowest Re at every corner. The bank now spans 286 Ohm
+  to 200 Ohm, so the chosen 222 Ohm sits inside it (trim sweep of the 16 codes at all four
+  corners).
+
+Output buffer
+-------------
+
+- **Buffer sink margin of 0.042 V at ss_hot.** The sinks ran at gm/ID 8 (VDSAT 0.19 V) and
+  the followers at gm/ID 10. The sinks now run at gm/ID 12 with 140 um and the followers
+  at 46 um, which gives 0.169 V at ss_hot (ac bench). The output common mode rises to
+  0.68 V at ff_cold, which the integrator's input stage must accept.
+
+Offset loop
+-----------
+
+- **Integrator tail at 0.57 uA instead of 0.23 uA.** A narrow PMOS mirror output (0.7 um)
+  carries far more than its W/L and drifts over corners. The tail is now 1 um by 5.5 um and
+  gives 0.23 uA to 0.26 uA at every corner (dcoc_int_loop).
+- **Miller node 131 mV below the mirror level.** This followed from the tail error, which ran
+  the loads at 2.4 times their current. With the tail fixed and the second stage at 4 um by
+  4 um, the shift is within 10 mV and the systematic offset is under 0.05 mV
+  (dcoc_int_dc).
+- **Sink tail with 0.02 V of VDS margin.** Units of 7 um by 1 um with 3 kOhm used up the
+  headroom. Units of 14 um with 2 kOhm and a 12.5 kOhm reference resistor give 0.04 V to
+  0.09 V while vc stays at least 0.19 V below 1.4 V (dcoc_sink_dc).
+- **One mismatch sample at ss_cold and 50 uA drove vc to the rail.** The tail gave only 55 uA
+  because its mirror output sits at a low VDS, which left nothing for the TIA's own offset
+  current (sigma about 2 uA) on top of 50 uA. Units of 17 um raise the tail to 63 uA to
+  64 uA, and the least inn-side current over 30 samples is 1.8 uA (chain offset run).
+- **Integrator and bias noise reaching the TIA inputs through vc, 120 nA and 60 nA at tt.** The
+  second stage and its mirror put broadband noise on vc. A 50 kOhm and 1.5 pF filter at the
+  vc gate of the sink cuts both to about 17 nA, and costs about 8 degrees of loop phase
+  margin at ss_cold (chain noise and dcoc_loop).
+- **Sink noise of 150 nA to 170 nA against the plan's 110 nA (still open, within the row).**
+  In ``.noise`` the nfet_01v8 shows a noise factor of about 2 at L = 1 um to 4 um, so 110 nA
+  needs gm_sink near 0.18 mS, which pushes vc at 50 uA out of range. Degenerating the pair
+  by 2 kOhm lowered neither the noise nor the noise per unit of gm, and was removed. The
+  chain meets the 400 nA row with this sink.
+- **The first sink noise bench read its own source resistors.** The sense node was a voltage
+  node. The bench resistors are now noiseless and the noise is read across the drains.
+
+Benches
+-------
+
+- **Every figure of a measure printed twice.** ngspice's ``meas`` prints its own result in the
+  ``name = value`` form, so a measure named after a figure reached sign-off twice. Measures
+  now carry names of their own and the figure is set from them.
+- **Midband transimpedance lost between analyses.** A measure of one analysis is not visible
+  after the next one (the noise analysis), so the noise deck keeps midband Zt as a vector of
+  the AC plot and reads it from there.
