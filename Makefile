@@ -2,11 +2,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/coral_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := core_ac tia_dummy dcoc_int_dc dcoc_int_loop dcoc_sink_dc
+CORNER ?= tt
 VENV := build/venv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff test venv gmid prbs crossings clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks clean
 
 all: sim
 
@@ -34,8 +36,18 @@ sim: venv
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
+# BLOCK BENCHES
+blocks: venv
+	@for bench in $(BLOCKS); do \
+		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
 # SIGN-OFF AND TESTS
-check: signoff test
+check: pending signoff test
+
+pending:
+	@echo "Pending rows and parts (signoff/pending):"
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 
 signoff: venv
 	@for config in $(CONFIGS); do \
