@@ -23,6 +23,13 @@ TIA and equalizer
   to 200 Ohm, so the chosen 222 Ohm sits inside it (trim sweep of the 16 codes at all four
   corners).
 
+- **Noise contributions of NaN at ff_cold.** The nodes between each Ce capacitor and its switch
+  had no DC path, so they settled at vss, and the switch's channel noise at zero VDS and
+  zero VSB read NaN in ``.noise``. ngspice left it out of the total, which made the figure
+  quietly incomplete, and the noise split refused the record. Each such node is now held at
+  the source level by 20 kOhm. The switches then sit 0.4 V higher, which costs 2.5 % of
+  bandwidth at tt (noise and ac benches).
+
 Output buffer
 -------------
 
