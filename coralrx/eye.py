@@ -1,10 +1,10 @@
 import argparse
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 
+from coralrx import record_path
 from coralrx.prbs import LENGTH, PERIODS, START, UI, prbs7
 
 STEPS = 64  # delay steps per UI
@@ -150,11 +150,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        path = args.path
+        path = record_path(args.path, "eye.txt")
         if path is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise EyeError("no record given and SIGNOFF_DIR is not set")
-            path = Path(os.environ["SIGNOFF_DIR"]) / "eye.txt"
+            raise EyeError("no record given and SIGNOFF_DIR is not set")
         if args.log:
             check_log(args.log)
         figures = measure(*read_record(path))

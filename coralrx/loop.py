@@ -1,12 +1,11 @@
-"""Loop gain and phase margin from a Middlebrook double-injection run."""
-
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from coralrx import record_path
 
 COLUMNS = 7
 
@@ -99,16 +98,13 @@ def _is_number(word):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Phase margin of a Middlebrook run.")
     parser.add_argument("path", nargs="?", default=None)
     args = parser.parse_args(argv)
-    path = args.path
+    path = record_path(args.path, "loop.txt")
     if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("Error: no record named and SIGNOFF_DIR is not set")
-            return 1
-        path = Path(folder) / "loop.txt"
+        print("Error: no record named and SIGNOFF_DIR is not set")
+        return 1
     try:
         frequency, driver, load, returned = read_record(path)
         figures = margins(frequency, loop_gain(driver, load, returned))

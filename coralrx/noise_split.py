@@ -1,11 +1,10 @@
-"""Input-referred noise of each block from ngspice's integrated noise, written as ASCII raw."""
-
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from coralrx import record_path
 
 GROUPS = [
     ("photodiode", r"^rpd$"),
@@ -91,16 +90,13 @@ def split(record):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Input-referred noise of each block.")
     parser.add_argument("path", nargs="?", default=None)
     args = parser.parse_args(argv)
-    path = args.path
+    path = record_path(args.path, "noise_contributions.raw")
     if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("Error: no record named and SIGNOFF_DIR is not set")
-            return 1
-        path = Path(folder) / "noise_contributions.raw"
+        print("Error: no record named and SIGNOFF_DIR is not set")
+        return 1
     try:
         result = split(read_raw(path))
     except NoiseError as error:

@@ -33,15 +33,17 @@ DR8.
      - serious
      - Two-stage Miller integrator, pair of 16 um x 4 um, long strong-inversion loads,
        separate instances, 100 kOhm ahead of each input. Budget 5.5 mV.
-     - offset row, 30 samples at both iavg
+     - offset row, 30 samples at both iavg; project row offset_every_corner takes the same
+       30 samples at every locked corner
    * - DR3
      - Offset-loop range. A five-transistor OTA cannot reach the sink gate voltage that
        50 uA needs at ss_cold, and the steeper sink then raises the cutoff to 314 kHz.
      - serious
      - Miller integrator with vc from 0.3 V to 1.4 V. gm_sink about 0.3 mS, C_int about
        4.5 pF, Gm_int about 2 uS, with 0.15 V of vc margin at both ends.
-     - offset and lf_cutoff rows at every corner and both iavg; the offset bench prints vc
-       and its margins
+     - offset and lf_cutoff rows at every corner and both iavg; project rows vc_margin_low
+       and vc_margin_high hold vc 0.15 V inside its range in every mismatch sample at every
+       corner
    * - DR4
      - Transimpedance margin. The budget's items did not add up, and the buffer's body
        effect costs 2.1 dB to 2.8 dB. Low resistors at 85 C and 1.71 V give about 61.5 dBOhm.

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write gm/ID tables for nfet_01v8 and pfet_01v8 at tt and 27 C from an ngspice sweep."""
-
 import argparse
 import csv
 import os
@@ -81,7 +79,7 @@ def run(kind, lib, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write gm/ID tables at tt and 27 C.")
     parser.add_argument("--out", default="build/gmid")
     args = parser.parse_args()
     lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") \

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Look up a device's point in the gm/ID tables: width for a current at a given gm/ID and length."""
-
 import argparse
 import csv
 from pathlib import Path
@@ -42,7 +40,7 @@ def point(table, length, gm_id):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Size a device from the gm/ID tables.")
     parser.add_argument("kind", choices=["nfet", "pfet"])
     parser.add_argument("length", type=float, help="um")
     parser.add_argument("gm_id", type=float, help="1/V")

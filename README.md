@@ -31,7 +31,25 @@ ff_cold and ss_cold and at 0 and 50 uA of average photocurrent. The offset row u
 fixed-seed mismatch samples. No layout is drawn yet, so no figure comes from an extracted
 netlist.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Range over corners | Source |
+|---|---|---|---|---|---|
+| Midband transimpedance | at least 62 dBOhm | 69.3 dBOhm | ff_cold, 50 uA | 69.3 to 71.8 | schematic |
+| -3 dB bandwidth | at least 800 MHz | 1263 MHz | tt, 50 uA | 1263 to 1464 | schematic |
+| Peaking above midband | at most 2 dB | 0.16 dB | ss_cold, 0 uA | 0 to 0.16 | schematic |
+| Input-referred noise, 1 MHz to 1 GHz | at most 400 nA | 291 nA | ss_hot, 0 uA | 228 to 291 | schematic |
+| Eye opening, PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA | at least 70 % | 95.8 % | ff_cold | 95.8 to 99.9 | schematic |
+| Output offset, mean and 3 sigma of 30 samples | within 8 mV | -6.0 mV | tt, 0 uA | -6.0 to 5.3 | schematic |
+| Low-frequency cutoff | at most 300 kHz | 139 kHz | ss_cold, 0 uA | 49 to 139 | schematic |
+| Offset-loop phase margin | at least 55 deg | 70.7 deg | ss_cold, 0 uA | 70.7 to 83.3 | schematic |
+| Power at tt, 1.8 V, 27 C | at most 15 mW | 11.06 mW | tt | | schematic |
+| Bit errors on PRBS7 | 0 | 0 | every corner | | schematic |
+| TIA's own peaking | at most 1 dB | 0.07 dB | ss_cold, 0 uA | 0 to 0.07 | schematic |
+| Noise, stretch | at most 300 nA | 291 nA | ss_hot, 0 uA | | schematic, met |
+| Bandwidth, stretch | at least 1000 MHz | 1263 MHz | tt, 50 uA | | schematic, met |
+
+The figures come from the CI run (`bash .ci/run` on a clean clone) of commit 441241a,
+read from its `build/signoff/coral_rx/spec/table.md`. The model row and the five rows of the
+trim logic are not measured yet, because neither part is built.
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
