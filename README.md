@@ -46,8 +46,11 @@ netlist.
 | TIA's own peaking | at most 1 dB | 0.07 dB | ss_cold, 0 uA | 0 to 0.07 | schematic |
 | Noise, stretch | at most 300 nA | 291 nA | ss_hot, 0 uA | | schematic, met |
 | Bandwidth, stretch | at least 1000 MHz | 1263 MHz | tt, 50 uA | | schematic, met |
+| Offset at every corner, 30 samples each (project row) | within 8 mV | -6.1 mV | ss_hot, 0 uA | -6.1 to 5.4 | schematic |
+| vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.61 V | ff_cold, 0 uA | 0.61 to 0.90 | schematic |
+| vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.20 V | ss_cold, 50 uA | 0.20 to 0.49 | schematic |
 
-The figures come from the CI run (`bash .ci/run` on a clean clone) of commit 441241a,
+The figures come from the CI run (`bash .ci/run` on a clean clone) of commit 8115d78,
 read from its `build/signoff/coral_rx/spec/table.md`. The model row and the five rows of the
 trim logic are not measured yet, because neither part is built.
 
