@@ -64,6 +64,12 @@ Offset loop
   needs gm_sink near 0.18 mS, which pushes vc at 50 uA out of range. Degenerating the pair
   by 2 kOhm lowered neither the noise nor the noise per unit of gm, and was removed. The
   chain meets the 400 nA row with this sink.
+- **Integrator tail 36 mV out of saturation at ff_cold (still open, within the rows).** The
+  buffer output, which is the integrator's input common mode, sits at 0.68 V at ff_cold
+  against 0.33 V at ss_hot, and the PMOS tail of 1 um by 5.5 um then has VDS 36 mV below its
+  VDSAT. Gm_int falls by about 15 %, and the loop still meets the cutoff and phase margin
+  rows there (130 kHz and 76.6 degrees in the CI run of commit 8115d78). A lower buffer
+  common mode would take the sink headroom that ss_hot needs.
 - **The first sink noise bench read its own source resistors.** The sense node was a voltage
   node. The bench resistors are now noiseless and the noise is read across the drains.
 
