@@ -1,16 +1,15 @@
-import argparse
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from coralrx import record_path
+from coralrx import MeasurementError, command
 
 COLUMNS = 7
 
 
-class LoopError(Exception):
+class LoopError(MeasurementError):
     pass
 
 
@@ -97,23 +96,13 @@ def _is_number(word):
     return True
 
 
+def measure_record(path):
+    frequency, driver, load, returned = read_record(path)
+    return margins(frequency, loop_gain(driver, load, returned))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase margin of a Middlebrook run.")
-    parser.add_argument("path", nargs="?", default=None)
-    args = parser.parse_args(argv)
-    path = record_path(args.path, "loop.txt")
-    if path is None:
-        print("Error: no record named and SIGNOFF_DIR is not set")
-        return 1
-    try:
-        frequency, driver, load, returned = read_record(path)
-        figures = margins(frequency, loop_gain(driver, load, returned))
-    except LoopError as error:
-        print(f"Error: {error}")
-        return 1
-    for name in ("pm_deg", "ugf_khz", "dc_gain_db"):
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+    return command(argv, "Phase margin of a Middlebrook run.", "loop.txt", measure_record)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
-import argparse
 import math
 import re
 import sys
 from pathlib import Path
 
-from coralrx import record_path
+from coralrx import MeasurementError, command
 
 GROUPS = [
     ("photodiode", r"^rpd$"),
@@ -27,7 +26,7 @@ PART = re.compile(r"_(?:thermal|1overf)\)$")
 CLOSURE = 0.01
 
 
-class NoiseError(Exception):
+class NoiseError(MeasurementError):
     pass
 
 
@@ -89,22 +88,13 @@ def split(record):
     return result
 
 
+def figures(path):
+    result = split(read_raw(path))
+    return {f"irn_{group}_na": result[group] * 1e9 for group, _ in GROUPS}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Input-referred noise of each block.")
-    parser.add_argument("path", nargs="?", default=None)
-    args = parser.parse_args(argv)
-    path = record_path(args.path, "noise_contributions.raw")
-    if path is None:
-        print("Error: no record named and SIGNOFF_DIR is not set")
-        return 1
-    try:
-        result = split(read_raw(path))
-    except NoiseError as error:
-        print(f"Error: {error}")
-        return 1
-    for group, _ in GROUPS:
-        print(f"irn_{group}_na = {result[group] * 1e9:.4g}")
-    return 0
+    return command(argv, "Input-referred noise of each block.", "noise_contributions.raw", figures)
 
 
 if __name__ == "__main__":
