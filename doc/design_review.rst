@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, against the specification
 locked limits. The reviewers worked concrete cases by hand arithmetic and the kit's model
 files and simulated nothing. Each fault below was folded into the plan before design
 started, and no limit was eased. A second reading of the plan and the specification added
-DR8.
+DR8. The offset sink was changed after the first design, and one more reading of the whole
+plan with that change added DR9 and DR10.
 
 .. list-table::
    :header-rows: 1
@@ -81,3 +82,22 @@ DR8.
        is not built yet, because the core is not drawn. It stays on the pending list until
        it passes.
      - pending item coral_core_extracted
+   * - DR9
+     - Separately degenerated iin sink on 10 kOhm. Its source sits at 0.70 V to 0.76 V at
+       ss_cold, body effect and the cold threshold lift VT to about 0.78 V, and the gate
+       needs 1.53 V for 63 uA (50 uA of photocurrent, 7 uA of reserve, 6 uA of three-sigma
+       offset current). That is beyond the integrator's range, so the loop rails and leaves
+       about 14 mV of offset.
+     - serious
+     - Rs of about 6 kOhm, set from the ss_cold gate budget with body effect. The iin sink
+       is short and narrow. The reserve on inn is at least 7 uA at its weakest corner.
+     - project rows vc_margin_high and offset_every_corner, 30 samples at every corner and
+       both iavg; sink block bench at every corner; ``make crossings``
+   * - DR10
+     - The source node's Cgs and Csb shunt Rs above about 100 MHz, so a wide low-VGS sink
+       (40 um to 100 um by 1 um) gives 98 nA to 136 nA at 50 uA, not 40 nA.
+     - minor
+     - Short narrow iin sink with fT near 2.5 GHz. Sinks budgeted from noise integrated to
+       1 GHz with the source capacitance, about 65 nA with the reserve.
+     - sink-only noise to 1 GHz at both photocurrents in the sink's block bench; noise split
+       of the chain at every corner and both iavg
