@@ -5,10 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := core_ac tia_dummy dcoc_int_dc dcoc_int_loop dcoc_sink_dc
 CORNER ?= tt
 VENV := build/venv
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot clean
 
 all: sim
 
@@ -42,6 +46,21 @@ blocks: venv
 		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# LAYOUT
+layout: $(GDS)
+
+$(GDS): layout/coral_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/coral_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no GDS written"; exit 1; }
+	@grep -A20 '^Magic DRC errors' build/layout/magic.log
+
+plot: doc/coral_core_layout.png
+
+doc/coral_core_layout.png: $(GDS) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) --out $@
+
 # SIGN-OFF AND TESTS
 check: pending signoff test
 
@@ -49,7 +68,7 @@ pending:
 	@echo "Pending rows and parts (signoff/pending):"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \
 	done

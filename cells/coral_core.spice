@@ -4,12 +4,4 @@
 .subckt coral_core iin inn dret tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd vss
 xtia iin inn tp tn dret ib_tia vdd vss tia
 xeq tp tn ep en re1 re0 ce1 ce0 ib_eq vdd vss eq
-
-* WIRE LOADS
-cwire_iin iin vss 15f
-cwire_inn inn vss 15f
-cwire_tp tp vss 15f
-cwire_tn tn vss 15f
-cwire_ep ep vss 15f
-cwire_en en vss 15f
 .ends coral_core

@@ -10,8 +10,8 @@ xmp en tp sp vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=16
 xmn ep tn sn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ 1 mA at gm/ID 14, low VGS for tail headroom
 
 * LOADS
-xrlp vdd ep vss sky130_fd_pr__res_high_po w=5.73 l=6.82 $ 450 Ohm, output near 1.33 V
-xrln vdd en vss sky130_fd_pr__res_high_po w=5.73 l=6.82 $ 450 Ohm, output near 1.33 V
+xrlp vdd ep vss sky130_fd_pr__res_high_po w=5.70 l=6.78 $ 450 Ohm, output near 1.33 V, 5.70 um wide so that it is drawn as two of the kit's 2.85 um strips
+xrln vdd en vss sky130_fd_pr__res_high_po w=5.70 l=6.78 $ 450 Ohm, output near 1.33 V, 5.70 um wide so that it is drawn as two of the kit's 2.85 um strips
 
 * DEGENERATION
 xre sp sn vss sky130_fd_pr__res_high_po w=2.85 l=1.29 $ 286 Ohm, 222 Ohm with re1 set

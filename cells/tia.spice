@@ -9,12 +9,12 @@ xmin tn iin tail vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=26.1 as=26.1 p
 xmip tp inn tail vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=26.1 as=26.1 pd=190.4 ps=190.4 $ 1.2 mA at gm/ID 13, low VGS for tail headroom
 
 * LOADS
-xrln vdd tn vss sky130_fd_pr__res_high_po w=5.73 l=6.82 $ 450 Ohm, 0.54 V drop at 1.2 mA
-xrlp vdd tp vss sky130_fd_pr__res_high_po w=5.73 l=6.82 $ 450 Ohm, 0.54 V drop at 1.2 mA
+xrln vdd tn vss sky130_fd_pr__res_high_po w=5.70 l=6.78 $ 450 Ohm, 0.54 V drop at 1.2 mA, 5.70 um wide so that it is drawn as two of the kit's 2.85 um strips
+xrlp vdd tp vss sky130_fd_pr__res_high_po w=5.70 l=6.78 $ 450 Ohm, 0.54 V drop at 1.2 mA, 5.70 um wide so that it is drawn as two of the kit's 2.85 um strips
 
 * FEEDBACK
-xrfn tn iin vss sky130_fd_pr__res_high_po w=1.41 l=11.2 $ 2.8 kOhm
-xrfp tp inn vss sky130_fd_pr__res_high_po w=1.41 l=11.2 $ 2.8 kOhm
+xrfn tn iin vss sky130_fd_pr__res_high_po w=1.38 l=10.94 $ 2.8 kOhm, 1.38 um wide so that it is drawn as two of the kit's 0.69 um strips
+xrfp tp inn vss sky130_fd_pr__res_high_po w=1.38 l=10.94 $ 2.8 kOhm, 1.38 um wide so that it is drawn as two of the kit's 0.69 um strips
 
 * DUMMY PHOTODIODE
 xcdum inn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, copies the photodiode

@@ -73,6 +73,25 @@ Offset loop
 - **The first sink noise bench read its own source resistors.** The sense node was a voltage
   node. The bench resistors are now noiseless and the noise is read across the drains.
 
+Layout
+------
+
+- **RL and RF could not be split in series.** Their widths (5.73 um and 1.41 um) are kit
+  strip widths, but a split in series for interdigitation adds a second head resistance,
+  which raises RL by about 16 % and RF by about 10 % (model of res_high_po). Each is now two
+  strips in parallel, 2 x 2.85 um for RL and 2 x 0.69 um for RF, and the schematic follows at
+  5.70 um by 6.78 um and 1.38 um by 10.94 um, which keeps 450 Ohm and 2.8 kOhm. The drawn
+  strips come out 0.3 % (RL) and 0.7 % (RF) below the schematic, because each narrow strip
+  carries its own head.
+- **Resistors extracted as res_generic_po.** The GDS was written after Magic had loaded its
+  DRC style, and the resistor implant (RPM) was then missing from the written cells, so LVS
+  read every poly resistor as the generic one. The script now writes the GDS before its DRC
+  check (signoff extract).
+- **Extracted core against its schematic (core_alone, tt, 0 uA).** The TIA's bandwidth at tp
+  and tn falls from 876 MHz to 844 MHz and the bandwidth at the buffer outputs from 1383 MHz
+  to 1299 MHz. Midband transimpedance at tp and tn moves from 65.36 dBOhm to 65.31 dBOhm. The
+  schematic here carries no estimated wire loads.
+
 Benches
 -------
 

@@ -28,8 +28,8 @@ photocurrent. Every bias current is mirrored from ibias.
 Figures from `signoff run signoff/coral_rx.toml` on the schematic netlists (every block as
 transistors, estimated wire loads on the core's nets), at the locked corners tt, ss_hot,
 ff_cold and ss_cold and at 0 and 50 uA of average photocurrent. The offset row uses 30
-fixed-seed mismatch samples. No layout is drawn yet, so no figure comes from an extracted
-netlist.
+fixed-seed mismatch samples. These rows still simulate the schematic of coral_core; the
+drawn core has rows of its own (see Layout).
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
@@ -81,12 +81,13 @@ On a fresh machine with the project's tools, two commands do all the set-up:
 
 ```
 make sim      # the whole chain at tt: ac, noise and eye, with their figures
+make layout   # draws coral_core into build/layout/coral_core.gds
 make check    # signoff run on every configuration in signoff/, then the tests
 ```
 
 `.ci/run` installs what the project uses and runs `make check`. `make gmid` writes the
 gm/ID tables that the devices were sized from, and `make blocks` runs each block's own bench
-at one corner (`CORNER=ss_hot`).
+at one corner (`CORNER=ss_hot`). `make plot` redraws doc/coral_core_layout.png from the GDS.
 
 ## Sign-off
 
@@ -95,14 +96,48 @@ benches in `benches/` at every locked corner and holds each figure to the locked
 `signoff/coral_rx.limits.toml`. Only `SIGNOFF PASS`, its last line, is signed off. While rows
 are pending the run ends `SIGNOFF OPEN`.
 
+## Layout
+
+coral_core (the TIA and the equalizer) is drawn by layout/coral_core.tcl with Magic's device
+generators for sky130A and wired by hand. The build writes build/layout/coral_core.gds, which
+is never committed.
+
+![coral_core](doc/coral_core_layout.png)
+
+- Both input pairs are split into two unit devices per side, placed ABBA with a dummy at each
+  end (tied to vss), inside their own p-tap guard ring.
+- RL and RF are placed ABBA with their twins. Each is drawn as two strips in parallel, because
+  the kit's poly resistor comes in fixed widths and a split in series would add a second head
+  resistance. The schematic sizes follow the strips (RL 5.70 um by 6.78 um, RF 1.38 um by
+  10.94 um), which keeps 450 Ohm and 2.8 kOhm.
+- iin and inn run as equal parallel tracks from the pair to the left edge, where iin leaves the
+  block and the dummy photodiode (0.3 pF MIM and 2 kOhm) hangs off inn. The dummy's own
+  connection still adds capacitance on inn (22.1 fF to vss in the extraction, against 7.3 fF
+  on iin).
+- tp, tn, sp and sn are 1 um to 1.4 um metal 3 tracks next to the devices that they join.
+
+`signoff run signoff/coral_core.toml` checks DRC (KLayout deck and Magic's full rules), LVS and
+the rows below on the extracted netlist (capacitance only). Its bench, benches/blocks/core_alone.sp,
+feeds the core from the bias block and loads it with the output buffer (both schematic), and
+stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0 and 50 uA.
+
+| Row | Limit | Worst | Where | Range | Source |
+|---|---|---|---|---|---|
+| TIA's own peaking | at most 1 dB | 0.053 dB | ss_hot, 50 uA | 0 to 0.053 | extracted |
+| Transimpedance at tp and tn, 10 MHz | at least 62 dBOhm | 64.3 dBOhm | ff_cold, 50 uA | 64.3 to 66.4 | extracted |
+| -3 dB bandwidth at the buffer outputs | at least 800 MHz | 1268 MHz | ss_hot, 0 uA | 1268 to 1389 | extracted |
+
+The area is 12767 um2 and the extracted wiring adds 863 fF over all nets.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top levels in cells/coral_rx.spice |
+| layout/ | the script that draws coral_core, and the plot of its GDS |
 | benches/ | the chain benches that sign-off runs, their includes, and block benches in benches/blocks/ |
 | coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements |
-| tests/ | tests of the measurements and of the operating-point guard; tests/cases/ holds generated inputs |
+| tests/ | tests of the measurements and of the operating-point guard; tests/cases/ holds generated inputs, tests/faults/ the planted faults |
 | tools/gmid/ | gm/ID table generator and lookup |
 | doc/ | design review and design notes |
 | signoff/ | sign-off configuration, locked limits and the pending list |
