@@ -12,6 +12,7 @@ GROUPS = [
     ("tia_pair", r"^xdut\.xopen\.xcore\.xtia\.xmi[np]\."),
     ("tia_other", r"^xdut\.xopen\.xcore\.xtia\."),
     ("eq", r"^xdut\.xopen\.xcore\.xeq\."),
+    ("core", r"^xdut\.xopen\.xcore\."),
     ("buffer", r"^xdut\.xopen\.xbuf\."),
     ("integrator", r"^xdut\.xopen\.xint\."),
     ("sink", r"^xdut\.xopen\.xsnk\."),
@@ -61,13 +62,13 @@ def read_raw(path):
 
 
 def split(record):
-    """Input-referred rms noise of each group in amperes, and the total."""
+    """Input-referred rms noise of each group that holds a device, in amperes, and the total."""
     if "v(onoise_total)" not in record or "zt_mid" not in record:
         raise NoiseError("the record has no onoise_total or no zt_mid")
     transimpedance = record["zt_mid"]
     if transimpedance <= 0:
         raise NoiseError("midband transimpedance is not positive")
-    power = {name: 0.0 for name, _ in GROUPS}
+    power = {}
     devices = 0.0
     for name, value in record.items():
         match = DEVICE.match(name)
@@ -77,7 +78,7 @@ def split(record):
         devices += value ** 2
         for group, pattern in GROUPS:
             if re.search(pattern, device):
-                power[group] += value ** 2
+                power[group] = power.get(group, 0.0) + value ** 2
                 break
     total = record["v(onoise_total)"]
     if total <= 0 or abs(math.sqrt(devices) / total - 1) > CLOSURE:
@@ -90,7 +91,7 @@ def split(record):
 
 def figures(path):
     result = split(read_raw(path))
-    return {f"irn_{group}_na": result[group] * 1e9 for group, _ in GROUPS}
+    return {f"irn_{group}_na": result[group] * 1e9 for group, _ in GROUPS if group in result}
 
 
 def main(argv=None):

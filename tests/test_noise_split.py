@@ -15,6 +15,7 @@ DEVICES = {
     "v(onoise_total.m.xdut.xopen.xcore.xtia.xmin.msky130_fd_pr__nfet_01v8)": ("tia_pair", 50.0),
     "v(onoise_total.m.xdut.xopen.xcore.xtia.xmtail.msky130_fd_pr__nfet_01v8)": ("tia_other", 5.0),
     "v(onoise_total.m.xdut.xopen.xcore.xeq.xmn.msky130_fd_pr__nfet_01v8)": ("eq", 40.0),
+    "v(onoise_total.m.xdut.xopen.xcore.x27.msky130_fd_pr__nfet_01v8)": ("core", 30.0),
     "v(onoise_total.m.xdut.xopen.xsnk.xmsp.msky130_fd_pr__nfet_01v8)": ("sink", 120.0),
     "v(onoise_total.m.xdut.xopen.xint.xmpp.msky130_fd_pr__pfet_01v8)": ("integrator", 15.0),
 }
@@ -56,7 +57,7 @@ def test_groups_add_in_power_and_skip_parts(tmp_path):
     result = noise_split.split(noise_split.read_raw(path))
     for group, value in expected().items():
         assert result[group] * 1e9 == pytest.approx(value, rel=1e-6), group
-    assert result["buffer"] == 0.0
+    assert "buffer" not in result
     assert result["dummy"] * 1e9 == pytest.approx(100.0, rel=1e-6)
 
 

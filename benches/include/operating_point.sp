@@ -23,15 +23,19 @@ echo "eq_out_v = $&eq_out_v"
 echo "buf_out_v = $&buf_out_v"
 echo "vc_v = $&vc_v"
 
+* CORE TAILS
+* The core is simulated from its extraction, where devices are renumbered, so its tails
+* are read from their labelled nets. Their VDSAT comes from the core's block bench.
+let tia_tail_v = v(xdut.xopen.xcore.xtia_tail)
+let eq_source_v = v(xdut.xopen.xcore.xeq_sp)
+echo "tia_tail_v = $&tia_tail_v"
+echo "eq_source_v = $&eq_source_v"
+
 * HEADROOM
-* VDS minus VDSAT of the tails and sinks that sit lowest at the slow corners.
-let tia_tail_margin_v = v(xdut.xopen.xcore.xtia.tail) - @m.xdut.xopen.xcore.xtia.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
-let eq_tail_margin_v = v(xdut.xopen.xcore.xeq.sp) - @m.xdut.xopen.xcore.xeq.xmtailp.msky130_fd_pr__nfet_01v8[vdsat]
+* VDS minus VDSAT of the sinks that sit lowest at the slow corners.
 let buf_sink_margin_v = v(outp) - @m.xdut.xopen.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_tail_margin_v = v(xdut.xopen.xsnk.cs) - v(xdut.xopen.xsnk.t1) - @m.xdut.xopen.xsnk.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
 let int_tail_margin_v = v(vdd) - v(xdut.xopen.xint.cs) - abs(@m.xdut.xopen.xint.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
-echo "tia_tail_margin_v = $&tia_tail_margin_v"
-echo "eq_tail_margin_v = $&eq_tail_margin_v"
 echo "buf_sink_margin_v = $&buf_sink_margin_v"
 echo "sink_tail_margin_v = $&sink_tail_margin_v"
 echo "int_tail_margin_v = $&int_tail_margin_v"
