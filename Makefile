@@ -8,7 +8,7 @@ VENV := build/venv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks crossings offset-300 clean
 
 all: sim
 
@@ -41,6 +41,14 @@ blocks: venv
 	@for bench in $(BLOCKS); do \
 		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# CROSSINGS AND LONG RUNS
+# Outside CI. Each writes its table under build/crossings and exits 1 on a missed or void figure.
+crossings: venv
+	SIGNOFF=$(SIGNOFF) python -m coralrx.crossings crossings
+
+offset-300: venv
+	SIGNOFF=$(SIGNOFF) python -m coralrx.crossings offset --samples 300
 
 # SIGN-OFF AND TESTS
 check: pending signoff test
