@@ -249,7 +249,7 @@ def wide_tables(results, corners, benches):
                 line += ["", ""]
             lines.append(line)
         header = ["Figure", "iavg", "Unit", "Limit"] + corners + ["Least margin", "At"]
-        sections.append(f"{bench}\n\n" + rst_table(header, lines))
+        sections.append(f"{bench}\n{'~' * len(bench)}\n\n" + rst_table(header, lines))
     return "\n\n".join(sections) + "\n"
 
 
@@ -337,14 +337,13 @@ def simulate(config, bench, corner, out, extra=()):
     shutil.rmtree(out, ignore_errors=True)
     result = subprocess.run(command, capture_output=True, text=True)
     Path(f"{out}.log").write_text(result.stdout + result.stderr)
-    return " ".join(command), result.returncode
 
 
 def run_crossings(corners, benches, simulating=True):
     OUT.mkdir(parents=True, exist_ok=True)
     rows = load_rows(CONFIG)
     if simulating:
-        (OUT / "commit").write_text(provenance() + "\n")
+        (OUT / "crossings.commit").write_text(provenance() + "\n")
     results = []
     for corner in corners:
         for bench in benches:
@@ -363,7 +362,7 @@ def run_crossings(corners, benches, simulating=True):
 
 def write_crossings(results, corners, benches):
     write_csv(OUT / "table.csv", results)
-    commit = OUT / "commit"
+    commit = OUT / "crossings.commit"
     made = (f"Made by ``make crossings`` (``signoff sim {CONFIG} BENCH --corner NAME -j {CORES}``) "
             f"on commit {commit.read_text().strip() if commit.is_file() else 'unknown'}, "
             f"schematic netlists.\n\n")
@@ -375,10 +374,16 @@ def write_crossings(results, corners, benches):
     print(f"{len(results)} figures, {len(misses)} missed or not measured; table in {OUT / 'table.rst'}")
 
 
-def run_offset(samples):
+def run_offset(samples, simulating=True):
+    OUT.mkdir(parents=True, exist_ok=True)
     out = OUT / f"offset_{samples}"
-    commit = provenance()
-    command, _ = simulate(CHAIN_CONFIG, "offset", "tt", out, ["--samples", str(samples)])
+    record = OUT / f"offset_{samples}.commit"
+    command = f"signoff sim {CHAIN_CONFIG} offset --corner tt --samples {samples} -j {CORES} --out {out}"
+    if simulating:
+        commit = provenance()
+        simulate(CHAIN_CONFIG, "offset", "tt", out, ["--samples", str(samples)])
+        record.write_text(commit + "\n")
+    commit = record.read_text().strip() if record.is_file() else "unknown"
     values = read_values(out / "spec" / "values.csv")
     summary = offset_summary(out / "spec" / "offset", "tt", samples, values)
 
@@ -409,7 +414,7 @@ def run_offset(samples):
     columns = [f"Least at iavg {iavg:g} (V)" for iavg in summary]
     text = (f"Made by ``make offset-300`` (``{command}``) on commit {commit}, schematic netlists.\n\n"
             + rst_table(["iavg (A)", "Samples", "Mean (mV)", "Sigma (mV)", "Mean-3 sigma (mV)",
-                         "Mean+3 sigma (mV)", "|mean|+3 sigma (mV)", "Margin to 8 mV"], offsets)
+                         "Mean+3 sigma (mV)", "\\|mean\\|+3 sigma (mV)", "Margin to 8 mV"], offsets)
             + "\n\n" + rst_table(["Figure"] + columns + ["Limit"], margins) + "\n")
     (OUT / f"offset_{samples}.rst").write_text(text)
     print(text)
@@ -418,16 +423,17 @@ def run_offset(samples):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Crossing corners and the long offset run.")
-    parser.add_argument("job", choices=["crossings", "table", "offset"])
+    parser.add_argument("job", choices=["crossings", "offset"])
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--samples", type=int, default=OFFSET_SAMPLES)
+    parser.add_argument("--from-runs", action="store_true", help="rebuild the tables from the runs in build")
     args = parser.parse_args(argv)
     try:
-        if args.job in ("crossings", "table"):
-            results = run_crossings(args.corners.split(","), args.benches.split(","), args.job == "crossings")
+        if args.job == "crossings":
+            results = run_crossings(args.corners.split(","), args.benches.split(","), not args.from_runs)
             return 1 if any(failed(result) for result in results) else 0
-        return 0 if run_offset(args.samples) else 1
+        return 0 if run_offset(args.samples, not args.from_runs) else 1
     except CrossingError as error:
         print(f"Error: {error}")
         return 1

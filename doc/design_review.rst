@@ -34,7 +34,7 @@ DR8.
      - Two-stage Miller integrator, pair of 16 um x 4 um, long strong-inversion loads,
        separate instances, 100 kOhm ahead of each input. Budget 5.5 mV.
      - offset row, 30 samples at both iavg; project row offset_every_corner takes the same
-       30 samples at every locked corner
+       30 samples at every locked corner; ``make offset-300`` takes 300 samples at tt
    * - DR3
      - Offset-loop range. A five-transistor OTA cannot reach the sink gate voltage that
        50 uA needs at ss_cold, and the steeper sink then raises the cutoff to 314 kHz.
@@ -50,7 +50,7 @@ DR8.
      - serious
      - Typical target 66 dBOhm from items that add up. The trim choice keeps Zt at
        62.5 dBOhm or more.
-     - ac rows at every corner
+     - ac rows at every corner; ``make crossings`` with low resistors at 85 C and 1.71 V
    * - DR5
      - A failed operating point silently becomes a short transient. The 1 uF photodiode
        return stays uncharged and pulls about 0.5 mA from iin, while ngspice exits 0.
@@ -63,7 +63,8 @@ DR8.
      - TIA tail headroom at ss_cold is 0.15 V to 0.23 V, not 0.45 V.
      - minor
      - Tail sized for a saturation voltage of 0.12 V or less.
-     - the ac and offset benches print the tail's VDS minus VDSAT at every corner
+     - the ac and offset benches print the tail's VDS minus VDSAT at every corner, and
+       ``make crossings`` judges every such margin against zero at the crossing corners
    * - DR7
      - Sink noise at 50 uA is 106 nA to 115 nA, not 60 nA.
      - minor

@@ -86,7 +86,10 @@ make check    # signoff run on every configuration in signoff/, then the tests
 
 `.ci/run` installs what the project uses and runs `make check`. `make gmid` writes the
 gm/ID tables that the devices were sized from, and `make blocks` runs each block's own bench
-at one corner (`CORNER=ss_hot`).
+at one corner (`CORNER=ss_hot`). Two longer runs stay outside CI. `make crossings` runs the
+block benches and the chain's ac, dcoc_loop and offset benches at the crossing corners, and
+`make offset-300` runs the offset bench at tt with 300 mismatch samples. Both write their
+tables under `build/crossings/`, and the note Crossing corners in doc/ records the figures.
 
 ## Sign-off
 
@@ -100,9 +103,9 @@ are pending the run ends `SIGNOFF OPEN`.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top levels in cells/coral_rx.spice |
-| benches/ | the chain benches that sign-off runs, their includes, and block benches in benches/blocks/ |
+| benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, and the crossing corners in benches/crossings/ |
 | coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements |
 | tests/ | tests of the measurements and of the operating-point guard; tests/cases/ holds generated inputs |
 | tools/gmid/ | gm/ID table generator and lookup |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the record of the crossing corners |
 | signoff/ | sign-off configuration, locked limits and the pending list |
