@@ -35,7 +35,7 @@ prbs: venv
 	python -m coralrx.prbs --out tests/cases/prbs7.inc
 
 # MAIN JOB
-sim: venv
+sim: venv layout
 	@for bench in ac noise eye; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done

@@ -80,8 +80,7 @@ The trim code is chosen per process and held over supply and temperature.
 On a fresh machine with the project's tools, two commands do all the set-up:
 
 ```
-make sim      # the whole chain at tt: ac, noise and eye, with their figures
-make layout   # draws coral_core into build/layout/coral_core.gds
+make sim      # draws coral_core, then the whole chain at tt: ac, noise and eye, with their figures
 make check    # signoff run on every configuration in signoff/, then the tests
 ```
 
