@@ -91,6 +91,103 @@ Layout
   and tn falls from 876 MHz to 844 MHz and the bandwidth at the buffer outputs from 1383 MHz
   to 1299 MHz. Midband transimpedance at tp and tn moves from 65.36 dBOhm to 65.31 dBOhm. The
   schematic here carries no estimated wire loads.
+- **inn carried 22.1 fF of wiring capacitance to vss against 7.3 fF on iin (signoff extract).**
+  The long metal 4 run from the dummy MIM added only 1.3 fF of the difference. Most of it was
+  the MIM itself, because Magic counts the metal 4 over the top plate as capacitance to the
+  bottom plate, which is vss here. The generator's 12 um by 12 um cell with full contact
+  coverage carries 14.7 fF, and its narrowest contact strip still carries 2.0 fF. The photodiode
+  on iin is off chip, so nothing matches this on iin. The dummy MIM is now drawn in the script,
+  with one 2 um strip of top plate contacts at the corner nearest the inn track (0.6 fF). It
+  sits below the input tracks, so that iin still leaves to the left on metal 3, and about 3 um
+  of metal 4 joins it to the end of the inn track. The dummy resistor's head lies under the inn
+  track, each input track ends just past the last gate drop of its half, and the ring tap of the
+  pair moved onto the ring, clear of the iin feedback drops. The extraction is capacitance only,
+  so the spreading resistance of the top plate from one corner is not checked. iin now carries
+  6.82 fF and inn 6.33 fF.
+- **sn carried 13.3 fF more than sp.** Ce and the two n-side bank capacitors have their bottom
+  plates on sn, as the schematic orders the plates, and these add about 11 fF to the substrate.
+  The equalizer's two source tracks swapped nets. sn now takes the tail row next to its track,
+  sp takes the lower row with the link through track g, and the sn track is 1 um wide instead of
+  1.4 um.
+
+Capacitances are read from the capacitors of the netlist that ``signoff extract`` writes,
+summed for each pair of nets. Total wiring capacitance went from 863 fF to 839 fF and the
+area from 12767 um2 to 12703 um2. tp and tn were within 10 % before and were left alone. ep
+and en differ by 0.9 fF.
+
+.. list-table:: Extracted capacitance in fF, before and after
+   :header-rows: 1
+
+   * - Nets
+     - To vss before
+     - To vss after
+     - Between before
+     - Between after
+   * - iin, inn
+     - 7.26, 22.10
+     - 6.82, 6.33
+     - 5.26
+     - 4.02
+   * - tp, tn
+     - 11.80, 12.40
+     - 11.82, 12.40
+     - 12.10
+     - 12.10
+   * - sp, sn
+     - 36.49, 49.77
+     - 41.83, 44.26
+     - 39.87
+     - 35.64
+   * - ep, en
+     - 4.83, 3.93
+     - 4.83, 3.93
+     - 6.02
+     - 6.02
+
+In ``signoff run`` of coral_core (core_alone), the TIA's bandwidth at tp and tn fell by 2.5 MHz
+to 11.4 MHz (838 MHz at tt, 0 uA), and its own peaking fell wherever it was not zero. The extra
+15 fF on inn had turned part of the common-mode half of the photocurrent into a differential
+signal. Putting 14.7 fF back on inn in the extracted deck at tt gives 848 MHz again. Every row
+keeps its worst case except the TIA's peaking, which is now 0.047 dB at ss_hot, 50 uA.
+
+.. list-table:: core_alone on the extracted core, before and after
+   :header-rows: 1
+
+   * - Corner, photocurrent
+     - Zt at tp and tn (dBOhm)
+     - TIA bandwidth (MHz)
+     - TIA peaking (dB)
+     - Bandwidth at the buffer outputs (MHz)
+   * - tt, 0
+     - 65.31, 65.31
+     - 843.9, 837.7
+     - 0.002, 0.001
+     - 1298.6, 1295.3
+   * - tt, 50 uA
+     - 65.28, 65.28
+     - 841.5, 835.3
+     - 0.002, 0.002
+     - 1297.4, 1294.0
+   * - ss_hot, 0
+     - 66.35, 66.35
+     - 854.4, 851.9
+     - 0.046, 0.043
+     - 1267.7, 1267.7
+   * - ss_hot, 50 uA
+     - 66.36, 66.36
+     - 865.8, 863.0
+     - 0.053, 0.047
+     - 1284.3, 1284.2
+   * - ff_cold, 0
+     - 64.43, 64.43
+     - 870.9, 859.5
+     - 0, 0
+     - 1388.7, 1376.3
+   * - ff_cold, 50 uA
+     - 64.34, 64.34
+     - 856.0, 845.2
+     - 0, 0
+     - 1358.4, 1346.1
 
 Benches
 -------

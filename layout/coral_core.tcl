@@ -234,24 +234,24 @@ lassign [pair xtia_m $tia_x 0 5 9 5.4 3.4 $tia_unit $pair_dummy \
 
 set eq_x [expr {$tia_right + 10.0}]
 lassign [pair xeq_m $eq_x 0 5 8 4.9 3.1 $eq_unit $pair_dummy \
-	[list $track_a $track_c [expr {$track_e + 0.3}]] [list $track_b $track_d $track_f]] eq_left eq_right
+	[list $track_a $track_c $track_f] [list $track_b $track_d [expr {$track_e + 0.3}]]] eq_left eq_right
 
 # TRACKS
 set tn_link [expr {$tia_right + 1.4}]
 set tp_link [expr {$tia_right + 3.0}]
-set tia_end [expr {$tia_right + 0.5}]
 set eq_start [expr {$eq_left - 0.5}]
 set bank_end 167.5
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tn_link + 0.5}] $track_a $track_width
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tp_link + 0.5}] $track_b $track_width
-hwire m3 16.5 $tia_end $track_c $track_width
-hwire m3 16.5 $tia_end $track_d $track_width
+# Input tracks end past the last gate drop of their half
+hwire m3 16.5 42.5 $track_c $track_width
+hwire m3 16.5 37.0 $track_d $track_width
 hwire m3 [expr {$tia_left - 1}] [expr {$tia_right + 1.0}] $track_e $wide_track
 hwire m3 $eq_start [expr {$eq_right + 1}] $track_a $track_width
 hwire m3 $eq_start [expr {$eq_right + 1}] $track_b $track_width
 hwire m3 [expr {$tp_link - 0.5}] [expr {$eq_right + 1}] $track_c $track_width
 hwire m3 [expr {$tn_link - 0.5}] [expr {$eq_right + 1}] $track_d $track_width
-hwire m3 [expr {$tia_right + 1.5}] $bank_end $track_e $wide_track
+hwire m3 [expr {$tia_right + 1.5}] $bank_end $track_e $track_width
 hwire m3 $eq_start $bank_end $track_f $track_width
 
 pin tn m3 [expr {$tia_left - 5.0}] [expr {$track_a - 0.5}] [expr {$tia_left - 4.0}] [expr {$track_a + 0.5}]
@@ -310,21 +310,28 @@ foreach i {0 1 2 3} output [list $track_a $track_b $track_b $track_a] input [lis
 }
 
 # DUMMY PHOTODIODE
-# The dummy hangs off the far end of the inn track, level with the iin pin, so both inputs see the same track
-set cdum_x 8.4
-set cdum_y 7.0
-set cdum [device cap_mim_m3_1 w 12 l 12]
-place $cdum xtia_cdum $cdum_x $cdum_y
-vwire m4 $cdum_x [expr {$cdum_y - 5.0}] [expr {$track_d - 0.5}] 2.0
-hwire m4 [expr {$cdum_x - 1.0}] 17.6 $track_d 1.0
-cut via3 17.0 [expr {$track_d - 0.3}] 17.6 [expr {$track_d + 0.3}] 0.05 0.05 0.005 0.005
+# The MIM is drawn here, not by the generator, with one 2 um strip of top plate contacts at the
+# corner nearest the inn track. Magic counts metal 4 over the plate as capacitance to the bottom
+# plate, which is vss, and iin has nothing to match it: 14.7 fF at the generator's full coverage,
+# 2.0 fF at its narrowest strip, 0.6 fF here. It sits below the tracks, so iin leaves on metal 3.
+set cdum_right 16.0
+set cdum_top [expr {$track_d - 1.85}]
+set cdum_left [expr {$cdum_right - 12.0}]
+set cdum_bottom [expr {$cdum_top - 12.0}]
+rect m3 [expr {$cdum_left - 0.2}] [expr {$cdum_bottom - 0.2}] [expr {$cdum_right + 0.2}] [expr {$cdum_top + 0.2}]
+rect mimcap $cdum_left $cdum_bottom $cdum_right $cdum_top
+set cdum_contact [expr {$cdum_right - 0.36}]
+rect mimcc [expr {$cdum_contact - 0.16}] [expr {$cdum_top - 2.2}] [expr {$cdum_contact + 0.16}] [expr {$cdum_top - 0.2}]
+vwire m4 $cdum_contact [expr {$cdum_top - 2.205}] [expr {$track_d + 0.3}] 0.33
+hwire m4 [expr {$cdum_contact - 0.165}] 17.2 $track_d 0.6
+cut via3 16.6 [expr {$track_d - 0.2}] 17.2 [expr {$track_d + 0.2}] 0.05 0.05 0.005 0.005
 set rdum_l 7.65
 set rdum [device res_high_po_1p41 l $rdum_l guard 0]
 set rdum_x 16.9
-set rdum_y -12.475
+set rdum_y -11.35
 place $rdum xtia_rdum $rdum_x $rdum_y
 lassign [pad_high $rdum_y $rdum_l] low high
-pad_drop $rdum_x [expr {$low + 0.2}] [expr {$high - 0.2}] $track_d 0.5
+pad_drop $rdum_x [expr {$low + 0.2}] [expr {$high - 0.2}] $track_d 0.3
 lassign [pad_low $rdum_y $rdum_l] low high
 pin dret m1 [expr {$rdum_x - 0.5}] [expr {$low + 0.2}] [expr {$rdum_x + 0.5}] [expr {$high - 0.2}]
 pin iin m3 16.5 [expr {$track_c - 0.5}] 17.5 [expr {$track_c + 0.5}]
@@ -367,14 +374,17 @@ set eq_tail_half [expr {25 * 1.29 / 2.0 + 0.145}]
 set eq_tail_left [expr {$eq_tail_x - $eq_tail_half}]
 set eq_tail_right [expr {$eq_tail_x + $eq_tail_half}]
 set eq_gate_x [expr {$eq_tail_right + 0.8}]
-tail_row $eq_tail xeq_mtailp $eq_tail_x $row_1 $tail_w 1 25 [expr {$track_e - 0.3}] $supply_1 $eq_gate_x
-tail_row $eq_tail xeq_mtailn $eq_tail_x $row_2 $tail_w 1 25 $track_g $supply_1 $eq_gate_x
+# sn takes the tail next to its track (e) and sp the lower one, with its link up to track f.
+# sn already carries the bottom plates of Ce and of the two n-side bank capacitors (about 11 fF
+# to the substrate), so the longer route goes to sp to even out the two source nodes.
+tail_row $eq_tail xeq_mtailn $eq_tail_x $row_1 $tail_w 1 25 [expr {$track_e - 0.3}] $supply_1 $eq_gate_x
+tail_row $eq_tail xeq_mtailp $eq_tail_x $row_2 $tail_w 1 25 $track_g $supply_1 $eq_gate_x
 supply_bar $eq_tail_left $eq_tail_right $supply_1
-set sn_link [expr {$eq_gate_x + 1.3}]
-hwire m3 [expr {$eq_tail_left + 0.2}] [expr {$sn_link + 0.4}] $track_g $track_width
-vwire m2 $sn_link [expr {$track_g - 0.4}] [expr {$track_f + 0.4}] 0.6
+set sp_link [expr {$eq_gate_x + 1.3}]
+hwire m3 [expr {$eq_tail_left + 0.2}] [expr {$sp_link + 0.4}] $track_g $track_width
+vwire m2 $sp_link [expr {$track_g - 0.4}] [expr {$track_f + 0.4}] 0.6
 foreach y [list $track_g $track_f] {
-	cut via2 [expr {$sn_link - 0.16}] [expr {$y - 0.3}] [expr {$sn_link + 0.16}] [expr {$y + 0.3}] 0.1 0.05 0.05 0.05
+	cut via2 [expr {$sp_link - 0.16}] [expr {$y - 0.3}] [expr {$sp_link + 0.16}] [expr {$y + 0.3}] 0.1 0.05 0.05 0.05
 }
 vwire m1 $eq_gate_x [expr {$row_2 - $tail_w / 2.0 - 0.39}] [expr {$row_1 - 2.25 - 0.16}] 0.4
 set eq_ref [device nfet_01v8 w 4.5 l 1 nf 1 guard 0]
@@ -402,8 +412,8 @@ proc bar {kind l name x half target_low target_high} {
 
 proc branch {prefix gate kind l xp xn xs p_span n_span} {
 	global switch switch_y local_p local_n track_e track_f
-	bar $kind $l ${prefix}p $xp 0.13 $track_e $local_p
-	bar $kind $l ${prefix}n $xn 0.13 $track_f $local_n
+	bar $kind $l ${prefix}p $xp 0.13 $track_f $local_p
+	bar $kind $l ${prefix}n $xn 0.13 $track_e $local_n
 	hwire m3 {*}$p_span $local_p 1.0
 	hwire m3 {*}$n_span $local_n 1.0
 	place $switch x[string range $prefix 1 end]_switch $xs $switch_y
@@ -420,12 +430,12 @@ set re_y [expr {$bar_bottom + 2.1 + ($re_l - 0.16) / 2.0}]
 place [device res_high_po_2p85 l $re_l guard 0] xeq_re $re_x $re_y
 lassign [pad_low $re_y $re_l] low high
 cut via1 [expr {$re_x - 1.2}] [expr {$low + 0.2}] [expr {$re_x - 0.3}] [expr {$high - 0.2}] 0 0.05 0 0.05
-vwire m2 [expr {$re_x - 0.75}] [expr {$track_e - 0.19}] [expr {$high - 0.15}] 0.9
-cut via2 [expr {$re_x - 1.2}] [expr {$track_e - 0.14}] [expr {$re_x - 0.3}] [expr {$track_e + 0.14}] 0 0.05 0.05 0.05
+vwire m2 [expr {$re_x - 0.75}] [expr {$track_f - 0.19}] [expr {$high - 0.15}] 0.9
+cut via2 [expr {$re_x - 1.2}] [expr {$track_f - 0.14}] [expr {$re_x - 0.3}] [expr {$track_f + 0.14}] 0 0.05 0.05 0.05
 lassign [pad_high $re_y $re_l] low high
 cut via1 [expr {$re_x + 0.3}] [expr {$low + 0.2}] [expr {$re_x + 1.2}] [expr {$high - 0.2}] 0 0.05 0 0.05
-vwire m2 [expr {$re_x + 0.75}] [expr {$track_f - 0.19}] [expr {$high - 0.15}] 0.9
-cut via2 [expr {$re_x + 0.3}] [expr {$track_f - 0.14}] [expr {$re_x + 1.2}] [expr {$track_f + 0.14}] 0 0.05 0.05 0.05
+vwire m2 [expr {$re_x + 0.75}] [expr {$track_e - 0.19}] [expr {$high - 0.15}] 0.9
+cut via2 [expr {$re_x + 0.3}] [expr {$track_e - 0.14}] [expr {$re_x + 1.2}] [expr {$track_e + 0.14}] 0 0.05 0.05 0.05
 
 branch xre0 re0 1p41 3.21 95.8 97.9 96.85 {95.2 97.1} {96.1 98.4}
 branch xre1 re1 2p85 3.21 101.0 104.6 102.8 {100.5 103.1} {102.0 105.1}
@@ -445,17 +455,19 @@ proc capacitor {name size x top_target bottom_target} {
 	vwire m4 $strip [expr {$y + $size / 2.0 - 0.86}] [expr {$bottom_target + 0.2}] 0.48
 	cut via3 [expr {$strip - 0.16}] [expr {$bottom_target - 0.2}] [expr {$strip + 0.16}] [expr {$bottom_target + 0.2}] 0.05 0.05 0.005 0.005
 }
-capacitor xeq_ce 14 97.8 $track_e $track_f
-capacitor xeq_ce1p 14 115.2 $track_e $local_p
-capacitor xeq_ce1n 14 132.6 $local_n $track_f
-capacitor xeq_ce0p 9.8 147.9 $track_e $local_p
-capacitor xeq_ce0n 9.8 161.1 $local_n $track_f
+capacitor xeq_ce 14 97.8 $track_f $track_e
+capacitor xeq_ce1p 14 115.2 $track_f $local_p
+capacitor xeq_ce1n 14 132.6 $local_n $track_e
+capacitor xeq_ce0p 9.8 147.9 $track_f $local_p
+capacitor xeq_ce0n 9.8 161.1 $local_n $track_e
 
 # SUPPLY
 hwire m3 2.3 88.5 $supply_1 1.0
 hwire m3 2.3 88.5 $supply_2 1.0
-vwire m3 2.8 [expr {$supply_2 - 0.5}] [expr {$cdum_y - 6.0}] 1.0
-set ring_drop [expr {$tia_left - 0.8}]
+vwire m3 2.8 [expr {$supply_2 - 0.5}] [expr {$supply_1 + 0.5}] 1.0
+rect m3 [expr {$cdum_left - 0.2}] $supply_1 [expr {$cdum_right + 0.2}] $cdum_bottom
+# Ring tap on the ring itself, clear of the iin feedback drops
+set ring_drop $tia_left
 cut via1 [expr {$ring_drop - 0.13}] -3.63 [expr {$ring_drop + 0.13}] -3.37 0.05 0.03 0 0.05
 drop $ring_drop -3.5 $supply_1
 pin vss m3 4.0 [expr {$supply_2 - 0.5}] 6.0 [expr {$supply_2 + 0.5}]
