@@ -22,8 +22,8 @@ xmlm mil dio vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 p
 xmcs vc mil vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.5 uA near the loads' current density, so mil rests at the diode level
 
 * INTEGRATING CAPACITOR
-xcint1 vc mil sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ half of 3.4 pF, cutoff near 100 kHz at tt
-xcint2 vc mil sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ half of 3.4 pF, cutoff near 100 kHz at tt
+xcint1 vc mil sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 $ half of 1.24 pF, cutoff near 100 kHz at tt and 50 uA
+xcint2 vc mil sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 $ half of 1.24 pF, cutoff near 100 kHz at tt and 50 uA
 
 * WIRE LOADS
 cwire_mil mil vss 5f

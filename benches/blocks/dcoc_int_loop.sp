@@ -37,8 +37,8 @@ xsink vc iin inn ibsnk vdd 0 dcoc_sink
 * Two MIM plates of the integrating capacitor's size, read at the corner to turn the
 * integrator's unity-gain frequency into Gm.
 vcap capdrive 0 dc 0 ac 1
-xcreplica1 capdrive 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcreplica2 capdrive 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcreplica1 capdrive 0 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xcreplica2 capdrive 0 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 .control
 set num_threads=1

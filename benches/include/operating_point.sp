@@ -28,11 +28,13 @@ echo "vc_v = $&vc_v"
 let tia_tail_margin_v = v(xdut.xopen.xcore.xtia.tail) - @m.xdut.xopen.xcore.xtia.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
 let eq_tail_margin_v = v(xdut.xopen.xcore.xeq.sp) - @m.xdut.xopen.xcore.xeq.xmtailp.msky130_fd_pr__nfet_01v8[vdsat]
 let buf_sink_margin_v = v(outp) - @m.xdut.xopen.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_tail_margin_v = v(xdut.xopen.xsnk.cs) - v(xdut.xopen.xsnk.t1) - @m.xdut.xopen.xsnk.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_v = v(iin) - v(xdut.xopen.xsnk.ssnk) - @m.xdut.xopen.xsnk.xmsnk.msky130_fd_pr__nfet_01v8[vdsat]
+let reserve_margin_v = v(xdut.xopen.inn) - v(xdut.xopen.xsnk.sres) - @m.xdut.xopen.xsnk.xmres1.msky130_fd_pr__nfet_01v8[vdsat]
 let int_tail_margin_v = v(vdd) - v(xdut.xopen.xint.cs) - abs(@m.xdut.xopen.xint.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
 echo "tia_tail_margin_v = $&tia_tail_margin_v"
 echo "eq_tail_margin_v = $&eq_tail_margin_v"
 echo "buf_sink_margin_v = $&buf_sink_margin_v"
-echo "sink_tail_margin_v = $&sink_tail_margin_v"
+echo "sink_margin_v = $&sink_margin_v"
+echo "reserve_margin_v = $&reserve_margin_v"
 echo "int_tail_margin_v = $&int_tail_margin_v"
 .endc

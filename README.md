@@ -8,7 +8,7 @@ bandwidth is bought back with an inductor-less equalizer.
 
 ```
               +------------------------------ dcoc_sink <---- dcoc_int <----+
-              |  sinks on iin and inn           (steering pair)  (Miller)    |
+              |  sink on iin, reserve on inn    (degenerated)    (Miller)    |
               v                                                              |
  PD --> iin -[ tia ]- tp/tn -[ eq ]- ep/en -[ outbuf ]- outp/outn --> 150 fF -+
         inn -[ dummy 0.3 pF || 2 kOhm ]- dret   re[1:0] ce[1:0]
@@ -19,40 +19,54 @@ The TIA is a resistively loaded NMOS pair with a tail source and res_high_po fee
 resistors. Its second input carries a dummy that copies the photodiode model, so both
 inputs see the same source impedance. The equalizer is an RC source-degenerated pair whose
 zero cancels the TIA input pole, with 2-bit trims of Re and Ce. Source followers drive the
-next stage. A gm-C loop senses the outputs, integrates their difference and steers a
-60 uA sink pair at the TIA inputs, which removes offset and up to 50 uA of average
-photocurrent. Every bias current is mirrored from ibias.
+next stage. A gm-C loop senses the outputs, integrates their difference and drives a
+degenerated NMOS sink on iin, which removes offset and up to 50 uA of average photocurrent.
+A fixed degenerated reserve of about 8.5 uA on inn lets the loop cancel a TIA offset of
+either sign, so at zero light the iin sink carries only the reserve plus the offset
+current. Every bias current is mirrored from ibias.
 
 ## Results
 
-Figures from `signoff run signoff/coral_rx.toml` on the schematic netlists (every block as
+Figures from `signoff sim` of each bench on the schematic netlists (every block as
 transistors, estimated wire loads on the core's nets), at the locked corners tt, ss_hot,
-ff_cold and ss_cold and at 0 and 50 uA of average photocurrent. The offset row uses 30
+ff_cold and ss_cold and at 0 and 50 uA of average photocurrent. The offset rows use 30
 fixed-seed mismatch samples. No layout is drawn yet, so no figure comes from an extracted
 netlist.
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
 | Midband transimpedance | at least 62 dBOhm | 69.3 dBOhm | ff_cold, 50 uA | 69.3 to 71.8 | schematic |
-| -3 dB bandwidth | at least 800 MHz | 1263 MHz | tt, 50 uA | 1263 to 1464 | schematic |
-| Peaking above midband | at most 2 dB | 0.16 dB | ss_cold, 0 uA | 0 to 0.16 | schematic |
-| Input-referred noise, 1 MHz to 1 GHz | at most 400 nA | 291 nA | ss_hot, 0 uA | 228 to 291 | schematic |
-| Eye opening, PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA | at least 70 % | 95.8 % | ff_cold | 95.8 to 99.9 | schematic |
+| -3 dB bandwidth | at least 800 MHz | 1258 MHz | tt, 0 uA | 1258 to 1461 | schematic |
+| Peaking above midband | at most 2 dB | 0.14 dB | ss_hot, 50 uA | 0 to 0.14 | schematic |
+| Input-referred noise, 1 MHz to 1 GHz | at most 400 nA | 247 nA | ss_hot, 50 uA | 199 to 247 | schematic |
+| Eye opening, PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA | at least 70 % | 95.6 % | ff_cold | 95.6 to 99.9 | schematic |
 | Output offset, mean and 3 sigma of 30 samples | within 8 mV | -6.0 mV | tt, 0 uA | -6.0 to 5.3 | schematic |
-| Low-frequency cutoff | at most 300 kHz | 139 kHz | ss_cold, 0 uA | 49 to 139 | schematic |
-| Offset-loop phase margin | at least 55 deg | 70.7 deg | ss_cold, 0 uA | 70.7 to 83.3 | schematic |
-| Power at tt, 1.8 V, 27 C | at most 15 mW | 11.06 mW | tt | | schematic |
-| Bit errors on PRBS7 | 0 | 0 | every corner | | schematic |
-| TIA's own peaking | at most 1 dB | 0.07 dB | ss_cold, 0 uA | 0 to 0.07 | schematic |
-| Noise, stretch | at most 300 nA | 291 nA | ss_hot, 0 uA | | schematic, met |
-| Bandwidth, stretch | at least 1000 MHz | 1263 MHz | tt, 50 uA | | schematic, met |
+| Low-frequency cutoff | at most 300 kHz | 141 kHz | ff_cold, 50 uA | 50 to 141 | schematic |
+| Offset-loop phase margin | at least 55 deg | 76.4 deg | ss_cold, 50 uA | 76.4 to 84.1 | schematic |
+| Power at tt, 1.8 V, 27 C | at most 15 mW | 11.03 mW | tt | | schematic |
+| Bit errors on PRBS7 | 0 | 0 | ss_hot and ff_cold | | schematic |
+| TIA's own peaking | at most 1 dB | 0.05 dB | ss_hot, 50 uA | 0 to 0.05 | schematic |
+| Noise, stretch | at most 300 nA | 247 nA | ss_hot, 50 uA | | schematic, met |
+| Bandwidth, stretch | at least 1000 MHz | 1258 MHz | tt, 0 uA | | schematic, met |
 | Offset at every corner, 30 samples each (project row) | within 8 mV | -6.1 mV | ss_hot, 0 uA | -6.1 to 5.4 | schematic |
-| vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.61 V | ff_cold, 0 uA | 0.61 to 0.90 | schematic |
-| vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.20 V | ss_cold, 50 uA | 0.20 to 0.49 | schematic |
+| vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.35 V | ss_hot, 0 uA | 0.35 to 0.43 | schematic |
+| vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.17 V | ss_cold, 50 uA | 0.17 to 0.30 | schematic |
 
-The figures come from the CI run (`bash .ci/run` on a clean clone) of commit 8115d78,
-read from its `build/signoff/coral_rx/spec/table.md`. The model row and the five rows of the
-trim logic are not measured yet, because neither part is built.
+The eye and bit-error rows were run at ss_hot and ff_cold, and power at tt. The figures
+were read from each run's `spec/values.csv` after the offset sinks were redesigned. A CI
+run (`bash .ci/run` on a clean clone) has not been repeated since then. The model row and
+the five rows of the trim logic are not measured yet, because neither part is built.
+
+### Design targets
+
+These targets are tighter than the rows and gate nothing. Both are read from the noise
+bench's split by block, where the sink group holds the iin sink, the reserve and their
+bias and gate filters.
+
+| Target | Limit | Worst | Where |
+|---|---|---|---|
+| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 64 nA | ss_hot, 50 uA |
+| Whole chain, input-referred, worst corner | at most 250 nA | 247 nA | ss_hot, 50 uA |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
