@@ -48,6 +48,52 @@ Offset loop
   the loads at 2.4 times their current. With the tail fixed and the second stage at 4 um by
   4 um, the shift is within 10 mV and the systematic offset is under 0.05 mV
   (dcoc_int_dc).
+- **Integrator and bias noise reaching the TIA inputs through vc, 120 nA and 60 nA at tt.** The
+  second stage and its mirror put broadband noise on vc. A 50 kOhm and 1.5 pF filter at the
+  vc gate of the sink cuts both to about 17 nA, and costs about 8 degrees of loop phase
+  margin at ss_cold (chain noise and dcoc_loop).
+- **Sink gate at 1.265 V at ss_cold with the planned 20 um by 0.5 um sink on 6 kOhm**
+  (dcoc_sink_dc, ss_cold). At 64 uA (50 uA, the reserve and 6 uA of offset current) this left
+  only 0.135 V below 1.4 V, because the 6 kOhm reads 6.5 kOhm at -40 C with high resistors. A
+  10 um by 0.5 um sink on 5 kOhm needs 1.248 V, and its smaller source node also makes it
+  quieter (sink and reserve 63.1 nA against 65.8 nA at ss_hot and 50 uA).
+- **Reserve noise of 32 nA and reserve margin of -0.012 V at ss_hot** with a 1 um by 4 um
+  reserve on 50 kOhm (dcoc_sink_dc, zero light). The long device's source capacitance shunts
+  the 50 kOhm inside the noise band, so its channel noise returns, and its 0.4 V VDSAT on top
+  of the 0.4 V drop used up the headroom. Three separate 0.64 um by 0.5 um units on 46.7 kOhm
+  give about 20 nA and 0.44 V of margin.
+- **No model for 0.42 um fingers** (all chain benches, tt). ngspice stopped with "could not
+  find a valid modelname" for 2.1 um in five fingers at L = 0.5 um. Wider units fixed it.
+- **Operating-point guard test failed with narrow or multi-finger reserve devices**
+  (test_operating_point, tt). Fingers of 0.5 um hit a bin with a negative Dsub, which is
+  fatal. Fingers of 0.55 um passed, but the forced transient operating point stopped at
+  "timestep too small", so the deck never printed its Error line. Multi-finger 0.64 um
+  devices warned of a negative Pdibl1 and left a bsim4v5.out file in the working folder.
+  Separate single 0.64 um units pass with no warning.
+- **Reserve of 6.69 uA in one mismatch sample at ss_cold** (offset, 30 samples, zero light,
+  2:5 mirror for 8 uA). The reserve follows the bias block's output, whose PMOS mirror
+  mismatch spreads it from 16.9 uA to 20.5 uA. A 3:7 mirror (8.6 uA nominal) lifts the least
+  sample at any corner to 7.27 uA.
+- **Cutoff of 18.5 kHz to 55.7 kHz with the old 3.4 pF** (ac, every corner). The degenerated
+  sink's Gm is about 0.12 mS at 50 uA and 0.08 mS at zero light, against 0.37 mS for the
+  steering pair. C_int of 1.24 pF gives 99 kHz at tt and 50 uA, and at most 141 kHz at
+  ff_cold.
+
+- **Integrator tail 36 mV out of saturation at ff_cold (still open, within the rows).** The
+  buffer output, which is the integrator's input common mode, sits at 0.68 V at ff_cold
+  against 0.33 V at ss_hot, and the PMOS tail of 1 um by 5.5 um then has VDS 36 mV below its
+  VDSAT. Gm_int falls by about 15 %, and the loop still meets the cutoff and phase margin
+  rows there (130 kHz and 76.6 degrees in the CI run of commit 8115d78). A lower buffer
+  common mode would take the sink headroom that ss_hot needs.
+
+First offset sink
+~~~~~~~~~~~~~~~~~
+
+The entries below belong to the first offset sink, a steering pair on a common 66 uA tail.
+Its degeneration sat in the common tail and left the pair's differential channel noise at
+the inputs (152 nA of 266 nA at tt), so it was replaced by the degenerated sink and reserve
+above.
+
 - **Sink tail with 0.02 V of VDS margin.** Units of 7 um by 1 um with 3 kOhm used up the
   headroom. Units of 14 um with 2 kOhm and a 12.5 kOhm reference resistor give 0.04 V to
   0.09 V while vc stays at least 0.19 V below 1.4 V (dcoc_sink_dc).
@@ -55,21 +101,11 @@ Offset loop
   because its mirror output sits at a low VDS, which left nothing for the TIA's own offset
   current (sigma about 2 uA) on top of 50 uA. Units of 17 um raise the tail to 63 uA to
   64 uA, and the least inn-side current over 30 samples is 1.8 uA (chain offset run).
-- **Integrator and bias noise reaching the TIA inputs through vc, 120 nA and 60 nA at tt.** The
-  second stage and its mirror put broadband noise on vc. A 50 kOhm and 1.5 pF filter at the
-  vc gate of the sink cuts both to about 17 nA, and costs about 8 degrees of loop phase
-  margin at ss_cold (chain noise and dcoc_loop).
-- **Sink noise of 150 nA to 170 nA against the plan's 110 nA (still open, within the row).**
+- **Sink noise of 150 nA to 170 nA against the plan's 110 nA.**
   In ``.noise`` the nfet_01v8 shows a noise factor of about 2 at L = 1 um to 4 um, so 110 nA
   needs gm_sink near 0.18 mS, which pushes vc at 50 uA out of range. Degenerating the pair
   by 2 kOhm lowered neither the noise nor the noise per unit of gm, and was removed. The
-  chain meets the 400 nA row with this sink.
-- **Integrator tail 36 mV out of saturation at ff_cold (still open, within the rows).** The
-  buffer output, which is the integrator's input common mode, sits at 0.68 V at ff_cold
-  against 0.33 V at ss_hot, and the PMOS tail of 1 um by 5.5 um then has VDS 36 mV below its
-  VDSAT. Gm_int falls by about 15 %, and the loop still meets the cutoff and phase margin
-  rows there (130 kHz and 76.6 degrees in the CI run of commit 8115d78). A lower buffer
-  common mode would take the sink headroom that ss_hot needs.
+  chain met the 400 nA row with this sink, which was then replaced.
 - **The first sink noise bench read its own source resistors.** The sense node was a voltage
   node. The bench resistors are now noiseless and the noise is read across the drains.
 
