@@ -64,8 +64,9 @@ plan with that change added DR9 and DR10.
      - TIA tail headroom at ss_cold is 0.15 V to 0.23 V, not 0.45 V.
      - minor
      - Tail sized for a saturation voltage of 0.12 V or less.
-     - the ac and offset benches print the tail's VDS minus VDSAT at every corner, and
-       ``make crossings`` judges every such margin against zero at the crossing corners
+     - the core's block bench (core_ac, schematic) prints the tail's VDS minus VDSAT, and
+       ``make crossings`` judges every such margin against zero at the crossing corners; the
+       chain benches print the tail's level from the extracted core's labelled net
    * - DR7
      - Sink noise at 50 uA is 106 nA to 115 nA, not 60 nA.
      - minor
@@ -78,11 +79,12 @@ plan with that change added DR9 and DR10.
        iin, inn, tp, tn and the equalizer sources could take ss_hot from 830 MHz to
        760 MHz while CI stays green.
      - serious
-     - A configuration of kind analog for coral_core runs ac, noise and eye on the whole
-       chain with the extracted core, at every locked corner and with the same limits. It
-       is not built yet, because the core is not drawn. It stays on the pending list until
-       it passes.
-     - pending item coral_core_extracted
+     - coral_core gets its layout key in the chain's configuration, so every bench of the
+       chain simulates the extracted core (capacitance only) with the other blocks as
+       schematic. The core's own configuration of kind analog judges DRC, LVS and its own
+       rows on the extracted netlist.
+     - every row of the chain's configuration at every locked corner; ``signoff run`` of the
+       core's configuration (DRC, LVS, core_alone rows at tt, ss_hot and ff_cold)
    * - DR9
      - Separately degenerated iin sink on 10 kOhm. Its source sits at 0.70 V to 0.76 V at
        ss_cold, body effect and the cold threshold lift VT to about 0.78 V, and the gate
