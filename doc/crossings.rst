@@ -193,86 +193,87 @@ corners are closed.
 Integrator tail
 ---------------
 
-The integrator's PMOS tail (1 um by 5.5 um, 0.24 uA) sits 36 mV out of saturation at ff_cold
-(Design notes, Offset loop). Its VDS is vdd less the pair's common source, which sits a VSG
-above the buffer output, the integrator's input common mode. Low resistors raise the buffer
-output through the smaller drop across the equalizer loads, and cold raises the pair's VSG.
+The integrator's PMOS tail takes its VDS from vdd less the pair's common source, which sits a
+VSG above the buffer output, the integrator's input common mode. Low resistors raise the
+buffer output through the smaller drop across the equalizer loads, and cold raises the pair's
+VSG. In the run of commit e68c3ca the tail (1 um by 5.5 um) shared the 0.16 V VDSAT of its
+20 uA diode. Its worst sample was 62 mV out of saturation at ff_cold and 2 mV out at
+ss_cold_rclow, and ff_cold_rchigh kept only 1 mV. The tables at the end still show those
+figures.
+
+The integrator was then revised (Design notes, Offset loop). Its diode runs in weak
+inversion, so the tail's VDSAT is 0.07 V to 0.09 V, and narrow fingers take 0.15 V off the
+pair's VSG. The table below gives the tail's VDS less VDSAT after the revision. The nominal
+figures come from the ac bench and the worst of 30 samples from the offset bench, and both
+are the same at 0 and 50 uA. The integrator bench (dcoc_int_loop) now takes its common mode
+from the bias block, the core and the output buffer at zero light, so it reads what the chain
+reads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 16 16 16 16
+   :widths: 22 14 16 16 16
 
    * - Corner
      - Buffer output
-     - Chain, iavg 0
-     - Chain, iavg 50 uA
+     - Chain, nominal
      - Chain, worst of 30
      - Integrator bench
-   * - ss_cold
-     - 0.317 V
-     - 0.124 V
-     - 0.124 V
-     - 0.088 V
-     - 0.039 V
-   * - ff_hot_rclow
-     - 0.543 V
-     - 0.128 V
-     - 0.128 V
-     - 0.104 V
-     - 0.270 V
-   * - ff_hot_rchigh
-     - 0.434 V
-     - 0.237 V
-     - 0.237 V
-     - 0.206 V
-     - 0.270 V
-   * - ss_hot_rclow
-     - 0.437 V
-     - 0.208 V
-     - 0.208 V
-     - 0.186 V
-     - 0.245 V
-   * - ss_cold_rclow
-     - 0.417 V
-     - 0.025 V
-     - 0.025 V
-     - -0.002 V
-     - 0.039 V
-   * - ff_cold_rchigh
-     - 0.425 V
-     - 0.038 V
-     - 0.038 V
-     - 0.001 V
-     - 0.061 V
-   * - ff_cold (locked)
-     - 0.684 V
-     - -0.036 V
-     - -0.036 V
-     - -0.062 V
-     - 0.240 V
    * - tt (locked)
-     - 0.498 V
-     - 0.154 V
-     - 0.154 V
-     - 0.120 V (300 samples)
-     - not run
+     - 0.499 V
+     - 0.423 V
+     - 0.390 V
+     - 0.424 V
+   * - ss_hot (locked)
+     - 0.337 V
+     - 0.594 V
+     - 0.564 V
+     - 0.598 V
+   * - ff_cold (locked)
+     - 0.682 V
+     - 0.201 V
+     - 0.167 V
+     - 0.199 V
+   * - ss_cold (locked)
+     - 0.321 V
+     - 0.363 V
+     - 0.324 V
+     - 0.367 V
+   * - ff_hot_rclow
+     - 0.542 V
+     - 0.411 V
+     - 0.384 V
+     - 0.410 V
+   * - ff_hot_rchigh
+     - 0.432 V
+     - 0.520 V
+     - 0.487 V
+     - 0.519 V
+   * - ss_hot_rclow
+     - 0.440 V
+     - 0.492 V
+     - 0.466 V
+     - 0.495 V
+   * - ss_cold_rclow
+     - 0.421 V
+     - 0.264 V
+     - 0.233 V
+     - 0.267 V
+   * - ff_cold_rchigh
+     - 0.423 V
+     - 0.280 V
+     - 0.238 V
+     - 0.278 V
 
-The worst sample is sample 2 at every corner. The ff_cold and tt rows come from hand runs of
-the crossings configuration on the cells and benches of commit e68c3ca (ac, offset and
-dcoc_int_loop with ``--corner ff_cold``, ac with ``--corner tt``), and from the 300-sample run
-below.
+ff_cold stays the worst place, with 0.167 V in the sample whose buffer output is highest
+(0.713 V). Every corner keeps at least 50 mV in every sample. At the five crossings the loop
+keeps at least 77.97 degrees of phase margin and a cutoff of at most 126.5 kHz, and the
+offset stays within -4.53 mV to 4.51 mV.
 
-Two cold crossings join ff_cold. At ss_cold_rclow the worst sample is 2 mV out of
-saturation, and at ff_cold_rchigh it keeps 1 mV. The hot crossings keep 0.10 V or more.
-ff_cold stays the worst place, with -62 mV in its worst sample. The loop rows hold at all of
-them.
-
-The integrator's own bench (dcoc_int_loop) holds the input common mode at 0.4 V, so it reads
-0.24 V at ff_cold, where the chain reads -0.036 V. Its tail margin should be read at the
-buffer output level of the corner, as the sink bench already takes the TIA input level from
-process_skew. No small mend of the cell was found. A lower buffer output would take the
-buffer sink headroom that ss_hot needs (Design notes, Offset loop), so the fix belongs to
-the integrator's next revision, which must clear ff_cold and ss_cold_rclow.
+The chain benches of the crossings configuration simulate the schematic core, in which the
+operating-point include cannot find the core's labelled tail nets, so their ac and offset
+runs are void. The chain figures above were run with the crossing corners added to the
+sign-off configuration, which simulates the extracted core as the locked rows do. The
+integrator bench figures come from the block configuration and the crossings configuration.
 
 Offset over 300 samples
 -----------------------

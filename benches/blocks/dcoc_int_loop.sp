@@ -1,27 +1,34 @@
 coral-rx offset integrator alone, input offset, Gm and stability in a closed loop
+.include benches/include/trim.sp
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
 vsupint vddint 0 {vdd}
-iint ib 0 20u
-rint ib 0 10meg
-isnk vdd ibsnk 20u
-rsnk vdd ibsnk 10meg
+iref vdd ibias 20u
+rref vdd ibias 10meg
+xbias ibias ib_tia ib_eq ib_buf ibsnk ib vdd 0 bias
+
+* INPUT COMMON MODE
+* The core and the output buffer at zero light set the common mode to the buffer output level
+* of the corner, which is where the integrator's tail has the least room. The TIA inputs carry
+* no sink current here, which moves the TIA's own levels but not the buffer outputs.
+xcore iin_core inn_core dret tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd 0 coral_core
+xbuf ep en bufp bufn ib_buf vdd 0 outbuf
+rmidp bufp mid 1meg
+rmidn bufn mid 1meg
+ecm cm 0 mid 0 1
 
 * FEEDBACK
 * An ideal amplifier of gain -beta closes the loop from vc back to outp around the level
 * vset, which stands in for the sink, TIA, equalizer and buffer. Its input draws no current,
 * so the voltage injected ahead of it gives the exact loop gain.
-.param cm = 0.4
 .param beta = 1
 .param vset = 1.0
-vcm cm 0 {cm}
 vset set 0 {vset}
 vinject sense vc dc 0 ac 1
 efeedback dp cm sense set {-beta}
-vinn dn 0 {cm}
 rsrcp dp outp 100
-rsrcn dn outn 100
+rsrcn cm outn 100
 cloadp outp 0 150f
 cloadn outn 0 150f
 
@@ -47,6 +54,8 @@ set num_threads=1
 op
 let input_offset_mv = 1000*(v(outp) - v(outn))
 echo "input_offset_mv = $&input_offset_mv"
+let input_cm_v = v(cm)
+echo "input_cm_v = $&input_cm_v"
 let vc_v = v(vc)
 echo "vc_v = $&vc_v"
 let miller_shift_mv = 1000*(v(xdut.mil) - v(xdut.dio))
