@@ -63,10 +63,10 @@ doc/coral_core_layout.png: $(GDS) layout/plot.py
 
 # CROSSINGS AND LONG RUNS
 # Outside CI. Each writes its table under build/crossings and exits 1 on a missed or void figure.
-crossings: venv
+crossings: venv layout
 	SIGNOFF=$(SIGNOFF) python -m coralrx.crossings crossings
 
-offset-300: venv
+offset-300: venv layout
 	SIGNOFF=$(SIGNOFF) python -m coralrx.crossings offset --samples 300
 
 # SIGN-OFF AND TESTS

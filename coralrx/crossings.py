@@ -13,11 +13,13 @@ from pathlib import Path
 from coralrx import MeasurementError
 
 CONFIG = Path("benches/crossings/crossings.toml")
+EXTRACTED_CONFIG = Path("benches/crossings/chain.toml")
 CHAIN_CONFIG = Path("signoff/coral_rx.toml")
 OUT = Path("build/crossings")
 CORNERS = ["ss_cold", "ff_hot_rclow", "ff_hot_rchigh", "ss_hot_rclow", "ss_cold_rclow", "ff_cold_rchigh"]
 BENCHES = ["core_ac", "tia_dummy", "dcoc_int_dc", "dcoc_int_loop", "dcoc_sink_dc", "ac", "dcoc_loop",
            "offset"]
+EXTRACTED_BENCHES = {"ac", "dcoc_loop", "offset"}
 OFFSET_SAMPLES = 300
 OFFSET_LIMIT_MV = 8.0
 VC_MARGIN_V = 0.15
@@ -339,6 +341,11 @@ def simulate(config, bench, corner, out, extra=()):
     Path(f"{out}.log").write_text(result.stdout + result.stderr)
 
 
+def config_of(bench):
+    """The chain benches run on the extracted core, the block benches on its schematic."""
+    return EXTRACTED_CONFIG if bench in EXTRACTED_BENCHES else CONFIG
+
+
 def run_crossings(corners, benches, simulating=True):
     OUT.mkdir(parents=True, exist_ok=True)
     rows = load_rows(CONFIG)
@@ -349,7 +356,7 @@ def run_crossings(corners, benches, simulating=True):
         for bench in benches:
             out = OUT / f"{corner}_{bench}"
             if simulating:
-                simulate(CONFIG, bench, corner, out)
+                simulate(config_of(bench), bench, corner, out)
             try:
                 values = read_values(out / "spec" / "values.csv")
             except CrossingError as error:
@@ -363,9 +370,11 @@ def run_crossings(corners, benches, simulating=True):
 def write_crossings(results, corners, benches):
     write_csv(OUT / "table.csv", results)
     commit = OUT / "crossings.commit"
-    made = (f"Made by ``make crossings`` (``signoff sim {CONFIG} BENCH --corner NAME -j {CORES}``) "
-            f"on commit {commit.read_text().strip() if commit.is_file() else 'unknown'}, "
-            f"schematic netlists.\n\n")
+    made = (f"Made by ``make crossings`` (``signoff sim CONFIG BENCH --corner NAME -j {CORES}``) "
+            f"on commit {commit.read_text().strip() if commit.is_file() else 'unknown'}. The block "
+            f"benches use {CONFIG}, with every block as schematic. The chain benches "
+            f"({', '.join(sorted(EXTRACTED_BENCHES))}) use {EXTRACTED_CONFIG}, with the extracted "
+            f"core and the other blocks as schematic.\n\n")
     (OUT / "table.rst").write_text(made + wide_tables(results, corners, benches))
     misses = [result for result in results if failed(result)]
     for result in misses:
