@@ -78,13 +78,22 @@ Offset loop
   sink's Gm is about 0.12 mS at 50 uA and 0.08 mS at zero light, against 0.37 mS for the
   steering pair. C_int of 1.24 pF gives 99 kHz at tt and 50 uA, and at most 141 kHz at
   ff_cold.
-
-- **Integrator tail 36 mV out of saturation at ff_cold (still open, within the rows).** The
-  buffer output, which is the integrator's input common mode, sits at 0.68 V at ff_cold
-  against 0.33 V at ss_hot, and the PMOS tail of 1 um by 5.5 um then has VDS 36 mV below its
-  VDSAT. Gm_int falls by about 15 %, and the loop still meets the cutoff and phase margin
-  rows there (130 kHz and 76.6 degrees in the CI run of commit 8115d78). A lower buffer
-  common mode would take the sink headroom that ss_hot needs.
+- **Integrator tail 36 mV out of saturation at ff_cold.** The buffer output, which is the
+  integrator's input common mode, sits at 0.68 V at ff_cold against 0.32 V at ss_cold. The
+  pair's common source sat a VSG of 1.09 V above it, and the tail of 1 um by 5.5 um shared the
+  0.16 V VDSAT of its 60 um by 2 um diode at 20 uA. The tail kept -36 mV nominal and -62 mV in
+  the worst of 30 samples, and Gm_int fell by about 15 %. The cold crossings were no better,
+  with -2 mV at ss_cold_rclow and +1 mV at ff_cold_rchigh in their worst samples. The diode is
+  now 240 um by 2 um, so it runs in weak inversion at 20 uA, and the tail (4 um by 3.5 um,
+  0.22 uA) and the load (60 um by 2 um, 5 uA) mirror it with a VDSAT of 0.07 V to 0.09 V. The
+  pair keeps its area as 32 fingers of 1 um by 2 um, whose lower threshold takes another
+  0.15 V off its VSG. The worst sample keeps 0.167 V at ff_cold and 0.233 V at ss_cold_rclow
+  (offset), the offset stays within -4.53 mV to 4.51 mV, and Gm_int is 1.8 uS to 2.4 uS
+  (dcoc_int_loop).
+- **The integrator bench read its tail at a fixed 0.4 V common mode.** It gave 0.24 V of
+  margin at ff_cold, where the chain gave -0.036 V. dcoc_int_loop now takes its common mode
+  from the bias block, the core and the output buffer at zero light, which come within 5 mV of
+  the chain's buffer output at every locked corner and crossing.
 
 First offset sink
 ~~~~~~~~~~~~~~~~~
@@ -105,27 +114,7 @@ above.
   In ``.noise`` the nfet_01v8 shows a noise factor of about 2 at L = 1 um to 4 um, so 110 nA
   needs gm_sink near 0.18 mS, which pushes vc at 50 uA out of range. Degenerating the pair
   by 2 kOhm lowered neither the noise nor the noise per unit of gm, and was removed. The
-<<<<<<< HEAD
   chain met the 400 nA row with this sink, which was then replaced.
-=======
-  chain meets the 400 nA row with this sink.
-- **Integrator tail 36 mV out of saturation at ff_cold.** The buffer output, which is the
-  integrator's input common mode, sits at 0.68 V at ff_cold against 0.32 V at ss_cold. The
-  pair's common source sat a VSG of 1.09 V above it, and the tail of 1 um by 5.5 um shared the
-  0.16 V VDSAT of its 60 um by 2 um diode at 20 uA. The tail kept -36 mV nominal and -62 mV in
-  the worst of 30 samples, and Gm_int fell by about 15 %. The cold crossings were no better,
-  with -2 mV at ss_cold_rclow and +1 mV at ff_cold_rchigh in their worst samples. The diode is
-  now 240 um by 2 um, so it runs in weak inversion at 20 uA, and the tail (4 um by 3.5 um,
-  0.22 uA) and the load (60 um by 2 um, 5 uA) mirror it with a VDSAT of 0.07 V to 0.09 V. The
-  pair keeps its area as 32 fingers of 1 um by 2 um, whose lower threshold takes another
-  0.15 V off its VSG. The worst sample keeps 0.167 V at ff_cold and 0.233 V at ss_cold_rclow
-  (offset), the offset stays within -4.53 mV to 4.51 mV, and Gm_int is 1.8 uS to 2.4 uS
-  (dcoc_int_loop).
-- **The integrator bench read its tail at a fixed 0.4 V common mode.** It gave 0.24 V of
-  margin at ff_cold, where the chain gave -0.036 V. dcoc_int_loop now takes its common mode
-  from the bias block, the core and the output buffer at zero light, which come within 5 mV of
-  the chain's buffer output at every locked corner and crossing.
->>>>>>> wip_sink
 - **The first sink noise bench read its own source resistors.** The sense node was a voltage
   node. The bench resistors are now noiseless and the noise is read across the drains.
 
