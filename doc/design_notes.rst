@@ -155,6 +155,12 @@ Layout
   sp takes the lower row with the link through track g, and the sn track is 1 um wide instead of
   1.4 um.
 
+- **Ce reads about 5 % high in the extraction (open, within every row).** The same Magic
+  effect puts about 21 fF between sp and sn over the top plate of Ce, so every extracted run
+  sees a slightly lower equalizer zero than the schematic. The rows hold with it (chain
+  configuration, every corner), and the trim code was left as it is. Drawing Ce like the
+  dummy MIM, with a corner contact strip, would remove most of it.
+
 Capacitances are read from the capacitors of the netlist that ``signoff extract`` writes,
 summed for each pair of nets. Total wiring capacitance went from 863 fF to 839 fF and the
 area from 12767 um2 to 12703 um2. tp and tn were within 10 % before and were left alone. ep

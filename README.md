@@ -117,7 +117,8 @@ are pending the run ends `SIGNOFF OPEN`.
 
 coral_core (the TIA and the equalizer) is drawn by layout/coral_core.tcl with Magic's device
 generators for sky130A and wired by hand. The build writes build/layout/coral_core.gds, which
-is never committed.
+is never committed. Every bench of signoff/coral_rx.toml simulates the core from its
+capacitance-only extraction, with the other blocks as schematic.
 
 ![coral_core](doc/coral_core_layout.png)
 
@@ -127,10 +128,11 @@ is never committed.
   the kit's poly resistor comes in fixed widths and a split in series would add a second head
   resistance. The schematic sizes follow the strips (RL 5.70 um by 6.78 um, RF 1.38 um by
   10.94 um), which keeps 450 Ohm and 2.8 kOhm.
-- iin and inn run as equal parallel tracks from the pair to the left edge, where iin leaves the
-  block and the dummy photodiode (0.3 pF MIM and 2 kOhm) hangs off inn. The dummy's own
-  connection still adds capacitance on inn (22.1 fF to vss in the extraction, against 7.3 fF
-  on iin).
+- iin and inn run as equal parallel tracks from the pair to the left edge. The dummy
+  photodiode (0.3 pF MIM and 2 kOhm) sits just below the inn track, and its MIM is drawn in
+  the script with one corner strip of top-plate contacts, because Magic counts metal 4 over
+  a fully contacted plate as capacitance to vss. The extraction gives 6.8 fF to vss on iin and
+  6.3 fF on inn.
 - tp, tn, sp and sn are 1 um to 1.4 um metal 3 tracks next to the devices that they join.
 
 `signoff run signoff/coral_core.toml` checks DRC (KLayout deck and Magic's full rules), LVS and
