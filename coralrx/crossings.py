@@ -23,8 +23,8 @@ EXTRACTED_BENCHES = {"ac", "dcoc_loop", "offset"}
 OFFSET_SAMPLES = 300
 OFFSET_LIMIT_MV = 8.0
 VC_MARGIN_V = 0.15
-SAMPLE_FIGURES = ["offset_mv", "vc_margin_low_v", "vc_margin_high_v", "tia_tail_margin_v",
-                  "eq_tail_margin_v", "buf_sink_margin_v", "sink_tail_margin_v", "int_tail_margin_v"]
+SAMPLE_FIGURES = ["offset_mv", "vc_margin_low_v", "vc_margin_high_v", "buf_sink_margin_v",
+                  "sink_margin_v", "reserve_margin_v", "int_tail_margin_v"]
 CORES = "2"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
