@@ -37,6 +37,33 @@ Output buffer
   the followers at gm/ID 10. The sinks now run at gm/ID 12 with 140 um and the followers
   at 46 um, which gives 0.169 V at ss_hot (ac bench). The output common mode rises to
   0.68 V at ff_cold, which the integrator's input stage must accept.
+- **Buffer noise of 33.5 nA of the chain's 252.1 nA at ss_hot, 50 uA** (chain noise bench,
+  drawn core from its extraction). Each follower gave 17.8 nA and each sink 15.7 nA. A
+  sink's current noise reaches the output divided by the follower's gm, so both parts fall
+  with a larger follower gm, and the sink's part also falls with a lower sink gm. Doubling
+  the follower width alone gave 27.6 nA, and so did 1.5 times the current at the old
+  densities. The buffer now runs at 1.2 mA a side, with followers of 138 um (gm/ID 14) and
+  sinks of 210 um by 1 um on a 1:60 mirror, which gives 22.0 nA. The chain reads 245.8 nA
+  at ss_hot, 50 uA, its worst corner (Bias has the rest of this change). The cost is
+  0.8 mA more from the supply (12.27 mW at tt, power bench) and a buffer output 40 mV to
+  50 mV higher. That leaves the integrator tail 0.128 V in the worst of 30 samples at
+  ff_cold instead of 0.167 V, and the buffer sinks 0.131 V in the worst sample at ss_hot
+  (offset bench). The least bandwidth is 1170 MHz at ss_hot (ac bench).
+
+Bias
+----
+
+- **Bias noise of 17.2 nA at ss_hot and 18.5 nA at ff_cold, 50 uA, against 5.4 nA at tt**
+  (chain noise bench, drawn core). Almost all of it came through the TIA tail, which mirrors
+  ib_tia 1:120, from xmnp (10.8 nA), xmref (9.8 nA), xmpref (5.9 nA) and xmptia (6.3 nA).
+  The other branches gave under 0.3 nA each, and the reserve's mirror on inn only 0.24 nA,
+  because its gate filter sits at 0.4 MHz. A current into ib_tia reaches the output with
+  3170 Ohm at 1 MHz at ss_hot against 353 Ohm at tt. The tail's noise is common mode, and it
+  turns differential through an input asymmetry that is much larger away from tt (at 1 MHz
+  and ss_hot, iin and inn reach the output with 3920 Ohm and 4340 Ohm, at tt with 3450 Ohm
+  and 3490 Ohm). The NMOS and PMOS gate lines of the bias block now each pass through
+  200 kOhm to 2 pF, which leaves xmptia and xmnint, 7.5 nA at ss_hot. The filters change no
+  DC level, and the offset stays within -4.75 mV to 5.21 mV at every corner (offset bench).
 
 Offset loop
 -----------
