@@ -421,7 +421,7 @@ def run_offset(samples, simulating=True):
                        + [f"at least {floor:g}"])
         met = met and all(figures[name]["least"] >= floor for figures in summary.values())
     columns = [f"Least at iavg {iavg:g} (V)" for iavg in summary]
-    text = (f"Made by ``make offset-300`` (``{command}``) on commit {commit}, schematic netlists.\n\n"
+    text = (f"Made by ``make offset-300`` (``{command}``) on commit {commit}, with the extracted core and the other blocks as schematic.\n\n"
             + rst_table(["iavg (A)", "Samples", "Mean (mV)", "Sigma (mV)", "Mean-3 sigma (mV)",
                          "Mean+3 sigma (mV)", "\\|mean\\|+3 sigma (mV)", "Margin to 8 mV"], offsets)
             + "\n\n" + rst_table(["Figure"] + columns + ["Limit"], margins) + "\n")
