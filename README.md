@@ -27,46 +27,48 @@ current. Every bias current is mirrored from ibias.
 
 ## Results
 
-Figures from `signoff sim` of each bench on the schematic netlists (every block as
-transistors, estimated wire loads on the core's nets), at the locked corners tt, ss_hot,
-ff_cold and ss_cold and at 0 and 50 uA of average photocurrent. The offset row uses 30
-fixed-seed mismatch samples. These rows still simulate the schematic of coral_core; the
-drawn core has rows of its own (see Layout).
+Figures from `signoff run signoff/coral_rx.toml` in the CI run (`bash .ci/run` on a clean
+clone) of commit 25d0149, read from its `build/signoff/coral_rx/spec/table.md`. Every bench
+simulates coral_core from its capacitance-only extraction and the other four blocks (bias,
+outbuf, dcoc_int, dcoc_sink) as schematic, with estimated wire loads. The tool's table marks
+these rows "met on the schematic" because those four blocks are schematic; each run's
+cells.spice holds the extracted core. The corners are the locked tt, ss_hot, ff_cold and
+ss_cold, at 0 and 50 uA of average photocurrent. The offset rows use 30 fixed-seed mismatch
+samples.
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
-| Midband transimpedance | at least 62 dBOhm | 69.3 dBOhm | ff_cold, 50 uA | 69.3 to 71.8 | schematic |
-| -3 dB bandwidth | at least 800 MHz | 1258 MHz | tt, 0 uA | 1258 to 1461 | schematic |
-| Peaking above midband | at most 2 dB | 0.14 dB | ss_hot, 50 uA | 0 to 0.14 | schematic |
-| Input-referred noise, 1 MHz to 1 GHz | at most 400 nA | 247 nA | ss_hot, 50 uA | 199 to 247 | schematic |
-| Eye opening, PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA | at least 70 % | 95.6 % | ff_cold | 95.6 to 99.9 | schematic |
-| Output offset, mean and 3 sigma of 30 samples | within 8 mV | -6.0 mV | tt, 0 uA | -6.0 to 5.3 | schematic |
-| Low-frequency cutoff | at most 300 kHz | 141 kHz | ff_cold, 50 uA | 50 to 141 | schematic |
-| Offset-loop phase margin | at least 55 deg | 76.4 deg | ss_cold, 50 uA | 76.4 to 84.1 | schematic |
-| Power at tt, 1.8 V, 27 C | at most 15 mW | 11.03 mW | tt | | schematic |
-| Bit errors on PRBS7 | 0 | 0 | ss_hot and ff_cold | | schematic |
-| TIA's own peaking | at most 1 dB | 0.05 dB | ss_hot, 50 uA | 0 to 0.05 | schematic |
-| Noise, stretch | at most 300 nA | 247 nA | ss_hot, 50 uA | | schematic, met |
-| Bandwidth, stretch | at least 1000 MHz | 1258 MHz | tt, 0 uA | | schematic, met |
-| Offset at every corner, 30 samples each (project row) | within 8 mV | -6.1 mV | ss_hot, 0 uA | -6.1 to 5.4 | schematic |
-| vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.35 V | ss_hot, 0 uA | 0.35 to 0.43 | schematic |
-| vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.17 V | ss_cold, 50 uA | 0.17 to 0.30 | schematic |
+| Midband transimpedance | at least 62 dBOhm | 69.4 dBOhm | ff_cold, 50 uA | 69.4 to 71.7 | extracted core |
+| -3 dB bandwidth | at least 800 MHz | 1170 MHz | ss_hot, 0 uA | 1170 to 1326 | extracted core |
+| Peaking above midband | at most 2 dB | 0.17 dB | ss_cold, 50 uA | 0 to 0.17 | extracted core |
+| Input-referred noise, 1 MHz to 1 GHz | at most 400 nA | 246 nA | ss_hot, 50 uA | 197 to 246 | extracted core |
+| Eye opening, PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA | at least 70 % | 96.0 % | ff_cold | 96.0 to 99.9 | extracted core |
+| Output offset, mean and 3 sigma of 30 samples | within 8 mV | 5.2 mV | tt, 50 uA | -4.7 to 5.2 | extracted core, mismatch in the schematic blocks |
+| Low-frequency cutoff | at most 300 kHz | 137 kHz | ff_cold, 50 uA | 52 to 137 | extracted core |
+| Offset-loop phase margin | at least 55 deg | 77.9 deg | ss_cold, 50 uA | 77.9 to 84.1 | extracted core |
+| Power at tt, 1.8 V, 27 C | at most 15 mW | 12.27 mW | tt | | extracted core |
+| Bit errors on PRBS7 | 0 | 0 | every corner | | extracted core |
+| TIA's own peaking | at most 1 dB | 0.05 dB | ss_hot, 50 uA | 0 to 0.05 | extracted core |
+| Noise, stretch | at most 300 nA | 246 nA | ss_hot, 50 uA | | extracted core, met |
+| Bandwidth, stretch | at least 1000 MHz | 1170 MHz | ss_hot, 0 uA | | extracted core, met |
+| Offset at every corner, 30 samples each (project row) | within 8 mV | 5.2 mV | ff_cold, 50 uA | -4.8 to 5.2 | extracted core |
+| vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.35 V | ss_hot, 0 uA | 0.35 to 0.92 | extracted core |
+| vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.18 V | ss_cold, 50 uA | 0.18 to 0.75 | extracted core |
 
-The eye and bit-error rows were run at ss_hot and ff_cold, and power at tt. The figures
-were read from each run's `spec/values.csv` after the offset sinks were redesigned. A CI
-run (`bash .ci/run` on a clean clone) has not been repeated since then. The model row and
-the five rows of the trim logic are not measured yet, because neither part is built.
+The model row and the five rows of the trim logic are not measured yet, because neither
+part is built. The crossings of process against passives and the 300-sample offset run at
+tt (|mean| + 3 sigma of 4.44 mV) are recorded in the note Crossing corners in doc/.
 
 ### Design targets
 
 These targets are tighter than the rows and gate nothing. Both are read from the noise
-bench's split by block, where the sink group holds the iin sink, the reserve and their
-bias and gate filters.
+bench's split by block in the same CI run, where the sink group holds the iin sink, the
+reserve and their gate filters.
 
 | Target | Limit | Worst | Where |
 |---|---|---|---|
-| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 64 nA | ss_hot, 50 uA |
-| Whole chain, input-referred, worst corner | at most 250 nA | 247 nA | ss_hot, 50 uA |
+| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 63.5 nA | ss_hot, 50 uA |
+| Whole chain, input-referred, worst corner | at most 250 nA | 245.8 nA | ss_hot, 50 uA |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
@@ -142,11 +144,12 @@ stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| TIA's own peaking | at most 1 dB | 0.053 dB | ss_hot, 50 uA | 0 to 0.053 | extracted |
+| TIA's own peaking | at most 1 dB | 0.047 dB | ss_hot, 50 uA | 0 to 0.047 | extracted |
 | Transimpedance at tp and tn, 10 MHz | at least 62 dBOhm | 64.3 dBOhm | ff_cold, 50 uA | 64.3 to 66.4 | extracted |
-| -3 dB bandwidth at the buffer outputs | at least 800 MHz | 1268 MHz | ss_hot, 0 uA | 1268 to 1389 | extracted |
+| -3 dB bandwidth at the buffer outputs | at least 800 MHz | 1171 MHz | ss_hot, 0 uA | 1171 to 1261 | extracted |
 
-The area is 12767 um2 and the extracted wiring adds 863 fF over all nets.
+These figures come from `signoff run signoff/coral_core.toml` in the same CI run, which ends
+SIGNOFF PASS. The area is 12703 um2, and the extracted wiring adds 839 fF over all nets.
 
 ## Layout of the repository
 
