@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures come from
-schematic simulations of the named bench at the named corner, run through
-``signoff sim``.
+simulations of the named bench at the named corner, run through ``signoff sim``. Block
+benches simulate every block as schematic. Chain benches simulated the schematic core until
+the core was drawn, and its extraction after that, with the other blocks as schematic. Each
+entry from after that point says so.
 
 TIA and equalizer
 -----------------
@@ -115,7 +117,7 @@ Offset loop
   0.22 uA) and the load (60 um by 2 um, 5 uA) mirror it with a VDSAT of 0.07 V to 0.09 V. The
   pair keeps its area as 32 fingers of 1 um by 2 um, whose lower threshold takes another
   0.15 V off its VSG. The worst sample keeps 0.167 V at ff_cold and 0.233 V at ss_cold_rclow
-  (offset), the offset stays within -4.53 mV to 4.51 mV, and Gm_int is 1.8 uS to 2.4 uS
+  (offset bench, drawn core from its extraction), the offset stays within -4.53 mV to 4.51 mV, and Gm_int is 1.8 uS to 2.4 uS
   (dcoc_int_loop).
 - **The integrator bench read its tail at a fixed 0.4 V common mode.** It gave 0.24 V of
   margin at ff_cold, where the chain gave -0.036 V. dcoc_int_loop now takes its common mode
