@@ -12,7 +12,7 @@ GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot crossings offset-300 clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 clean
 
 all: sim
 
@@ -60,6 +60,16 @@ plot: doc/coral_core_layout.png
 
 doc/coral_core_layout.png: $(GDS) layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) --out $@
+
+# DATASHEET PLOTS
+# Outside CI. The offset histogram reads the runs of make offset-300.
+ALL_CORNERS := tt,ss_hot,ff_cold,ss_cold
+
+plots: venv layout plot
+	python -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
+	$(SIGNOFF) sim $(CONFIG) ac noise --corner $(ALL_CORNERS) --at iavg=0 -j 4 --out build/plots/small_signal > build/plots.log
+	$(SIGNOFF) sim $(CONFIG) eye --corner $(ALL_CORNERS) -j 4 --out build/plots/eye >> build/plots.log
+	python -m coralrx.plots --small-signal build/plots/small_signal --eye build/plots/eye --offset build/crossings/offset_300/spec/offset --out doc
 
 # CROSSINGS AND LONG RUNS
 # Outside CI. Each writes its table under build/crossings and exits 1 on a missed or void figure.

@@ -12,6 +12,9 @@ set num_threads=1
 ac dec 40 1k 10g
 let zt_chain = db(v(outp) - v(outn))
 let zt_tia = db(v(xdut.xopen.tp) - v(xdut.xopen.tn))
+set wr_singlescale
+set wr_vecnames
+wrdata zt.txt zt_chain zt_tia
 
 * MIDBAND AND PEAKING
 meas ac mid_10meg find zt_chain at=10meg

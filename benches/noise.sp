@@ -18,6 +18,10 @@ echo "zt_dbohm = $&zt_dbohm"
 * The summary argument makes ngspice keep every device's integrated noise, which
 * coralrx.noise_split groups by block.
 noise v(outp,outn) ipd dec 40 1meg 1g 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum inoise_spectrum
 setplot noise2
 let onoise_uv = 1e6*onoise_total
 let irn_na = 1e9*onoise_total/ac1.zt_mid
