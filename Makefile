@@ -12,7 +12,7 @@ GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot crossings offset-300 clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot crossings offset-300 logic flow clean
 
 all: sim
 
@@ -60,6 +60,13 @@ plot: doc/coral_core_layout.png
 
 doc/coral_core_layout.png: $(GDS) layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $(GDS) --out $@
+
+# TRIM REGISTER
+logic:
+	bash benches/logic/run.sh
+
+flow:
+	bash flow/run.sh
 
 # CROSSINGS AND LONG RUNS
 # Outside CI. Each writes its table under build/crossings and exits 1 on a missed or void figure.

@@ -55,8 +55,9 @@ samples.
 | vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.35 V | ss_hot, 0 uA | 0.35 to 0.92 | extracted core |
 | vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.18 V | ss_cold, 50 uA | 0.18 to 0.75 | extracted core |
 
-The model row and the five rows of the trim logic are not measured yet, because neither
-part is built. The crossings of process against passives and the 300-sample offset run at
+The model row is not measured yet, because the model is not built. The five rows of the
+trim register have been measured in single bench runs but not yet in a CI run, and their
+figures are given under Trim register below. The crossings of process against passives and the 300-sample offset run at
 tt (|mean| + 3 sigma of 4.44 mV) are recorded in the note Crossing corners in doc/.
 
 ### Design targets
@@ -106,7 +107,9 @@ at one corner (`CORNER=ss_hot`). Two longer runs stay outside CI. `make crossing
 block benches and the chain's ac, dcoc_loop and offset benches at the crossing corners, and
 `make offset-300` runs the offset bench at tt with 300 mismatch samples. Both write their
 tables under `build/crossings/`, and the note Crossing corners in doc/ records the figures.
-`make plot` redraws doc/coral_core_layout.png from the GDS.
+`make plot` redraws doc/coral_core_layout.png from the GDS. `make logic` runs the trim
+register's two Icarus testbenches, and `make flow` takes the register through the stock
+OpenROAD flow and prints its slack and router violations.
 
 ## Sign-off
 
@@ -151,14 +154,75 @@ stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0
 These figures come from `signoff run signoff/coral_core.toml` in the same CI run, which ends
 SIGNOFF PASS. The area is 12703 um2, and the extracted wiring adds 839 fF over all nets.
 
+## Trim register
+
+The trim pins are driven by coral_rx_ctrl, a 4-bit serial shift register followed by a 4-bit
+output register, both clocked by sclk. A word is shifted in with load low and moved to the
+outputs by a load strobe, so re and ce never change while a word is shifted. Both registers
+are reset asynchronously to the typical code (re = 10, ce = 10), which is held in the
+parameter RESET_CODE.
+
+| Port | Direction | Description |
+|---|---|---|
+| sclk | input | serial clock, rising edge active, 50 MHz in the flow's constraints |
+| rst_n | input | asynchronous reset to the typical code, active low |
+| sdi | input | serial data, re1 first |
+| load | input | load strobe, sampled on the rising edge of sclk |
+| sdo | output | last stage of the shift register, for the sdi of the next register in a chain |
+| re[1:0], ce[1:0] | output | trim code of Re and Ce |
+
+A code is loaded as follows:
+
+1. With load low, shift in re1, re0, ce1 and ce0, one bit on each rising edge of sclk. Only the
+   last four bits shifted before the strobe are kept.
+2. Hold load high over one rising edge. The output register takes the word, and the shift
+   register holds it instead of shifting.
+3. Return load low. The next word can follow on the next edge.
+
+In a chain of registers, the word for the register farthest from the source is shifted in
+first, and one strobe loads every register. An edge of sclk with load low moves only the
+shift register, so a clock left running never disturbs the code.
+
+The register is static while the receiver runs, so the chain's benches leave it out and drive
+re1, re0, ce1 and ce0 from sources through 1 kOhm with the code of the corner's process.
+
+We verify the register with two Icarus testbenches and the stock sky130hd flow:
+
+- The self-checking testbench runs two registers in a chain against a reference model and
+  checks every output after each clock edge (137 steps). It loads all 16 codes, words back to
+  back, and words after a reset between words, in the middle of a shift and on a strobe edge.
+- The reset testbench asserts reset with every input unknown, then toggles sclk, sdi and load
+  through 0, 1, x and z from a fixed seed, and counts every output bit that is x or z.
+- The flow script synthesises, places and routes the register with the slow
+  (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a hold repair margin of
+  0.1 ns, and sclk at 50 MHz with 4 ns of input and output delay and 0.2 ns of uncertainty.
+  OpenSTA then times the routed design from its OpenRCX extraction with a derate of 0.95
+  early and 1.05 late on cells and nets. The flow stops after detailed routing, and the
+  register gets no LVS run, because the flow's own LVS step fails as installed.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Self-checking testbench, failures | 0 | 0 | Icarus |
+| Reset test, unknown outputs | 0 | 0 | Icarus |
+| Worst setup slack | at least 0 ns | 13.567 ns | slow corner, sdo output path |
+| Worst hold slack | at least 0 ns | 0.112 ns | fast corner, output register |
+| Router DRC violations | 0 | 0 | routed design |
+
+These figures come from `signoff sim` of the benches logic and flow. The routed register holds
+27 cells (8 flip-flops, 8 multiplexers, 8 port buffers and 3 clock buffers) on a 60 um by
+60 um die, and the flow takes about two minutes. The planted fault ctrl_reset_re0 sets re0 in
+the reset code, and the self-checking testbench then reports 72 failures.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top levels in cells/coral_rx.spice |
 | layout/ | the script that draws coral_core, and the plot of its GDS |
-| benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, and the crossing corners in benches/crossings/ |
-| coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements |
+| benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, the crossing corners in benches/crossings/, and the trim register's testbenches in benches/logic/ |
+| rtl/ | the trim register |
+| flow/ | the trim register's script, settings and constraints for the stock OpenROAD flow |
+| coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements, and the reading of the flow's slack and router violations |
 | tests/ | tests of the measurements and of the operating-point guard; tests/cases/ holds generated inputs, tests/faults/ the planted faults |
 | tools/gmid/ | gm/ID table generator and lookup |
 | doc/ | design review, design notes and the record of the crossing corners |
