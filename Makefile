@@ -12,7 +12,7 @@ GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 logic flow clean
 
 all: sim
 
@@ -70,6 +70,13 @@ plots: venv layout plot
 	$(SIGNOFF) sim $(CONFIG) ac noise --corner $(ALL_CORNERS) --at iavg=0 -j 4 --out build/plots/small_signal > build/plots.log
 	$(SIGNOFF) sim $(CONFIG) eye --corner $(ALL_CORNERS) -j 4 --out build/plots/eye >> build/plots.log
 	python -m coralrx.plots --small-signal build/plots/small_signal --eye build/plots/eye --offset build/crossings/offset_300/spec/offset --out doc
+
+# TRIM REGISTER
+logic:
+	bash benches/logic/run.sh
+
+flow:
+	bash flow/run.sh
 
 # CROSSINGS AND LONG RUNS
 # Outside CI. Each writes its table under build/crossings and exits 1 on a missed or void figure.
