@@ -18,19 +18,21 @@ module coral_rx_ctrl #(
 
   // SHIFT STAGE
   // Shifting stops while load is high, so the strobe edge loads the word without moving it.
+  // The enables are written as selects so that an unknown load shows as unknown outputs in
+  // simulation, as the gates would, rather than being taken as low.
   always_ff @(posedge sclk or negedge rst_n) begin
     if (!rst_n)
       shift <= RESET_CODE;
-    else if (!load)
-      shift <= {shift[2:0], sdi};
+    else
+      shift <= load ? shift : {shift[2:0], sdi};
   end
 
   // OUTPUT STAGE
   always_ff @(posedge sclk or negedge rst_n) begin
     if (!rst_n)
       code <= RESET_CODE;
-    else if (load)
-      code <= shift;
+    else
+      code <= load ? shift : code;
   end
 
   assign sdo = shift[3];

@@ -69,6 +69,22 @@ module coral_rx_ctrl_tb;
     end
   endtask
 
+  // OUTPUT MONITOR
+  // The trim pins may move only under reset or within 2 ns of an sclk edge that saw load high.
+  // Checks after each edge alone would miss a latch or a strobe-clocked register.
+  time strobe_time = -1;
+
+  always @(posedge sclk)
+    if (load === 1'b1)
+      strobe_time = $time;
+
+  always @(re_first or ce_first or re_second or ce_second)
+    if ($time > 0 && rst_n === 1'b1 && !(strobe_time >= 0 && $time - strobe_time <= 2ns)) begin
+      $display("FAIL trim output moved at %0t outside a strobe edge: first %b %b, second %b %b",
+               $time, re_first, ce_first, re_second, ce_second);
+      failures++;
+    end
+
   // STIMULUS STEPS
   // Inputs change in the low half of the period and outputs are checked 1 ns after the edge.
   task automatic clock(logic data, logic strobe, string step);
@@ -129,6 +145,33 @@ module coral_rx_ctrl_tb;
     clock(1'b1, 1'b0, "extra leading bit");
     shift_word(4'b0001, "after two extra bits 0001");
     load_word("after two extra bits 0001, strobe");
+
+    // SHORT AND SHIFTED STROBES
+    // A load pulse inside the high phase covers no rising edge and must change nothing.
+    clock(1'b1, 1'b0, "short strobe, bit 3");
+    clock(1'b0, 1'b0, "short strobe, bit 2");
+    sdi = 1'b1;
+    #(HALF_PERIOD) sclk = 1'b1;
+    model_edge(1'b1, 1'b0);
+    #2ns load = 1'b1;
+    #4ns load = 1'b0;
+    #1ns check("short strobe in the high phase, mid-word");
+    #(HALF_PERIOD - 7ns) sclk = 1'b0;
+    clock(1'b0, 1'b0, "short strobe, bit 0");
+    load_word("short strobe, real strobe");
+
+    // Load raised in the high phase is taken at the next edge, and dropped just after it.
+    shift_word(4'b0011, "late strobe 0011");
+    #(HALF_PERIOD) sclk = 1'b1;
+    model_edge(sdi, 1'b0);
+    #5ns load = 1'b1;
+    #(HALF_PERIOD - 5ns) sclk = 1'b0;
+    #(HALF_PERIOD) sclk = 1'b1;
+    model_edge(sdi, 1'b1);
+    #0.5ns load = 1'b0;
+    #0.5ns check("late strobe, taken at the next edge");
+    #(HALF_PERIOD - 1ns) sclk = 1'b0;
+    clock(1'b0, 1'b0, "after late strobe, bit 3");
 
     // RESET BETWEEN WORDS
     shift_word(4'b0111, "before reset 0111");

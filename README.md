@@ -179,6 +179,10 @@ A code is loaded as follows:
    register holds it instead of shifting.
 3. Return load low. The next word can follow on the next edge.
 
+Reset is released with sclk stopped or with load high. Released at a clock edge with load
+low, it can leave any word in the shift register, although re and ce stay at the typical
+code.
+
 In a chain of registers, the word for the register farthest from the source is shifted in
 first, and one strobe loads every register. An edge of sclk with load low moves only the
 shift register, so a clock left running never disturbs the code.
@@ -189,13 +193,17 @@ re1, re0, ce1 and ce0 from sources through 1 kOhm with the code of the corner's 
 We verify the register with two Icarus testbenches and the stock sky130hd flow:
 
 - The self-checking testbench runs two registers in a chain against a reference model and
-  checks every output after each clock edge (137 steps). It loads all 16 codes, words back to
+  checks every output after each clock edge (148 steps). It loads all 16 codes, words back to
   back, and words after a reset between words, in the middle of a shift and on a strobe edge.
+  A monitor fails the run whenever re or ce moves other than under reset or within 2 ns of a
+  strobe edge, and a short load pulse between edges must change nothing.
 - The reset testbench asserts reset with every input unknown, then toggles sclk, sdi and load
   through 0, 1, x and z from a fixed seed, and counts every output bit that is x or z.
 - The flow script synthesises, places and routes the register with the slow
   (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a hold repair margin of
   0.1 ns, and sclk at 50 MHz with 4 ns of input and output delay and 0.2 ns of uncertainty.
+  sdi and load are also timed for hold at zero input delay, because the sdo of an upstream
+  register in a chain changes about 0.2 ns after the same edge.
   OpenSTA then times the routed design from its OpenRCX extraction with a derate of 0.95
   early and 1.05 late on cells and nets. The flow stops after detailed routing, and the
   register gets no LVS run, because the flow's own LVS step fails as installed.
@@ -204,13 +212,14 @@ We verify the register with two Icarus testbenches and the stock sky130hd flow:
 |---|---|---|---|
 | Self-checking testbench, failures | 0 | 0 | Icarus |
 | Reset test, unknown outputs | 0 | 0 | Icarus |
-| Worst setup slack | at least 0 ns | 13.567 ns | slow corner, sdo output path |
+| Worst setup slack | at least 0 ns | 11.929 ns | slow corner |
 | Worst hold slack | at least 0 ns | 0.112 ns | fast corner, output register |
 | Router DRC violations | 0 | 0 | routed design |
 
-These figures come from `signoff sim` of the benches logic and flow. The routed register holds
-27 cells (8 flip-flops, 8 multiplexers, 8 port buffers and 3 clock buffers) on a 60 um by
-60 um die, and the flow takes about two minutes. The planted fault ctrl_reset_re0 sets re0 in
+These figures come from `bash benches/logic/run.sh` and `bash flow/run.sh` (the commands of
+the benches logic and flow) on the present RTL and constraints. The routed register holds 30
+cells (8 flip-flops, 8 multiplexers, 11 buffers from port and hold repair and 3 clock
+buffers) on a 60 um by 60 um die, and the flow takes about two minutes. The planted fault ctrl_reset_re0 sets re0 in
 the reset code, and the self-checking testbench then reports 72 failures.
 
 ## Layout of the repository
