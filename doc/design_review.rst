@@ -6,7 +6,9 @@ locked limits. The reviewers worked concrete cases by hand arithmetic and the ki
 files and simulated nothing. Each fault below was folded into the plan before design
 started, and no limit was eased. A second reading of the plan and the specification added
 DR8. The offset sink was changed after the first design, and one more reading of the whole
-plan with that change added DR9 and DR10.
+plan with that change added DR9 and DR10. The trim register was read after its first
+design, with its testbenches and flow constraints, by a reviewer who had no part in it and
+who ran Icarus and OpenSTA on scratch copies. That reading added DR11 to DR14.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +106,38 @@ plan with that change added DR9 and DR10.
        1 GHz with the source capacitance, about 65 nA with the reserve.
      - sink-only noise to 1 GHz at both photocurrents in the sink's block bench; noise split
        of the chain at every corner and both iavg
+   * - DR11
+     - The self-checking testbench sampled re and ce only 1 ns after each clock edge, with
+       load changing only at falling edges. A transparent output latch, an output register
+       clocked by load, or a bypass that shows the shift register while load is high all
+       passed with no failures, and put a half-shifted word (re 01, ce 00) on the trim pins
+       for a 4 ns load pulse between edges.
+     - moderate
+     - A monitor in the testbench fails on any move of re or ce other than under reset or
+       within 2 ns of an edge that saw load high. New cases: a short load pulse inside the
+       high phase, and load raised in the high phase and dropped 0.5 ns after the edge.
+     - logic bench (row logic_bench). The load-clocked register and the bypass were run on
+       scratch copies and each now gives failures.
+   * - DR12
+     - One input delay of 4 ns set both minimum and maximum on sdi, so hold on the chain hop
+       from an upstream sdo (about 0.2 ns after the edge at the fast corner) was never
+       checked. With zero minimum delay the sdi path missed hold by 0.124 ns in the
+       reviewer's unrouted mapping.
+     - moderate
+     - sdi and load also get an input delay of 0 ns for hold, and the flow repairs it.
+     - flow bench (row logic_hold_slack): 0.112 ns at the fast corner after routing
+   * - DR13
+     - The RTL wrote its enables as if statements, so an unknown or floating load was taken
+       as low in simulation while the gates give unknown outputs.
+     - minor
+     - The enables are selects, so an unknown load gives unknown outputs in simulation too.
+     - logic and reset benches (rows logic_bench and logic_reset)
+   * - DR14
+     - rst_n is timed against sclk with a 4 ns input delay. Released at a clock edge with
+       load low, it can leave any of 16 words in the shift register. re and ce are safe,
+       because the output register's input equals its reset value.
+     - minor
+     - Reset is released with sclk stopped or with load high, as the README states. The
+       recovery and removal checks of OpenSTA stay on.
+     - none beyond the flow's recovery and removal checks; the release rule is a condition
+       of use
