@@ -4,6 +4,7 @@ CONFIG := signoff/coral_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := core_ac tia_dummy dcoc_int_dc dcoc_int_loop dcoc_sink_dc
 CORNER ?= tt
+SENSITIVITY_CORNERS := tt ss_hot ff_cold ss_cold
 VENV := build/venv
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -12,7 +13,7 @@ GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot crossings offset-300 clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot crossings offset-300 sensitivity clean
 
 all: sim
 
@@ -68,6 +69,14 @@ crossings: venv layout
 
 offset-300: venv layout
 	SIGNOFF=$(SIGNOFF) python -m coralrx.crossings offset --samples 300
+
+# Outside CI. The model bench at each locked corner, then the model's sensitivity from its
+# parameters, written to build/sensitivity/table.rst.
+sensitivity: venv layout
+	@for corner in $(SENSITIVITY_CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sensitivity/$$corner || exit 1; \
+	done
+	python -m model.sensitivity --runs build/sensitivity --corners $(SENSITIVITY_CORNERS)
 
 # SIGN-OFF AND TESTS
 check: pending signoff test
