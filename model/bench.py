@@ -17,6 +17,7 @@ from model.coral_rx import (CoralRx, ModelError, OffsetLoop, bandwidth_hz, ce_st
 ROOT = Path(__file__).resolve().parent.parent
 CE_CODES = ["00", "01", "10", "11"]
 OFFSET_INSTANCES = 100
+WIDE_BAND_HZ = (1e6, 20e9)
 CHAIN_FILE = "chain_ac.txt"
 NOISE_FILE = "chain_noise.txt"
 LOOP_FILE = "loop.txt"
@@ -92,6 +93,13 @@ wrdata @NOISE_FILE@ inoise_spectrum onoise_spectrum
 setplot noise2
 let chain_irn_na = 1e9*onoise_total/ac1.zt_mid
 echo "chain_irn_na = $&chain_irn_na"
+
+* NOISE OVER THE WHOLE BAND
+* The sensitivity estimate carries the fitted spectrum past 1 GHz, and this total checks it.
+noise v(outp,outn) ipd dec 20 1meg 20g
+setplot noise4
+let chain_irn_wide_na = 1e9*onoise_total/ac1.zt_mid
+echo "chain_irn_wide_na = $&chain_irn_wide_na"
 .endc
 .end
 """
@@ -210,10 +218,9 @@ rbottom@K@ outn@K@ return 1meg
 def fill(text, **values):
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in text.replace("$&", ""):
-        left = re.findall(r"@\w+@", text)
-        if left:
-            raise BenchError(f"deck template left unfilled: {left}")
+    left = re.findall(r"@\w+@", text)
+    if left:
+        raise BenchError(f"deck template left unfilled: {left}")
     return text
 
 
@@ -301,11 +308,12 @@ def offset_header(header):
 def simulate(folder, header, netlist):
     folder = Path(folder)
 
-    # whole chain, for the comparison, the operating point and the noise
+    # whole chain and its noise
     chain = run_deck(folder, "chain", deck_text(CHAIN_DECK, header, netlist))
     vc_hold = need(chain, "vc_v", "chain")
     common = need(chain, "buf_out_v", "chain")
     chain_irn_na = need(chain, "chain_irn_na", "chain")
+    chain_irn_wide_na = need(chain, "chain_irn_wide_na", "chain")
     chain_ac = read_columns(folder / CHAIN_FILE, 2)
     noise = read_columns(folder / NOISE_FILE, 2)
 
@@ -314,7 +322,7 @@ def simulate(folder, header, netlist):
     loop_record = loop_gain.read_record(folder / LOOP_FILE)
     loop_figures = loop_gain.margins(loop_record[0], loop_gain.loop_gain(*loop_record[1:]))
 
-    # core fixture at the four Ce codes
+    # core at the four Ce codes
     codes = "".join(fill(CORE_CODE, CODE=code, CE1=code[0], CE0=code[1], DC_CHECK=DC_CHECK)
                     for code in CE_CODES)
     run_deck(folder, "core", deck_text(CORE_DECK, header, netlist, VC_HOLD=f"{vc_hold:.6f}",
@@ -334,7 +342,8 @@ def simulate(folder, header, netlist):
                            for k in range(OFFSET_INSTANCES)])
 
     return {
-        "chain_figures": chain, "chain_ac": chain_ac, "chain_irn_na": chain_irn_na, "noise": noise,
+        "chain_figures": chain, "chain_ac": chain_ac, "chain_irn_na": chain_irn_na,
+        "chain_irn_wide_na": chain_irn_wide_na, "noise": noise,
         "loop": loop_figures, "core": core, "offsets_mv": offsets_mv,
     }
 
@@ -416,6 +425,8 @@ def figures_of(model, zeros, record):
         "offset_sigma_mv": model.offset_sigma_v * 1e3,
         "irn_na": model.input_noise_a() * 1e9,
         "chain_irn_na": record["chain_irn_na"],
+        "irn_wide_na": model.input_noise_a(WIDE_BAND_HZ) * 1e9,
+        "chain_irn_wide_na": record["chain_irn_wide_na"],
         "ce_step_min_pct": ce_step_min_pct([zeros[code] for code in CE_CODES]),
     }
 

@@ -158,7 +158,7 @@ def fit_noise(frequency, density, limits=NOISE_BAND_HZ):
     density = density.real
     if np.any(density <= 0):
         raise FitError("the noise density must be positive")
-    # Columns are scaled to unit norm, because they span some 40 decades in Hz.
+    # Columns are scaled to unit norm, because they span some 27 decades.
     terms = np.column_stack([np.ones_like(frequency), 1 / frequency, frequency ** 2])
     terms = terms / density[:, None]
     scale = np.linalg.norm(terms, axis=0)

@@ -12,8 +12,8 @@ from model.coral_rx import CoralRx, ModelError
 BIT_RATE = 1.25e9
 TARGET_BER = 1e-12
 RECORD_BITS = 1 << 20
-# The record starts from a mixed state. The usual all-ones seed is followed by some 10^6 bits
-# whose share of ones falls to 28 % over 2340 bits, which the offset loop turns into baseline
+# The record starts from a mixed state. In the first 10^6 bits after the usual all-ones seed,
+# the share of ones over 2340 bits falls to 28 %, which the offset loop turns into baseline
 # wander, and that stretch weighs far less in a whole period.
 RECORD_SEED = 0x1234567
 SAMPLES_PER_BIT = 8

@@ -166,6 +166,7 @@ def synthetic_record(equalizers):
     noise_frequency = np.logspace(6, 9, 121)
     return {
         "core": core, "code": "10", "loop": {"ugf_khz": 60.0}, "chain_irn_na": 200.0,
+        "chain_irn_wide_na": 300.0,
         "chain_ac": np.column_stack([chain_frequency, chain.real, chain.imag]),
         "noise": np.column_stack([noise_frequency, np.full(121, math.sqrt(5e-23)),
                                   np.ones(121)]),
