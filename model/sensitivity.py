@@ -231,9 +231,12 @@ def table(rows, commit):
               f"{row['counted_ber_at_1e-3']:.2e}"] for row in rows]
     widths = [max(len(text) for text in column) for column in zip(header, *lines)]
     rule = "  ".join("=" * width for width in widths)
+    def row(texts):
+        return "  ".join(text.ljust(width) for text, width in zip(texts, widths)).rstrip()
+
     out = [f"Model sensitivity, PRBS31 of {rows[0]['bits']} bits at 1.25 Gb/s, commit {commit}",
-           "", rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)), rule]
-    out += ["  ".join(text.ljust(width) for text, width in zip(line, widths)) for line in lines]
+           "", rule, row(header), rule]
+    out += [row(line) for line in lines]
     out.append(rule)
     return "\n".join(out) + "\n"
 
