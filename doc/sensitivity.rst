@@ -1,0 +1,129 @@
+Sensitivity estimate
+====================
+
+The sensitivity of coral-rx is a model figure. A bit error rate of 10^-12 can't be counted in
+any simulation, and ngspice has no periodic noise analysis and keeps its devices silent in
+transient, so we carry a long PRBS31 record through the Python model of the chain and take
+Gaussian statistics over the decision levels that the record produces. The model's
+parameters come from the model bench of signoff/coral_rx.toml, which fits them at each
+corner to simulations of the blocks (the extracted core with the bias block, the offset sinks
+and the output buffer as schematic) and checks the fitted chain against the transistor chain.
+
+Method
+------
+
+- The record is 2^20 bits of PRBS31 (x^31 + x^28 + 1) at 1.25 Gb/s, 8 samples a bit, as NRZ
+  photocurrent around its average. The offset loop removes the average, so the model's
+  response, high-pass corner included, is applied to the record in the frequency domain with
+  the record taken as periodic.
+- The noise is the fitted input-referred spectrum S0 + S1/f + S2 f^2, filtered by the model's
+  response and integrated from 1 kHz to 100 GHz at the output. The spectrum is fitted to the
+  chain's ``.noise`` from 1 MHz to 1 GHz, so past 1 GHz it is the S2 f^2 term carried on.
+  The model bench checks that extrapolation against the chain's own ``.noise`` from 1 MHz to
+  20 GHz (table below).
+- At each of the eight sampling phases we find the peak-to-peak photocurrent (the optical
+  modulation amplitude, as current) at which the mean over every bit of the Gaussian tail
+  beyond its own ISI-included level is 10^-12, and keep the best phase. For a clean eye this
+  is 2 x 7.03 x the input-referred sigma.
+- A second column moves the decision threshold by three sigma of the offset integrator's
+  input offset, which the loop leaves at the output, and keeps the worse sign.
+- A seeded Gaussian record with the same spectrum, filtered by the model, is added to the
+  levels at the amplitude for 10^-3, and the counted error rate checks the statistics.
+
+Results
+-------
+
+We ran ``make sensitivity`` on commit 4ad7b9e. It runs the model bench at the four locked
+corners, all at zero average photocurrent, and writes build/sensitivity/table.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OMA at 10^-12
+     - With 3 sigma offset
+     - Input noise, whole band
+     - Noise-free eye
+     - Counted BER at the 10^-3 amplitude
+   * - tt
+     - 5.01 uA pp
+     - 8.03 uA pp
+     - 351.4 nA
+     - 93.8 %
+     - 0.98e-3
+   * - ss_hot
+     - 4.87 uA pp
+     - 7.24 uA pp
+     - 348.6 nA
+     - 94.1 %
+     - 0.99e-3
+   * - ff_cold
+     - 5.20 uA pp
+     - 8.59 uA pp
+     - 362.9 nA
+     - 92.6 %
+     - 1.01e-3
+   * - ss_cold
+     - 4.18 uA pp
+     - 6.51 uA pp
+     - 299.3 nA
+     - 92.4 %
+     - 0.99e-3
+
+The noise-free eye is the smallest decision level over the mean level at the chosen phase.
+The whole-band noise of the model agrees with the chain's own ``.noise`` within 6 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, 1 MHz to 20 GHz
+     - Chain, 1 MHz to 20 GHz
+     - Model, 1 MHz to 1 GHz
+     - Chain, 1 MHz to 1 GHz
+   * - tt
+     - 350.1 nA
+     - 359.0 nA
+     - 219.7 nA
+     - 221.6 nA
+   * - ss_hot
+     - 347.3 nA
+     - 368.2 nA
+     - 235.6 nA
+     - 243.2 nA
+   * - ff_cold
+     - 361.2 nA
+     - 342.6 nA
+     - 200.4 nA
+     - 197.4 nA
+   * - ss_cold
+     - 298.0 nA
+     - 315.1 nA
+     - 194.3 nA
+     - 199.1 nA
+
+Observations
+------------
+
+- The worst corner is ff_cold at 5.2 uA pp, where the resistors are low and the midband
+  transimpedance is lowest. ss_cold is best, because its noise is lowest.
+- About 60 % of the noise power at the decision point lies above 1 GHz. The f^2 term
+  (the input capacitance against the amplifier's voltage noise) keeps rising there while the
+  equalizer still lifts the response. The limiting post-amplifier's own bandwidth would cut
+  some of it, and it is not in the estimate.
+- The integrator's offset (sigma 1.5 mV to 1.6 mV) stands at the output, and at three sigma it
+  costs about 50 % to 65 % more amplitude. The estimate assumes no offset correction after the
+  output.
+
+Limits of the estimate
+----------------------
+
+- The figures are from the model, not from transistors, and hold at zero average
+  photocurrent. The photodiode's own shot noise and the laser's intensity noise are not
+  included.
+- The 1/f term below 1 MHz is carried on from the fit as well, because the chain's
+  ``.noise`` starts at 1 MHz. It adds about 30 nA in quadrature between 1 kHz and 1 MHz.
+- The record starts from a mixed PRBS31 state. In the first 10^6 bits after the all-ones
+  state the share of ones over a few thousand bits falls to 28 %, and the offset loop turns
+  that into baseline wander. We ran that record once at ss_cold, and it needed 4.69 uA pp
+  instead of 4.18 uA pp. That stretch weighs far less in a whole PRBS31 period.

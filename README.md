@@ -55,8 +55,9 @@ samples.
 | vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.35 V | ss_hot, 0 uA | 0.35 to 0.92 | extracted core |
 | vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.18 V | ss_cold, 50 uA | 0.18 to 0.75 | extracted core |
 
-The model row and the five rows of the trim logic are not measured yet, because neither
-part is built. The crossings of process against passives and the 300-sample offset run at
+The five rows of the trim logic are not measured yet, because that part is not built. The
+model's two rows have not been through a CI run yet, and their figures from single runs of
+the model bench are under Model below. The crossings of process against passives and the 300-sample offset run at
 tt (|mean| + 3 sigma of 4.44 mV) are recorded in the note Crossing corners in doc/.
 
 ### Design targets
@@ -71,6 +72,45 @@ reserve and their gate filters.
 | Whole chain, input-referred, worst corner | at most 250 nA | 245.8 nA | ss_hot, 50 uA |
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+
+## Model
+
+model/coral_rx.py describes the chain as the product of its blocks: the TIA as
+Zt0 / (1 + s/(w0 Q) + s^2/w0^2), the equalizer as G (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)),
+the buffer as one pole, and the offset loop as a high pass at its unity-gain frequency. It also
+holds the input-referred noise spectrum S0 + S1/f + S2 f^2 and the offset sigma. The model
+bench (`python3 -m model.bench`, bench model of signoff/coral_rx.toml) fits them at each
+corner from its own simulations, all at zero average photocurrent:
+
+| Part | Simulation |
+|---|---|
+| TIA, equalizer, buffer | the extracted core with the photodiode model, fed by the bias block, loaded by the output buffer and 150 fF, with the offset sinks held where the chain's loop settles; v(tp,tn) per ampere, v(ep,en)/v(tp,tn) and v(outp,outn)/v(ep,en) |
+| Ce steps | the same fixture at the four Ce codes, the equalizer zero fitted at each |
+| High-pass corner | the offset loop gain by double injection, as the dcoc_loop bench |
+| Noise spectrum | `.noise` of the whole chain, 1 MHz to 1 GHz |
+| Offset sigma | 100 separate dcoc_int instances with the kit's mismatch, each balanced in a DC fixture |
+| Comparison | `.ac` of the whole chain with its loop |
+
+The core is drawn flat, so the equalizer is fitted in place inside the core. The fit can't
+tell the equalizer's two poles apart, and at every corner they come out as a complex pair, so
+both are given at their natural frequency. The TIA's poles are a complex pair where its Q
+exceeds 0.5. The figures below come from `make sensitivity` on commit 4ad7b9e, which runs
+`signoff sim signoff/coral_rx.toml model` at each locked corner.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| -3 dB bandwidth, model / chain (MHz) | 1160.5 / 1180.4 | 1158.0 / 1169.3 | 1220.1 / 1219.8 | 1319.3 / 1324.7 |
+| Bandwidth error (row model_bandwidth, at most 10 %) | 1.69 % | 0.97 % | 0.02 % | 0.41 % |
+| Midband transimpedance, model / chain (dBOhm) | 70.16 / 70.16 | 71.67 / 71.56 | 69.36 / 69.45 | 71.82 / 71.73 |
+| TIA poles (MHz), Q, phase margin | 970 and 1853, 0.47, 77.6 deg | 1166 pair, 0.52, 75.3 deg | 949 and 2808, 0.43, 79.5 deg | 1273 pair, 0.52, 75.2 deg |
+| Equalizer zero, pole pair (MHz), pole Q, gain | 1075, 2250, 0.61, 6.16 dB | 985, 1941, 0.64, 6.71 dB | 1230, 2793, 0.57, 6.14 dB | 983, 2142, 0.62, 6.89 dB |
+| Buffer pole (MHz) | 8709 | 6972 | 11456 | 8477 |
+| High-pass corner (kHz) | 66.5 | 56.5 | 99.6 | 84.6 |
+| Offset sigma (mV) | 1.62 | 1.55 | 1.63 | 1.53 |
+| Input noise 1 MHz to 1 GHz, model / chain (nA) | 219.7 / 221.6 | 235.6 / 243.2 | 200.4 / 197.4 | 194.3 / 199.1 |
+| Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %) | 10.3 % | 10.0 % | 9.98 % | 10.1 % |
+
+The sensitivity estimate and its figures are in the note Sensitivity estimate in doc/.
 
 ## Pins
 
@@ -102,10 +142,12 @@ make check    # signoff run on every configuration in signoff/, then the tests
 
 `.ci/run` installs what the project uses and runs `make check`. `make gmid` writes the
 gm/ID tables that the devices were sized from, and `make blocks` runs each block's own bench
-at one corner (`CORNER=ss_hot`). Two longer runs stay outside CI. `make crossings` runs the
+at one corner (`CORNER=ss_hot`). Three longer runs stay outside CI. `make crossings` runs the
 block benches and the chain's ac, dcoc_loop and offset benches at the crossing corners, and
 `make offset-300` runs the offset bench at tt with 300 mismatch samples. Both write their
 tables under `build/crossings/`, and the note Crossing corners in doc/ records the figures.
+`make sensitivity` runs the model bench at the four locked corners and the model's
+sensitivity estimate, writes `build/sensitivity/table.rst`, and takes about three minutes.
 `make plot` redraws doc/coral_core_layout.png from the GDS.
 
 ## Sign-off
@@ -159,7 +201,8 @@ SIGNOFF PASS. The area is 12703 um2, and the extracted wiring adds 839 fF over a
 | layout/ | the script that draws coral_core, and the plot of its GDS |
 | benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, and the crossing corners in benches/crossings/ |
 | coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements |
-| tests/ | tests of the measurements and of the operating-point guard; tests/cases/ holds generated inputs, tests/faults/ the planted faults |
+| model/ | the Python model of the chain, its fits, its command bench and the sensitivity estimate |
+| tests/ | tests of the measurements, the model and the operating-point guard; tests/cases/ holds generated inputs, tests/faults/ the planted faults |
 | tools/gmid/ | gm/ID table generator and lookup |
-| doc/ | design review, design notes and the record of the crossing corners |
+| doc/ | design review, design notes, the record of the crossing corners and the sensitivity estimate |
 | signoff/ | sign-off configuration, locked limits and the pending list |
