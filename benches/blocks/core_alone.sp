@@ -30,8 +30,8 @@ cdret dret 0 1u
 
 * OFFSET SINK FIXTURE
 * Mirrors stand in for the offset loop sinks at their settled currents.
-isinkp vdd sinkp {30u + iavg/2}
-isinkn vdd sinkn {30u - iavg/2}
+isinkp vdd sinkp {8.5u + iavg}
+isinkn vdd sinkn 8.5u
 xsinkpref sinkp sinkp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkp iin sinkp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinknref sinkn sinkn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
