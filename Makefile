@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/coral_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := core_ac tia_dummy dcoc_int_dc dcoc_int_loop dcoc_sink_dc
+LOCKED_CORNERS := tt ss_hot ff_cold ss_cold
 CORNER ?= tt
 VENV := build/venv
 MAGIC ?= magic
@@ -12,7 +13,7 @@ GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot crossings offset-300 clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot crossings offset-300 trim transients clean
 
 all: sim
 
@@ -68,6 +69,21 @@ crossings: venv layout
 
 offset-300: venv layout
 	SIGNOFF=$(SIGNOFF) python -m coralrx.crossings offset --samples 300
+
+# TRIM SEARCH
+# Outside CI. Searches the 16 codes at each locked corner and rewrites benches/include/trim.sp
+# with the code of each process.
+trim: venv layout
+	@for corner in $(LOCKED_CORNERS); do \
+		rm -rf build/trim/$$corner; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner; \
+	done
+	python -m coralrx.trim write
+
+# DATASHEET TRANSIENTS
+# Outside CI. Start-up and overload recovery at each locked corner, tabled in build/transients.
+transients: venv layout
+	SIGNOFF=$(SIGNOFF) python -m coralrx.datasheet
 
 # SIGN-OFF AND TESTS
 check: pending signoff test

@@ -34,7 +34,8 @@ outbuf, dcoc_int, dcoc_sink) as schematic, with estimated wire loads. The tool's
 these rows "met on the schematic" because those four blocks are schematic; each run's
 cells.spice holds the extracted core. The corners are the locked tt, ss_hot, ff_cold and
 ss_cold, at 0 and 50 uA of average photocurrent. The offset rows use 30 fixed-seed mismatch
-samples.
+samples. That run used the earlier trim codes (slow 1001, typical 1010, fast 1011), which the
+trim search has since replaced (see Pins).
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
@@ -83,13 +84,18 @@ Rows not met and parts not built are listed in `signoff/pending`, which CI print
 | re1, re0, ce1, ce0 | input | static trim code for Re and Ce, CMOS levels, held during operation |
 | vdd, vss | supply | 1.8 V (1.71 V to 1.89 V), ground |
 
-The trim code is chosen per process and held over supply and temperature.
+The trim code is chosen per process and held over supply and temperature. `make trim` sweeps
+the 16 codes of the whole chain at each locked corner and keeps, for each process, the code
+with the widest bandwidth at its worst corner and photocurrent among those that keep peaking
+under 1 dB and the transimpedance at 62.5 dBOhm or more. It writes the codes into
+benches/include/trim.sp, which every bench includes. The typical code is also the reset value
+of the trim register.
 
 | Process | re1 re0 ce1 ce0 | Re | Ce |
 |---|---|---|---|
-| slow | 1 0 0 1 | 222 Ohm | 0.5 pF |
-| typical | 1 0 1 0 | 222 Ohm | 0.6 pF |
-| fast | 1 0 1 1 | 222 Ohm | 0.7 pF |
+| slow | 0 0 0 1 | 286 Ohm | 0.5 pF |
+| typical | 0 0 1 1 | 286 Ohm | 0.7 pF |
+| fast | 0 0 1 1 | 286 Ohm | 0.7 pF |
 
 ## Use
 
@@ -107,6 +113,9 @@ block benches and the chain's ac, dcoc_loop and offset benches at the crossing c
 `make offset-300` runs the offset bench at tt with 300 mismatch samples. Both write their
 tables under `build/crossings/`, and the note Crossing corners in doc/ records the figures.
 `make plot` redraws doc/coral_core_layout.png from the GDS.
+`make trim` runs the trim search at the four locked corners and rewrites the trim codes, and
+`make transients` runs the start-up and overload benches of benches/datasheet/ at the same
+corners and tables their figures in `build/transients/table.rst`.
 
 ## Sign-off
 
