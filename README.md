@@ -166,8 +166,8 @@ SIGNOFF PASS. The area is 12703 um2, and the extracted wiring adds 839 fF over a
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top levels in cells/coral_rx.spice |
 | layout/ | the script that draws coral_core, and the plot of its GDS |
-| benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, and the crossing corners in benches/crossings/ |
-| coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements |
+| benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, the crossing corners in benches/crossings/, and the start-up and overload benches of the datasheet in benches/datasheet/ |
+| coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements, the trim search, and the tables of the longer runs |
 | tests/ | tests of the measurements and of the operating-point guard; tests/cases/ holds generated inputs, tests/faults/ the planted faults |
 | tools/gmid/ | gm/ID table generator and lookup |
 | doc/ | design review, design notes and the record of the crossing corners |
