@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/coral_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := core_ac tia_dummy dcoc_int_dc dcoc_int_loop dcoc_sink_dc
+LOCKED_CORNERS := tt ss_hot ff_cold ss_cold
 CORNER ?= tt
-SENSITIVITY_CORNERS := tt ss_hot ff_cold ss_cold
+
 VENV := build/venv
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,7 +14,7 @@ GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 logic flow sensitivity clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 logic flow sensitivity trim transients clean
 
 all: sim
 
@@ -90,10 +91,25 @@ offset-300: venv layout
 # Outside CI. The model bench at each locked corner, then the model's sensitivity from its
 # parameters, written to build/sensitivity/table.rst.
 sensitivity: venv layout
-	@for corner in $(SENSITIVITY_CORNERS); do \
+	@for corner in $(LOCKED_CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sensitivity/$$corner || exit 1; \
 	done
-	python -m model.sensitivity --runs build/sensitivity --corners $(SENSITIVITY_CORNERS)
+	python -m model.sensitivity --runs build/sensitivity --corners $(LOCKED_CORNERS)
+
+# TRIM SEARCH
+# Outside CI. Searches the 16 codes at each locked corner and rewrites benches/include/trim.sp
+# with the code of each process.
+trim: venv layout
+	@for corner in $(LOCKED_CORNERS); do \
+		rm -rf build/trim/$$corner; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner; \
+	done
+	python -m coralrx.trim write
+
+# DATASHEET TRANSIENTS
+# Outside CI. Start-up and overload recovery at each locked corner, tabled in build/transients.
+transients: venv layout
+	SIGNOFF=$(SIGNOFF) python -m coralrx.datasheet
 
 # SIGN-OFF AND TESTS
 check: pending signoff test

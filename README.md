@@ -34,7 +34,8 @@ outbuf, dcoc_int, dcoc_sink) as schematic, with estimated wire loads. The tool's
 these rows "met on the schematic" because those four blocks are schematic; each run's
 cells.spice holds the extracted core. The corners are the locked tt, ss_hot, ff_cold and
 ss_cold, at 0 and 50 uA of average photocurrent. The offset rows use 30 fixed-seed mismatch
-samples.
+samples. That run used the earlier trim codes (slow 1001, typical 1010, fast 1011), which the
+trim search has since replaced (see Pins).
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
@@ -123,13 +124,18 @@ The sensitivity estimate and its figures are in the note Sensitivity estimate in
 | re1, re0, ce1, ce0 | input | static trim code for Re and Ce, CMOS levels, held during operation |
 | vdd, vss | supply | 1.8 V (1.71 V to 1.89 V), ground |
 
-The trim code is chosen per process and held over supply and temperature.
+The trim code is chosen per process and held over supply and temperature. `make trim` sweeps
+the 16 codes of the whole chain at each locked corner and keeps, for each process, the code
+with the widest bandwidth at its worst corner and photocurrent among those that keep peaking
+under 1 dB and the transimpedance at 62.5 dBOhm or more. It writes the codes into
+benches/include/trim.sp, which every bench includes. The typical code is also the reset value
+of the trim register.
 
 | Process | re1 re0 ce1 ce0 | Re | Ce |
 |---|---|---|---|
-| slow | 1 0 0 1 | 222 Ohm | 0.5 pF |
-| typical | 1 0 1 0 | 222 Ohm | 0.6 pF |
-| fast | 1 0 1 1 | 222 Ohm | 0.7 pF |
+| slow | 0 0 0 1 | 286 Ohm | 0.5 pF |
+| typical | 0 0 1 1 | 286 Ohm | 0.7 pF |
+| fast | 0 0 1 1 | 286 Ohm | 0.7 pF |
 
 ## Use
 
@@ -151,6 +157,9 @@ sensitivity estimate, writes `build/sensitivity/table.rst`, and takes about thre
 `make plot` redraws doc/coral_core_layout.png from the GDS. `make logic` runs the trim
 register's two Icarus testbenches, and `make flow` takes the register through the stock
 OpenROAD flow and prints its slack and router violations.
+`make trim` runs the trim search at the four locked corners and rewrites the trim codes, and
+`make transients` runs the start-up and overload benches of benches/datasheet/ at the same
+corners and tables their figures in `build/transients/table.rst`.
 
 ## Sign-off
 
@@ -269,10 +278,10 @@ the reset code, and the self-checking testbench then reports 72 failures.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top levels in cells/coral_rx.spice |
 | layout/ | the script that draws coral_core, and the plot of its GDS |
-| benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, the crossing corners in benches/crossings/, and the trim register's testbenches in benches/logic/ |
+| benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, the crossing corners in benches/crossings/, the trim register's testbenches in benches/logic/, and the start-up and overload benches of the datasheet in benches/datasheet/ |
 | rtl/ | the trim register |
 | flow/ | the trim register's script, settings and constraints for the stock OpenROAD flow |
-| coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements, and the reading of the flow's slack and router violations |
+| coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements, the trim search, the reading of the flow's slack and router violations, and the tables of the longer runs |
 | tests/ | tests of the measurements, the model and the operating-point guard; tests/cases/ holds generated inputs, tests/faults/ the planted faults |
 | model/ | the Python model of the chain, its fits, its command bench and the sensitivity estimate |
 | tools/gmid/ | gm/ID table generator and lookup |
