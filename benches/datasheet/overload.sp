@@ -1,8 +1,8 @@
-coral-rx overload recovery, 100 uA of average photocurrent for 50 us
+coral-rx overload recovery, 300 uA of average photocurrent for 50 us
 .include benches/include/chain.sp
-.param iavg=10u ioverload=100u
+.param iavg=10u ioverload=300u
 
-* Shows how far vc runs while the average photocurrent is twice the offset loop's range, and
+* Shows how far vc runs while the average photocurrent is well beyond the offset loop's range, and
 * how long the output offset takes to return inside 8 mV once the light falls back to 10 uA.
 
 xdut iin outp outn ibias dret re1 re0 ce1 ce0 vdd 0 coral_rx

@@ -209,7 +209,7 @@ SIGNOFF PASS. The area is 12703 um2, and the extracted wiring adds 839 fF over a
 The trim pins are driven by coral_rx_ctrl, a 4-bit serial shift register followed by a 4-bit
 output register, both clocked by sclk. A word is shifted in with load low and moved to the
 outputs by a load strobe, so re and ce never change while a word is shifted. Both registers
-are reset asynchronously to the typical code (re = 10, ce = 10), which is held in the
+are reset asynchronously to the typical code (re = 00, ce = 11), which is held in the
 parameter RESET_CODE.
 
 | Port | Direction | Description |
