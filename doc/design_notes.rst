@@ -278,3 +278,83 @@ Benches
 - **Midband transimpedance lost between analyses.** A measure of one analysis is not visible
   after the next one (the noise analysis), so the noise deck keeps midband Zt as a vector of
   the AC plot and reads it from there.
+- **Core bench with the retired sink currents.** benches/blocks/core_alone.sp, the bench of
+  coral_core's own configuration, still stood in 30 uA plus or minus half the photocurrent on
+  each input, the currents of the first offset sink. It now stands in about 8.5 uA on inn and
+  8.5 uA plus the photocurrent on iin, as core_ac does. The least core bandwidth at the
+  buffer outputs moved from 1171 MHz to 1184 MHz at ss_hot (``signoff sim`` of
+  signoff/coral_core.toml at tt, ss_hot and ff_cold, extracted core).
+
+Trim search
+-----------
+
+The trim bench sweeps the 16 codes of the whole chain, with the extracted core, at 0 and
+50 uA, and keeps the widest bandwidth among the codes whose peaking stays under 1 dB and
+whose transimpedance stays at 62.5 dBOhm or more. ``make trim`` picks one code per process
+from the four locked corners.
+
+- **The search moved every code to the end of the Re bank** (trim bench at the four locked
+  corners). The earlier codes were slow 1001, typical 1010 and fast 1011, with Re at
+  222 Ohm. The search picks slow 0001, typical 0011 and fast 0011, with Re at 286 Ohm. Code
+  0011 is the widest code at tt and ff_cold, with 0.28 dB and 0 dB of peaking, so a wider
+  bank would let the rule go further. At the slow corners the 1 dB bound decides (0010 gives
+  1.09 dB at ss_hot and 1.30 dB at ss_cold). The bank is kept, because every code meets the
+  rows and the bandwidth already clears the 1 GHz stretch row.
+- **The new codes cost noise and eye amplitude** (noise and eye benches at the four locked
+  corners, extracted core). The bandwidth rises from 1170 to 1325 MHz to 1365 to 1563 MHz,
+  and the midband transimpedance falls by 1.2 dB, because Re at 286 Ohm lowers the
+  equalizer's DC gain. The worst noise rises from 245.8 nA to 269.1 nA (ss_hot, 50 uA), over
+  the 250 nA design target, and the eye amplitude falls by 13 % at every corner. The
+  equalizer zero now sits below the TIA's input pole (710 MHz against 1002 MHz at tt, model
+  bench). Every row is still met, the 300 nA stretch row too. The pick rule decides this
+  trade, and the design target stays missed, as README records.
+- **Peaking of 1.19 dB at ff_cold_rchigh** (ac bench of ``make crossings``). The fast code's
+  0.7 pF meets high capacitors there. It is under the 2 dB row and over the search's own
+  1 dB bound, which only the locked corners set.
+
+Model
+-----
+
+- **Equalizer zero at 649 MHz with two real poles** (model bench, ss_hot). Fitted with real
+  wp1 and wp2, the two poles merged at 1686 MHz, the zero fell far below the 1.2 GHz of a
+  linear fit, and the magnitude was off by 3 % to 6 % from 0.5 to 3 GHz. The source node's
+  own capacitance makes the pole pair complex. The pair is now held as its natural frequency
+  and Q, which puts the zero where the magnitude fits.
+- **Noise fit dropped the f^2 term** (model bench, ss_hot). Least squares on unscaled columns
+  that span 27 decades set S2 to zero, and the model read 228 nA against the chain's
+  243 nA. The columns are now scaled to unit norm, and all three terms are kept.
+- **First layout fault crashed instead of being caught** (model bench, tt). Renaming the gate
+  pin of the 0.2 pF Ce switch to ce0 left a separate floating shape, and the chain had no DC
+  operating point (643 mV across the photodiode resistor). Dropping ce1 altogether stopped
+  the extraction, because the port ce1 lost its label. The patch now straps the gate to the
+  ce0 switch gate on metal 2 and leaves the ce1 pin on a loose stub.
+- **Sensitivity record from the all-ones PRBS31 seed** (sensitivity estimate, ss_cold). In
+  the first 10^6 bits after that state the share of ones falls to 28 % over 2340 bits, which
+  the offset loop turns into baseline wander, and the estimate read 4.69 uA instead of
+  4.18 uA. The record now starts from a mixed state.
+- **Counted errors 24 % low in the sensitivity check.** The noise record only reaches its
+  5 GHz Nyquist frequency, while the Q statistics use the whole band. The record is now
+  scaled to the whole-band sigma.
+
+Trim register
+-------------
+
+- **No reset at the start of the testbench** (logic bench). The testbench set rst_n low where
+  it was declared, and Icarus sees no falling edge from that, so the asynchronous reset never
+  fired and re, ce and sdo were unknown at the first check. rst_n now starts unknown and is
+  driven low at time 0.
+- **Testbench blind between clock edges, and sdi not timed for hold.** Design review, DR11 to
+  DR14, has the cases and their fixes.
+
+Datasheet transients
+--------------------
+
+- **An overload of 100 uA did not overload the loop** (overload bench, every locked corner).
+  vc stayed between 1.38 V and 1.59 V and the offset within 0.05 mV, so the loop's real range
+  is wider than the 50 uA that the specification asks. The bench now holds 300 uA, which
+  drives vc to the supply.
+- **Start-up with the bench's 1 uF returns discharged** (startup bench, tt). The offset came
+  inside 8 mV 4.3 us after the supply, but the TIA inputs still sat at 0.67 V instead of
+  1.25 V after 200 us, rising with the 2 ms time constant of 2 kOhm and 1 uF. Those returns
+  are decoupling outside the IP, so the bench starts them at their operating level, and says
+  so in a comment.
