@@ -33,8 +33,10 @@ Method
 Results
 -------
 
-We ran ``make sensitivity`` on commit 4ad7b9e. It runs the model bench at the four locked
-corners, all at zero average photocurrent, and writes build/sensitivity/table.rst.
+We ran ``make sensitivity`` on commit 5301010, with the trim codes of the trim search (slow
+0001, typical 0011, fast 0011). It runs the model bench at the four locked corners, all at
+zero average photocurrent, and writes build/sensitivity/table.rst. The last column is the
+earlier run on commit 4ad7b9e, with the earlier codes (slow 1001, typical 1010, fast 1011).
 
 .. list-table::
    :header-rows: 1
@@ -45,33 +47,41 @@ corners, all at zero average photocurrent, and writes build/sensitivity/table.rs
      - Input noise, whole band
      - Noise-free eye
      - Counted BER at the 10^-3 amplitude
+     - OMA at 10^-12, earlier codes
    * - tt
-     - 5.01 uA pp
-     - 8.03 uA pp
-     - 351.4 nA
-     - 93.8 %
+     - 5.53 uA pp
+     - 8.94 uA pp
+     - 397.9 nA
+     - 90.5 %
      - 0.98e-3
+     - 5.01 uA pp
    * - ss_hot
+     - 5.43 uA pp
+     - 8.16 uA pp
+     - 390.7 nA
+     - 90.1 %
+     - 1.00e-3
      - 4.87 uA pp
-     - 7.24 uA pp
-     - 348.6 nA
-     - 94.1 %
-     - 0.99e-3
    * - ff_cold
-     - 5.20 uA pp
-     - 8.59 uA pp
-     - 362.9 nA
-     - 92.6 %
-     - 1.01e-3
-   * - ss_cold
-     - 4.18 uA pp
-     - 6.51 uA pp
-     - 299.3 nA
-     - 92.4 %
+     - 5.70 uA pp
+     - 9.52 uA pp
+     - 406.1 nA
+     - 93.5 %
      - 0.99e-3
+     - 5.20 uA pp
+   * - ss_cold
+     - 4.68 uA pp
+     - 7.41 uA pp
+     - 336.7 nA
+     - 89.3 %
+     - 1.01e-3
+     - 4.18 uA pp
 
 The noise-free eye is the smallest decision level over the mean level at the chosen phase.
-The whole-band noise of the model agrees with the chain's own ``.noise`` within 6 %:
+The searched codes widen the bandwidth by 200 MHz to 340 MHz and cost 10 % to 12 % of
+sensitivity, because Re at 286 Ohm lowers the equalizer's DC gain and the wider response
+carries more of the input capacitance's f^2 noise. The whole-band noise of the model agrees
+with the chain's own ``.noise`` within 8 % (same run):
 
 .. list-table::
    :header-rows: 1
@@ -82,37 +92,37 @@ The whole-band noise of the model agrees with the chain's own ``.noise`` within 
      - Model, 1 MHz to 1 GHz
      - Chain, 1 MHz to 1 GHz
    * - tt
-     - 350.1 nA
-     - 359.0 nA
-     - 219.7 nA
-     - 221.6 nA
+     - 396.6 nA
+     - 416.1 nA
+     - 243.8 nA
+     - 246.0 nA
    * - ss_hot
-     - 347.3 nA
-     - 368.2 nA
-     - 235.6 nA
-     - 243.2 nA
+     - 389.4 nA
+     - 418.4 nA
+     - 258.4 nA
+     - 266.4 nA
    * - ff_cold
-     - 361.2 nA
-     - 342.6 nA
-     - 200.4 nA
-     - 197.4 nA
+     - 404.5 nA
+     - 389.0 nA
+     - 215.6 nA
+     - 212.1 nA
    * - ss_cold
-     - 298.0 nA
-     - 315.1 nA
-     - 194.3 nA
-     - 199.1 nA
+     - 335.5 nA
+     - 362.5 nA
+     - 213.7 nA
+     - 218.8 nA
 
 Observations
 ------------
 
-- The worst corner is ff_cold at 5.2 uA pp, where the resistors are low and the midband
+- The worst corner is ff_cold at 5.70 uA pp, where the resistors are low and the midband
   transimpedance is lowest. ss_cold is best, because its noise is lowest.
 - About 60 % of the noise power at the decision point lies above 1 GHz. The f^2 term
   (the input capacitance against the amplifier's voltage noise) keeps rising there while the
   equalizer still lifts the response. The limiting post-amplifier's own bandwidth would cut
   some of it, and it is not in the estimate.
 - The integrator's offset (sigma 1.5 mV to 1.6 mV) stands at the output, and at three sigma it
-  costs about 50 % to 65 % more amplitude. The estimate assumes no offset correction after the
+  costs about 50 % to 67 % more amplitude. The estimate assumes no offset correction after the
   output.
 
 Limits of the estimate
@@ -125,5 +135,5 @@ Limits of the estimate
   ``.noise`` starts at 1 MHz. It adds about 30 nA in quadrature between 1 kHz and 1 MHz.
 - The record starts from a mixed PRBS31 state. In the first 10^6 bits after the all-ones
   state the share of ones over a few thousand bits falls to 28 %, and the offset loop turns
-  that into baseline wander. We ran that record once at ss_cold, and it needed 4.69 uA pp
+  that into baseline wander. We ran that record once at ss_cold with the earlier codes, and it needed 4.69 uA pp
   instead of 4.18 uA pp. That stretch weighs far less in a whole PRBS31 period.

@@ -95,21 +95,21 @@ corner from its own simulations, all at zero average photocurrent:
 The core is drawn flat, so the equalizer is fitted in place inside the core. The fit can't
 tell the equalizer's two poles apart, and at every corner they come out as a complex pair, so
 both are given at their natural frequency. The TIA's poles are a complex pair where its Q
-exceeds 0.5. The figures below come from `make sensitivity` on commit 4ad7b9e, which runs
-`signoff sim signoff/coral_rx.toml model` at each locked corner.
+exceeds 0.5. The figures below come from `make sensitivity` on commit 5301010, which runs
+`signoff sim signoff/coral_rx.toml model` at each locked corner with the searched trim codes.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| -3 dB bandwidth, model / chain (MHz) | 1160.5 / 1180.4 | 1158.0 / 1169.3 | 1220.1 / 1219.8 | 1319.3 / 1324.7 |
-| Bandwidth error (row model_bandwidth, at most 10 %) | 1.69 % | 0.97 % | 0.02 % | 0.41 % |
-| Midband transimpedance, model / chain (dBOhm) | 70.16 / 70.16 | 71.67 / 71.56 | 69.36 / 69.45 | 71.82 / 71.73 |
-| TIA poles (MHz), Q, phase margin | 970 and 1853, 0.47, 77.6 deg | 1166 pair, 0.52, 75.3 deg | 949 and 2808, 0.43, 79.5 deg | 1273 pair, 0.52, 75.2 deg |
-| Equalizer zero, pole pair (MHz), pole Q, gain | 1075, 2250, 0.61, 6.16 dB | 985, 1941, 0.64, 6.71 dB | 1230, 2793, 0.57, 6.14 dB | 983, 2142, 0.62, 6.89 dB |
+| -3 dB bandwidth, model / chain (MHz) | 1506.8 / 1482.1 | 1393.2 / 1364.6 | 1569.7 / 1560.1 | 1590.2 / 1561.6 |
+| Bandwidth error (row model_bandwidth, at most 10 %) | 1.66 % | 2.09 % | 0.62 % | 1.83 % |
+| Midband transimpedance, model / chain (dBOhm) | 68.97 / 68.96 | 70.45 / 70.34 | 68.11 / 68.20 | 70.48 / 70.40 |
+| TIA poles (MHz), Q, phase margin | 1002 and 1767, 0.48, 77.3 deg | 1163 pair, 0.53, 75.0 deg | 966 and 2745, 0.44, 79.3 deg | 1269 pair, 0.53, 74.9 deg |
+| Equalizer zero, pole pair (MHz), pole Q, gain | 710, 2001, 0.58, 4.97 dB | 718, 1798, 0.62, 5.49 dB | 910, 2610, 0.55, 4.90 dB | 721, 2002, 0.60, 5.55 dB |
 | Buffer pole (MHz) | 8709 | 6972 | 11456 | 8477 |
-| High-pass corner (kHz) | 66.5 | 56.5 | 99.6 | 84.6 |
+| High-pass corner (kHz) | 58.0 | 49.1 | 86.4 | 72.6 |
 | Offset sigma (mV) | 1.62 | 1.55 | 1.63 | 1.53 |
-| Input noise 1 MHz to 1 GHz, model / chain (nA) | 219.7 / 221.6 | 235.6 / 243.2 | 200.4 / 197.4 | 194.3 / 199.1 |
-| Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %) | 10.3 % | 10.0 % | 9.98 % | 10.1 % |
+| Input noise 1 MHz to 1 GHz, model / chain (nA) | 243.8 / 246.0 | 258.4 / 266.4 | 215.6 / 212.1 | 213.7 / 218.8 |
+| Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %) | 9.49 % | 9.34 % | 9.21 % | 9.42 % |
 
 The sensitivity estimate and its figures are in the note Sensitivity estimate in doc/.
 
