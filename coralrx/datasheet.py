@@ -22,8 +22,8 @@ FIGURES = {
         ("final_vc_error_mv", "mV", "vc at the end of the run less that of the operating point"),
     ],
     "overload": [
-        ("vc_overload_min_v", "V", "Lowest vc during the 100 uA overload"),
-        ("vc_overload_max_v", "V", "Highest vc during the 100 uA overload"),
+        ("vc_overload_min_v", "V", "Lowest vc during the 300 uA overload"),
+        ("vc_overload_max_v", "V", "Highest vc during the 300 uA overload"),
         ("overload_offset_mv", "mV", "Output offset at the end of the overload"),
         ("recovery_us", "us", "Output offset inside 8 mV for good, after the step back to 10 uA"),
         ("start_vc_v", "V", "vc at 10 uA before the overload"),
