@@ -96,22 +96,24 @@ each row at each corner and photocurrent, and writes ``build/crossings/table.csv
 ``build/crossings/table.rst``, from which the tables at the end are pasted. The target exits 1
 when a figure is missed or void. Stretch rows are printed and gate nothing.
 
-The figures below come from ``make crossings`` and ``make offset-300`` on commit 859c9cb. The
-two took about 30 minutes on two cores.
+The figures below come from ``make crossings`` on commit aa92c32 and ``make offset-300`` on
+commit 5e799e4, with the trim codes of the trim search (slow 0001, typical 0011, fast 0011).
+The circuits are the same at both commits. The two took about 35 minutes on two cores each.
 
 Results
 -------
 
 All 384 judged figures are met, and no block stops working at any crossing.
 
-- The transimpedance is least at ff_hot_rclow, 67.52 dBOhm at 50 uA, 5.5 dB inside the row
+- The transimpedance is least at ff_hot_rclow, 66.46 dBOhm at 50 uA, 4.5 dB inside the row
   (Design review, DR4, estimated about 61.5 dBOhm for low resistors at 85 C before the design).
-- The bandwidth is least there too, 917 MHz at zero light. It misses the 1 GHz stretch row
-  there and at ss_hot_rclow (997 MHz), which gates nothing.
-- Peaking is at most 0.31 dB and the TIA's own peaking at most 0.052 dB, both at
-  ff_cold_rchigh, where the fast code's largest Ce meets high capacitors.
-- The offset loop keeps at least 77.9 degrees of phase margin (ff_cold_rchigh) and a cutoff
-  of at most 127 kHz (ss_cold_rclow). The offset stays within 5.23 mV (ff_cold_rchigh, 30
+- The bandwidth is least there too, 1137 MHz at zero light, and meets the 1 GHz stretch row
+  at every crossing.
+- Peaking is at most 1.19 dB and the TIA's own peaking at most 0.050 dB, both at
+  ff_cold_rchigh, where the fast code's largest Ce meets high capacitors. That peaking is
+  under the 2 dB row but over the 1 dB that the trim search keeps at the locked corners.
+- The offset loop keeps at least 79.6 degrees of phase margin (ff_cold_rchigh) and a cutoff
+  of at most 113 kHz (ss_cold_rclow). The offset stays within 5.23 mV (ff_cold_rchigh, 30
   samples).
 - vc keeps 0.30 V above its low end (ff_hot_rclow, zero light) and 0.18 V below its high end
   (ss_cold, 50 uA) in every sample. The sink's own bench, which adds 6 uA of offset current,
@@ -119,6 +121,10 @@ All 384 judged figures are met, and no block stops working at any crossing.
 - The least headroom is the equalizer tail at ss_cold, 0.142 V (core_ac). In the worst of 30
   samples the buffer sinks keep 0.167 V (ss_cold) and the integrator tail 0.190 V
   (ss_cold_rclow).
+
+The earlier record, on commit 859c9cb with the earlier trim codes (slow 1001, typical 1010,
+fast 1011), also met all 384 figures. Its least bandwidth was 917 MHz (ff_hot_rclow) and its
+largest peaking 0.31 dB (ff_cold_rchigh).
 
 The first record, on commit e68c3ca with the first offset sink and the first integrator,
 missed six headroom figures. The steering pair's tail was 14 mV out of saturation in the worst
@@ -136,7 +142,7 @@ the printed margins from each sample's run log. It checks the mean and sigma aga
 -/+ 3 sigma that sign-off writes for the offset row, and writes
 ``build/crossings/offset_300.rst``, pasted below.
 
-Made by ``make offset-300`` (``signoff sim signoff/coral_rx.toml offset --corner tt --samples 300 -j 2 --out build/crossings/offset_300``) on commit 859c9cb, with the extracted core and the other blocks as schematic.
+Made by ``make offset-300`` (``signoff sim signoff/coral_rx.toml offset --corner tt --samples 300 -j 2 --out build/crossings/offset_300``) on commit 5e799e4, with the extracted core and the other blocks as schematic.
 
 ========  =======  =========  ==========  =================  =================  =====================  ==============
 iavg (A)  Samples  Mean (mV)  Sigma (mV)  Mean-3 sigma (mV)  Mean+3 sigma (mV)  \|mean\|+3 sigma (mV)  Margin to 8 mV
@@ -148,8 +154,8 @@ iavg (A)  Samples  Mean (mV)  Sigma (mV)  Mean-3 sigma (mV)  Mean+3 sigma (mV)  
 =================  ===================  =======================  =============
 Figure             Least at iavg 0 (V)  Least at iavg 5e-05 (V)  Limit
 =================  ===================  =======================  =============
-vc_margin_low_v    0.334                0.787                    at least 0.15
-vc_margin_high_v   0.658                0.246                    at least 0.15
+vc_margin_low_v    0.329                0.785                    at least 0.15
+vc_margin_high_v   0.655                0.244                    at least 0.15
 buf_sink_margin_v  0.317                0.317                    at least 0
 sink_margin_v      1.065                0.746                    at least 0
 reserve_margin_v   0.616                0.616                    at least 0
@@ -168,6 +174,8 @@ What was not run
   than 30 mismatch samples.
 - The crossings were not repeated at 1.89 V on the present design.
 - The block benches were not run at the locked corners here (``make blocks`` does that).
+- The trim search and the start-up and overload transients were not run at the crossings.
+  Each crossing uses the code of its process.
 
 Figures at every crossing
 -------------------------
@@ -176,7 +184,7 @@ Each cell is the worst value of the row at that corner and photocurrent, over 30
 samples where the row takes them. The offset row gives the worse of mean -/+ 3 sigma. Least
 margin is in the row's unit, and "(miss)" marks a value outside its limit.
 
-Made by ``make crossings`` (``signoff sim CONFIG BENCH --corner NAME -j 2``) on commit 859c9cb. The block benches use benches/crossings/crossings.toml, with every block as schematic. The chain benches (ac, dcoc_loop, offset) use benches/crossings/chain.toml, with the extracted core and the other blocks as schematic.
+Made by ``make crossings`` (``signoff sim CONFIG BENCH --corner NAME -j 2``) on commit aa92c32. The block benches use benches/crossings/crossings.toml, with every block as schematic. The chain benches (ac, dcoc_loop, offset) use benches/crossings/chain.toml, with the extracted core and the other blocks as schematic.
 
 core_ac
 ~~~~~~~
@@ -184,20 +192,20 @@ core_ac
 =================  =====  =====  ============  =======  ============  =============  ============  =============  ==============  ============  ==============
 Figure             iavg   Unit   Limit         ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
 =================  =====  =====  ============  =======  ============  =============  ============  =============  ==============  ============  ==============
-zt_dbohm           0      dBOhm  at least 62   71.92    67.53         70.44          68.6          68.95          71.97           +5.53         ff_hot_rclow
-zt_dbohm           5e-05  dBOhm  at least 62   71.91    67.52         70.42          68.59         68.94          71.95           +5.52         ff_hot_rclow
-bw_mhz             0      MHz    at least 800  1440     965.7         1196           1038          1147           1555            +166          ff_hot_rclow
-bw_mhz             5e-05  MHz    at least 800  1441     967           1198           1040          1149           1556            +167          ff_hot_rclow
-peaking_db         0      dB     at most 2     0.1321   0             0.1198         0             0              0.2739          +1.73         ff_cold_rchigh
-peaking_db         5e-05  dB     at most 2     0.1354   0             0.1237         0             0              0.277           +1.72         ff_cold_rchigh
-tia_peaking_db     0      dB     at most 1     0.03561  0             0.04175        0             0              0.03966         +0.958        ff_hot_rchigh
-tia_peaking_db     5e-05  dB     at most 1     0.03707  0             0.04324        0             0              0.04094         +0.957        ff_hot_rchigh
+zt_dbohm           0      dBOhm  at least 62   70.59    66.47         69.28          67.46         67.71          70.63           +4.47         ff_hot_rclow
+zt_dbohm           5e-05  dBOhm  at least 62   70.58    66.46         69.26          67.45         67.7           70.62           +4.46         ff_hot_rclow
+bw_mhz             0      MHz    at least 800  1715     1203          1422           1278          1453           1840            +403          ff_hot_rclow
+bw_mhz             5e-05  MHz    at least 800  1717     1204          1424           1280          1454           1841            +404          ff_hot_rclow
+peaking_db         0      dB     at most 2     0.6041   0             0.5483         0             0              1.077           +0.923        ff_cold_rchigh
+peaking_db         5e-05  dB     at most 2     0.6076   0             0.5531         0             0              1.08            +0.92         ff_cold_rchigh
+tia_peaking_db     0      dB     at most 1     0.03551  0             0.04173        0             0              0.0396          +0.958        ff_hot_rchigh
+tia_peaking_db     5e-05  dB     at most 1     0.03694  0             0.04323        0             0              0.04089         +0.957        ff_hot_rchigh
 tia_tail_margin_v  0      V      at least 0    0.1821   0.3359        0.208          0.2527        0.2937         0.2771          +0.182        ss_cold
 tia_tail_margin_v  5e-05  V      at least 0    0.1825   0.3364        0.2089         0.2532        0.2939         0.2775          +0.183        ss_cold
 eq_tail_margin_v   0      V      at least 0    0.1422   0.2778        0.155          0.1894        0.2492         0.2404          +0.142        ss_cold
 eq_tail_margin_v   5e-05  V      at least 0    0.1425   0.278         0.1554         0.1897        0.2493         0.2406          +0.142        ss_cold
 buf_sink_margin_v  0      V      at least 0    0.2147   0.3818        0.2712         0.2715        0.3161         0.3226          +0.215        ss_cold
-buf_sink_margin_v  5e-05  V      at least 0    0.2156   0.3824        0.2726         0.2723        0.3164         0.3233          +0.216        ss_cold
+buf_sink_margin_v  5e-05  V      at least 0    0.2154   0.3823        0.2724         0.2722        0.3164         0.3232          +0.215        ss_cold
 =================  =====  =====  ============  =======  ============  =============  ============  =============  ==============  ============  ==============
 
 tia_dummy
@@ -206,8 +214,8 @@ tia_dummy
 ==============  =====  ====  =========  =======  ============  =============  ============  =============  ==============  ============  =============
 Figure          iavg   Unit  Limit      ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
 ==============  =====  ====  =========  =======  ============  =============  ============  =============  ==============  ============  =============
-tia_peaking_db  0      dB    at most 1  0.03561  0             0.04175        0             0              0.03966         +0.958        ff_hot_rchigh
-tia_peaking_db  5e-05  dB    at most 1  0.03707  0             0.04324        0             0              0.04094         +0.957        ff_hot_rchigh
+tia_peaking_db  0      dB    at most 1  0.03551  0             0.04173        0             0              0.0396          +0.958        ff_hot_rchigh
+tia_peaking_db  5e-05  dB    at most 1  0.03694  0             0.04323        0             0              0.04089         +0.957        ff_hot_rchigh
 ==============  =====  ====  =========  =======  ============  =============  ============  =============  ==============  ============  =============
 
 dcoc_int_dc
@@ -252,23 +260,23 @@ ac
 =================  =====  =====  =======================  =======  ============  =============  ============  =============  ==============  ============  ==============
 Figure             iavg   Unit   Limit                    ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
 =================  =====  =====  =======================  =======  ============  =============  ============  =============  ==============  ============  ==============
-zt_dbohm           0      dBOhm  at least 62              71.73    67.53         70.45          68.4          68.74          71.97           +5.53         ff_hot_rclow
-zt_dbohm           5e-05  dBOhm  at least 62              71.73    67.52         70.44          68.39         68.72          71.96           +5.52         ff_hot_rclow
-bw_mhz             0      MHz    at least 800             1325     916.9         1088           997           1113           1404            +117          ff_hot_rclow
-bw_mhz             5e-05  MHz    at least 800             1326     918.5         1088           998.8         1116           1405            +119          ff_hot_rclow
-peaking_db         0      dB     at most 2                0.1605   0             0.1197         0             0              0.3075          +1.69         ff_cold_rchigh
-peaking_db         5e-05  dB     at most 2                0.1655   0             0.1232         0             0              0.3123          +1.69         ff_cold_rchigh
-lf_cutoff_khz      0      kHz    at most 300              75.3     49.56         46.55          53.65         80.5           76.7            +219          ss_cold_rclow
-lf_cutoff_khz      5e-05  kHz    at most 300              110.4    82.54         71.38          89.83         127.4          111.3           +173          ss_cold_rclow
-tia_peaking_db     0      dB     at most 1                0.0432   0             0.04603        0             0              0.04735         +0.953        ff_cold_rchigh
-tia_peaking_db     5e-05  dB     at most 1                0.04796  0             0.04916        0             0              0.05165         +0.948        ff_cold_rchigh
-bw_mhz             0      MHz    at least 1000 (stretch)  1325     916.9 (miss)  1088           997 (miss)    1113           1404            -83.1         ff_hot_rclow
-bw_mhz             5e-05  MHz    at least 1000 (stretch)  1326     918.5 (miss)  1088           998.8 (miss)  1116           1405            -81.5         ff_hot_rclow
+zt_dbohm           0      dBOhm  at least 62              70.4     66.47         69.29          67.26         67.5           70.63           +4.47         ff_hot_rclow
+zt_dbohm           5e-05  dBOhm  at least 62              70.39    66.46         69.29          67.25         67.49          70.63           +4.46         ff_hot_rclow
+bw_mhz             0      MHz    at least 800             1562     1137          1283           1226          1402           1648            +337          ff_hot_rclow
+bw_mhz             5e-05  MHz    at least 800             1563     1138          1283           1227          1404           1649            +338          ff_hot_rclow
+peaking_db         0      dB     at most 2                0.7687   0             0.6052         0             0              1.189           +0.811        ff_cold_rchigh
+peaking_db         5e-05  dB     at most 2                0.7733   0             0.6089         0             0              1.194           +0.806        ff_cold_rchigh
+lf_cutoff_khz      0      kHz    at most 300              65.66    44.2          41.17          47.45         70.67          66.84           +229          ss_cold_rclow
+lf_cutoff_khz      5e-05  kHz    at most 300              96.89    73.95         63.42          79.94         112.6          97.69           +187          ss_cold_rclow
+tia_peaking_db     0      dB     at most 1                0.04194  0             0.04545        0             0              0.04625         +0.954        ff_cold_rchigh
+tia_peaking_db     5e-05  dB     at most 1                0.04604  0             0.04821        0             0              0.04997         +0.95         ff_cold_rchigh
+bw_mhz             0      MHz    at least 1000 (stretch)  1562     1137          1283           1226          1402           1648            +137          ff_hot_rclow
+bw_mhz             5e-05  MHz    at least 1000 (stretch)  1563     1138          1283           1227          1404           1649            +138          ff_hot_rclow
 buf_sink_margin_v  0      V      at least 0               0.2189   0.3806        0.2696         0.2748        0.3196         0.3207          +0.219        ss_cold
 buf_sink_margin_v  5e-05  V      at least 0               0.2189   0.3806        0.2697         0.2748        0.3196         0.3207          +0.219        ss_cold
-sink_margin_v      0      V      at least 0               1.047    1.098         0.9414         1.111         1.186          1.029           +0.941        ff_hot_rchigh
-sink_margin_v      5e-05  V      at least 0               0.7141   0.7909        0.5573         0.8075        0.9226         0.6891          +0.557        ff_hot_rchigh
-reserve_margin_v   0      V      at least 0               0.6175   0.6937        0.4308         0.7195        0.8465         0.577           +0.431        ff_hot_rchigh
+sink_margin_v      0      V      at least 0               1.047    1.098         0.9413         1.111         1.186          1.029           +0.941        ff_hot_rchigh
+sink_margin_v      5e-05  V      at least 0               0.7141   0.7909        0.5573         0.8076        0.9226         0.689           +0.557        ff_hot_rchigh
+reserve_margin_v   0      V      at least 0               0.6175   0.6936        0.4308         0.7195        0.8465         0.577           +0.431        ff_hot_rchigh
 reserve_margin_v   5e-05  V      at least 0               0.6175   0.6937        0.4308         0.7195        0.8465         0.577           +0.431        ff_hot_rchigh
 int_tail_margin_v  0      V      at least 0               0.3193   0.3614        0.472          0.4408        0.2188         0.2409          +0.219        ss_cold_rclow
 int_tail_margin_v  5e-05  V      at least 0               0.3193   0.3614        0.472          0.4408        0.2188         0.2409          +0.219        ss_cold_rclow
@@ -280,8 +288,8 @@ dcoc_loop
 ======  =====  ====  ===========  =======  ============  =============  ============  =============  ==============  ============  ==============
 Figure  iavg   Unit  Limit        ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
 ======  =====  ====  ===========  =======  ============  =============  ============  =============  ==============  ============  ==============
-pm_deg  0      deg   at least 55  82.13    85.58         84.68          85.06         83.45          82.04           +27           ff_cold_rchigh
-pm_deg  5e-05  deg   at least 55  77.86    82.33         81.51          81.32         79.05          77.85           +22.9         ff_cold_rchigh
+pm_deg  0      deg   at least 55  83.24    86.09         85.34          85.67         84.32          83.16           +28.2         ff_cold_rchigh
+pm_deg  5e-05  deg   at least 55  79.56    83.21         82.56          82.38         80.49          79.55           +24.6         ff_cold_rchigh
 ======  =====  ====  ===========  =======  ============  =============  ============  =============  ==============  ============  ==============
 
 offset
@@ -294,14 +302,14 @@ offset_mv          0      mV    -8 to 8        5.021    5.138         5.133     
 offset_mv          5e-05  mV    -8 to 8        5.025    5.142         5.139          5.037         5.026          5.227           +2.77         ff_cold_rchigh
 buf_sink_margin_v  0      V     at least 0     0.1674   0.34          0.2229         0.2363        0.2748         0.2638          +0.167        ss_cold
 buf_sink_margin_v  5e-05  V     at least 0     0.1674   0.34          0.2229         0.2363        0.2748         0.2638          +0.167        ss_cold
-sink_margin_v      0      V     at least 0     0.9837   1.047         0.8825         1.062         1.131          0.9605          +0.883        ff_hot_rchigh
-sink_margin_v      5e-05  V     at least 0     0.6524   0.743         0.5011         0.762         0.8702         0.6218          +0.501        ff_hot_rchigh
-reserve_margin_v   0      V     at least 0     0.5237   0.6243        0.3466         0.6535        0.7694         0.4761          +0.347        ff_hot_rchigh
-reserve_margin_v   5e-05  V     at least 0     0.5237   0.6243        0.3466         0.6535        0.7694         0.4761          +0.347        ff_hot_rchigh
+sink_margin_v      0      V     at least 0     0.983    1.046         0.8817         1.062         1.131          0.9593          +0.882        ff_hot_rchigh
+sink_margin_v      5e-05  V     at least 0     0.6515   0.7424        0.5004         0.7615        0.8695         0.6206          +0.5          ff_hot_rchigh
+reserve_margin_v   0      V     at least 0     0.5236   0.6242        0.3465         0.6534        0.7694         0.476           +0.346        ff_hot_rchigh
+reserve_margin_v   5e-05  V     at least 0     0.5236   0.6242        0.3465         0.6534        0.7694         0.476           +0.346        ff_hot_rchigh
 int_tail_margin_v  0      V     at least 0     0.2855   0.3365        0.4425         0.4174        0.1904         0.2041          +0.19         ss_cold_rclow
 int_tail_margin_v  5e-05  V     at least 0     0.2855   0.3365        0.4425         0.4174        0.1904         0.2041          +0.19         ss_cold_rclow
-vc_margin_low_v    0      V     at least 0.15  0.4281   0.2997        0.3187         0.3327        0.4112         0.3962          +0.15         ff_hot_rclow
-vc_margin_low_v    5e-05  V     at least 0.15  0.8724   0.7207        0.8241         0.7487        0.7788         0.847           +0.571        ff_hot_rclow
-vc_margin_high_v   0      V     at least 0.15  0.6175   0.7336        0.7227         0.6995        0.6276         0.6511          +0.468        ss_cold
-vc_margin_high_v   5e-05  V     at least 0.15  0.1824   0.3352        0.2298         0.3071        0.2781         0.2072          +0.0324       ss_cold
+vc_margin_low_v    0      V     at least 0.15  0.4273   0.2989        0.3179         0.3318        0.4104         0.3956          +0.149        ff_hot_rclow
+vc_margin_low_v    5e-05  V     at least 0.15  0.873    0.7199        0.8247         0.7488        0.7794         0.8475          +0.57         ff_hot_rclow
+vc_margin_high_v   0      V     at least 0.15  0.6175   0.7335        0.7227         0.6994        0.6276         0.6511          +0.468        ss_cold
+vc_margin_high_v   5e-05  V     at least 0.15  0.1824   0.3352        0.2298         0.307         0.278          0.2072          +0.0324       ss_cold
 =================  =====  ====  =============  =======  ============  =============  ============  =============  ==============  ============  ==============
