@@ -116,7 +116,8 @@ check: pending signoff test
 
 pending:
 	@echo "Pending rows and parts (signoff/pending):"
-	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
+	@test -f signoff/pending
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "(none)"
 
 signoff: venv layout
 	@for config in $(CONFIGS); do \

@@ -12,6 +12,9 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# DETAILED ROUTER SEED
+export OR_SEED = 1
+
 # FLOORPLAN
 # The die is fixed rather than set by utilization, because so few cells would leave no room for the power straps.
 export DIE_AREA = 0 0 60 60

@@ -1,0 +1,632 @@
+coral-rx datasheet
+==================
+
+coral-rx is the photodiode receiver front end for one 1.25 Gb/s NRZ lane of a short-reach
+optical link on SKY130 (sky130A, 1.8 V devices only). It turns the photodiode current into a
+differential voltage for a limiting post-amplifier. A differential shunt-feedback TIA sets
+the noise, an inductor-less RC-degenerated equalizer restores the bandwidth, source
+followers drive the next stage, and a gm-C loop removes offset and up to 50 uA of average
+photocurrent at the TIA inputs. Every bias current is mirrored from one 20 uA reference.
+
+Block diagram
+-------------
+
+::
+
+                 +------------------------------ dcoc_sink <---- dcoc_int <----+
+                 |  sink on iin, reserve on inn    (degenerated)    (Miller)    |
+                 v                                                              |
+    PD --> iin -[ tia ]- tp/tn -[ eq ]- ep/en -[ outbuf ]- outp/outn --> 150 fF -+
+           inn -[ dummy 0.3 pF || 2 kOhm ]- dret   re[1:0] ce[1:0]
+    ibias --> [ bias ] --> one branch current for every block
+
+    sclk, rst_n, sdi, load --> [ coral_rx_ctrl ] --> re[1:0], ce[1:0], sdo
+
+The TIA is a resistively loaded NMOS pair with a tail source and 2.8 kOhm res_high_po
+feedback resistors. Its second input carries a dummy (0.3 pF MIM and 2 kOhm res_high_po) that
+copies the photodiode model, so both inputs see the same source impedance. The equalizer is
+an NMOS pair with a separate tail on each side and Re and Ce between the sources, so that
+EQ(s) = GmRL/(1+GmRe/2) x (1+s/wz)/((1+s/wp1)(1+s/wp2)) with wz = 1/(ReCe). Its zero is
+trimmed near the TIA's input pole. The offset loop senses the buffer outputs, integrates their
+difference on 1.24 pF and drives a degenerated NMOS sink on iin. A fixed reserve of about
+8.5 uA on inn lets it cancel a TIA offset of either sign.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - iin
+     - input
+     - photodiode anode, photocurrent flows into the pin
+   * - outp, outn
+     - output
+     - differential output, outp rises with photocurrent, 150 fF per side
+   * - ibias
+     - input
+     - 20 uA reference current into the pin
+   * - dret
+     - analog
+     - return of the dummy's 2 kOhm, decoupled off chip to vss like the photodiode's return
+   * - re1, re0, ce1, ce0
+     - input
+     - static trim code, CMOS levels, driven by coral_rx_ctrl and held during operation
+   * - vdd, vss
+     - supply
+     - 1.8 V, ground
+
+The trim register coral_rx_ctrl (rtl/coral_rx_ctrl.sv) is a separate synthesised block on the
+same supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - sclk
+     - input
+     - serial clock, rising edge active, 50 MHz in the flow's constraints
+   * - rst_n
+     - input
+     - asynchronous reset to the typical code, active low, released with sclk stopped or load high
+   * - sdi
+     - input
+     - serial data, re1 first
+   * - load
+     - input
+     - load strobe, sampled on the rising edge of sclk
+   * - sdo
+     - output
+     - last stage of the shift register, for the next register in a chain
+   * - re[1:0], ce[1:0]
+     - output
+     - trim code of Re and Ce
+
+A word is shifted in with load low, one bit on each rising edge, and moved to the outputs by
+one rising edge with load high. re and ce never change while a word is shifted.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply
+     - 1.71 V to 1.89 V
+     - 1.8 V typical
+   * - Temperature
+     - -40 C to 85 C
+     -
+   * - Reference current into ibias
+     - 20 uA
+     - from a bench source in every run
+   * - Photodiode
+     - 0.3 pF in parallel with 2 kOhm
+     - the 2 kOhm returned through 1 uF off chip
+   * - Average photocurrent
+     - 0 to 50 uA
+     - every small-signal row holds at both ends
+   * - Load
+     - 150 fF per output
+     - the limiting post-amplifier's input
+   * - Data
+     - 1.25 Gb/s NRZ
+     -
+
+Trim codes
+----------
+
+The code is chosen per process and held over supply and temperature. The trim search (bench
+trim, ``make trim``) sweeps the 16 codes of the whole chain with the extracted core at each
+locked corner and at 0 and 50 uA, and keeps, for each process, the code with the widest
+bandwidth at its worst corner and photocurrent among those whose peaking stays under 1 dB and
+whose transimpedance stays at 62.5 dBOhm or more. It writes benches/include/trim.sp, which
+every bench reads. The typical code is the trim register's reset value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - re1 re0 ce1 ce0
+     - Re
+     - Ce
+   * - slow
+     - 0 0 0 1
+     - 286 Ohm
+     - 0.5 pF
+   * - typical
+     - 0 0 1 1
+     - 286 Ohm
+     - 0.7 pF
+   * - fast
+     - 0 0 1 1
+     - 286 Ohm
+     - 0.7 pF
+
+Re is 286 Ohm with both Re bits low, and 222 Ohm, 250 Ohm or 200 Ohm with re1, re0 or both
+set. Ce is 0.4 pF plus 0.1 pF for ce0 and 0.2 pF for ce1.
+
+Performance
+-----------
+
+The figures below come from the CI run of commit bd6723d (``bash .ci/run`` on a clean clone,
+with an empty HOME), read from ``build/signoff/coral_rx/spec/table.md`` and ``values.csv`` of
+``signoff run signoff/coral_rx.toml``, which ends SIGNOFF PASS. Every analog bench simulates
+coral_core from its capacitance-only extraction and the other four blocks (bias, outbuf,
+dcoc_int, dcoc_sink) as schematic with estimated wire loads. The sign-off table marks these
+rows "met on the schematic" because those four blocks are schematic. The source column says
+extracted for such rows, model for the Python model, and Icarus or flow for the trim register.
+The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V,
+-40 C, passives low) and ss_cold (1.71 V, -40 C, passives high), each with its process's trim
+code, at 0 and 50 uA of average photocurrent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 13 17 15 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range
+     - Source
+   * - Midband differential transimpedance (10 MHz)
+     - at least 62 dBOhm
+     - 68.19 dBOhm
+     - ff_cold, 50 uA
+     - 68.19 to 70.40
+     - extracted
+   * - -3 dB bandwidth
+     - at least 800 MHz
+     - 1365 MHz
+     - ss_hot, 0 uA
+     - 1365 to 1563
+     - extracted
+   * - Peaking above midband
+     - at most 2 dB
+     - 0.77 dB
+     - ss_cold, 50 uA
+     - 0 to 0.77
+     - extracted
+   * - Input-referred noise, 1 MHz to 1 GHz
+     - at most 400 nA
+     - 269.1 nA
+     - ss_hot, 50 uA
+     - 212.1 to 269.1
+     - extracted
+   * - Eye opening, PRBS7, 20 uA pp on 10 uA
+     - at least 70 %
+     - 98.65 %
+     - ff_cold
+     - 98.65 to 99.99
+     - extracted
+   * - Bit errors on PRBS7, tt and every corner
+     - 0
+     - 0
+     - every corner
+     -
+     - extracted
+   * - Output offset, mean -/+ 3 sigma of 30 samples
+     - within 8 mV
+     - 5.20 mV
+     - tt, 50 uA
+     - -4.71 to 5.20
+     - extracted, mismatch in the schematic blocks
+   * - Low-frequency cutoff
+     - at most 300 kHz
+     - 121.5 kHz
+     - ff_cold, 50 uA
+     - 45.6 to 121.5
+     - extracted
+   * - Offset-loop phase margin
+     - at least 55 deg
+     - 79.6 deg
+     - ss_cold, 50 uA
+     - 79.6 to 84.9
+     - extracted
+   * - TIA's own peaking
+     - at most 1 dB
+     - 0.052 dB
+     - ss_hot, 50 uA
+     - 0 to 0.052
+     - extracted
+   * - Power at 1.8 V and 27 C
+     - at most 15 mW
+     - 12.27 mW
+     - tt
+     -
+     - extracted
+   * - Model against transistors, -3 dB bandwidth
+     - within 10 %
+     - 2.09 %
+     - ss_hot
+     - 0.62 to 2.09
+     - model and extracted
+   * - Trim register testbench failures
+     - 0
+     - 0
+     -
+     -
+     - Icarus
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - Icarus
+   * - Worst setup slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 13.09 ns
+     - 50 MHz sclk
+     -
+     - flow, routed
+   * - Worst hold slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 0.11 ns
+     - 50 MHz sclk
+     -
+     - flow, routed
+   * - Router DRC violations
+     - 0
+     - 0
+     -
+     -
+     - flow, routed
+   * - Noise, stretch
+     - at most 300 nA
+     - 269.1 nA
+     - ss_hot, 50 uA
+     -
+     - extracted, met
+   * - Bandwidth, stretch
+     - at least 1000 MHz
+     - 1365 MHz
+     - ss_hot, 0 uA
+     -
+     - extracted, met
+
+The project adds its own rows, judged in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 15 15 28
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Offset at every corner, 30 samples each
+     - within 8 mV
+     - 5.21 mV
+     - ff_cold, 50 uA (range -4.75 to 5.21)
+   * - vc above the low end of its 0.3 V to 1.4 V range, every sample
+     - at least 0.15 V
+     - 0.351 V
+     - ss_hot, 0 uA
+   * - vc below the high end of that range, every sample
+     - at least 0.15 V
+     - 0.182 V
+     - ss_cold, 50 uA
+   * - Each Ce code step lowers the fitted equalizer zero
+     - at least 5 %
+     - 9.21 %
+     - ff_cold (model)
+   * - Committed trim code meets the search's bounds
+     - 1
+     - 1
+     - every corner
+
+Per corner
+~~~~~~~~~~
+
+Each cell gives the figure at 0 uA and at 50 uA where the two differ (same CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - Transimpedance (dBOhm)
+     - 68.96, 68.95
+     - 70.34, 70.34
+     - 68.20, 68.19
+     - 70.40, 70.39
+   * - Bandwidth (MHz)
+     - 1482, 1483
+     - 1365, 1366
+     - 1561, 1563
+     - 1562, 1563
+   * - Peaking (dB)
+     - 0.27, 0.28
+     - 0.64, 0.65
+     - 0, 0
+     - 0.77, 0.77
+   * - Noise (nA)
+     - 246.0, 248.7
+     - 266.4, 269.1
+     - 212.1, 215.0
+     - 218.8, 221.0
+   * - Eye (%), 10 uA
+     - 99.99
+     - 99.90
+     - 98.65
+     - 99.91
+   * - Low-frequency cutoff (kHz)
+     - 53.5, 83.0
+     - 45.6, 70.6
+     - 78.0, 121.5
+     - 65.7, 96.9
+   * - Offset, \|mean\|+3 sigma (mV)
+     - 5.20, 5.20
+     - 5.04, 5.04
+     - 5.21, 5.21
+     - 5.02, 5.03
+
+Stability
+~~~~~~~~~
+
+The TIA is a shunt-feedback amplifier with no point where its loop can be opened without a
+probe inside the drawn core. Its stability is read two ways. The chain's ac bench measures the
+peaking of the TIA's own closed-loop transimpedance at tp and tn. The model fits the TIA's
+closed-loop response with two poles and gives the phase margin of an equivalent two-pole loop
+from the fitted Q, PM = acos(sqrt(1+1/(4Q^4)) - 1/(2Q^2)). The offset loop is opened by double
+injection at the sink gates (dcoc_loop bench). All from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - TIA closed-loop Q (model, 0 uA)
+     - 0.48
+     - 0.53
+     - 0.44
+     - 0.53
+   * - TIA phase margin (model, 0 uA)
+     - 77.3 deg
+     - 75.0 deg
+     - 79.3 deg
+     - 74.9 deg
+   * - TIA's own peaking (extracted, 0 and 50 uA)
+     - 0.006, 0.010 dB
+     - 0.048, 0.052 dB
+     - 0, 0 dB
+     - 0.042, 0.046 dB
+   * - Offset-loop phase margin (extracted, 0 and 50 uA)
+     - 84.9, 81.7 deg
+     - 84.7, 81.5 deg
+     - 83.9, 80.0 deg
+     - 83.2, 79.6 deg
+
+No block has a self-biased start-up state. Every mirror takes its current from ibias, and the
+TIA's DC point is set through RF, so no start-up row applies. The start-up transient below
+shows the chain reaching its DC operating point from a supply ramp.
+
+Model
+~~~~~
+
+The Python model (model/coral_rx.py) is the product of the TIA's two poles, the equalizer's
+transfer function, the buffer pole and the offset loop's high pass. The model bench fits it at
+each corner to its own block simulations on the extracted core, and compares its -3 dB
+bandwidth with the transistor chain's (same CI run, 0 uA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - Bandwidth, model / chain (MHz)
+     - 1507 / 1482
+     - 1393 / 1365
+     - 1570 / 1560
+     - 1590 / 1562
+   * - Bandwidth error
+     - 1.66 %
+     - 2.09 %
+     - 0.62 %
+     - 1.83 %
+   * - TIA input and output poles (MHz)
+     - 1002, 1767
+     - 1163 pair
+     - 966, 2745
+     - 1269 pair
+   * - Equalizer zero, pole pair (MHz)
+     - 710, 2001
+     - 718, 1798
+     - 910, 2610
+     - 721, 2002
+   * - Equalizer DC gain
+     - 4.97 dB
+     - 5.49 dB
+     - 4.90 dB
+     - 5.55 dB
+   * - High-pass corner (kHz)
+     - 58.0
+     - 49.1
+     - 86.4
+     - 72.6
+   * - Offset sigma (mV)
+     - 1.62
+     - 1.55
+     - 1.63
+     - 1.53
+   * - Noise 1 MHz to 1 GHz, model / chain (nA)
+     - 243.8 / 246.0
+     - 258.4 / 266.4
+     - 215.6 / 212.1
+     - 213.7 / 218.8
+
+The equalizer's two poles come out as a complex pair at every corner, so they are given at
+their natural frequency. With the searched codes the zero sits below the TIA's input pole,
+which gives the widest bandwidth under 1 dB of peaking.
+
+Sensitivity
+~~~~~~~~~~~
+
+The sensitivity is a model figure: a PRBS31 record of 2^20 bits carried through the fitted
+model, with Gaussian statistics over its ISI-included levels for a bit error rate of 10^-12.
+The note Sensitivity estimate in doc/ gives the method. ``make sensitivity`` on commit 5301010
+(same circuits and codes as the CI run) gives, as peak-to-peak photocurrent:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - OMA at 10^-12
+     - 5.53 uA
+     - 5.43 uA
+     - 5.70 uA
+     - 4.68 uA
+   * - With the decision threshold 3 sigma off by the offset
+     - 8.94 uA
+     - 8.16 uA
+     - 9.52 uA
+     - 7.41 uA
+
+With the earlier codes (slow 1001, typical 1010, fast 1011) the same estimate gave 4.18 uA to
+5.20 uA. The searched codes buy 200 MHz to 340 MHz of bandwidth for 10 % to 12 % of
+sensitivity.
+
+Transients
+~~~~~~~~~~
+
+Two transients that CI does not gate come from ``make transients`` on commit 5301010 (same
+circuits and codes as the CI run), benches startup and overload of benches/datasheet/, with
+the extracted core and the other blocks as schematic.
+
+- startup: the supply ramps from 0 to its corner value in 10 us through 0.5 Ohm, with ibias
+  from its 20 uA source and 10 uA of average photocurrent. The time counts from the supply
+  reaching 90 %.
+- overload: 300 uA of average photocurrent for 50 us, well beyond the loop's range, which
+  drives vc to the supply, then a step back to 10 uA with a 1 ns edge. The time counts from
+  the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - Start-up, offset inside 8 mV for good
+     - 0.62 us
+     - 0.52 us
+     - 1.98 us
+     - 2.46 us
+   * - Start-up, vc within 10 mV of its final value
+     - 2.69 us
+     - 1.59 us
+     - 3.05 us
+     - 3.79 us
+   * - Start-up, end state less DC operating point (offset, vc)
+     - 0.00 mV, 0.10 mV
+     - 0.00 mV, -0.25 mV
+     - 0.00 mV, 0.78 mV
+     - 0.00 mV, -0.04 mV
+   * - Overload, output offset at its end
+     - 420 mV
+     - 563 mV
+     - 278 mV
+     - 565 mV
+   * - Overload, recovery of the offset inside 8 mV
+     - 13.1 us
+     - 14.6 us
+     - 10.8 us
+     - 12.7 us
+
+After the overload vc ends 2.6 mV to 10.6 mV from its level before it, because the bench's
+1 uF photodiode return took charge through 2 kOhm during the overload and leaks it back with a
+2 ms time constant. The output offset stays inside 8 mV meanwhile.
+
+Mismatch and crossings
+~~~~~~~~~~~~~~~~~~~~~~
+
+- ``make offset-300`` on commit 5e799e4 runs the offset bench at tt with 300 samples: mean
+  +0.02 mV, sigma 1.47 mV, \|mean\|+3 sigma 4.44 mV at both photocurrents. Every printed
+  margin stays positive in all 600 runs.
+- ``make crossings`` on commit aa92c32 runs the block benches and the chain's ac, dcoc_loop
+  and offset benches at five crossings of process against passives at 1.71 V, and at ss_cold.
+  All 384 figures are met. The least transimpedance is 66.46 dBOhm and the least bandwidth
+  1137 MHz (ff_hot_rclow), and the largest peaking 1.19 dB (ff_cold_rchigh, fast code on high
+  capacitors). The note Crossing corners in doc/ has every figure.
+
+Both runs use the circuits and codes of the CI run.
+
+Area and power
+~~~~~~~~~~~~~~
+
+- coral_core (TIA and equalizer) is drawn: 12703 um2, with 839 fF of extracted wiring
+  (``signoff run signoff/coral_core.toml`` in the same CI run, which ends SIGNOFF PASS with
+  DRC, LVS and the planted layout fault caught). The other blocks are not drawn.
+- Power is 12.27 mW from 1.8 V at tt and 27 C (power bench, same CI run).
+- The routed trim register is 60 um by 60 um with 30 logic cells (flow bench).
+
+Plots
+~~~~~
+
+The plots are drawn by ``make plots`` (coralrx/plots.py) from ``signoff sim`` runs of the ac,
+noise and eye benches at the four locked corners on commit 5301010, and from the runs of
+``make offset-300``. The layout is drawn by ``make plot`` from the built GDS.
+
+.. image:: transimpedance.png
+
+Transimpedance against frequency at every corner, 0 uA, extracted core.
+
+.. image:: noise_density.png
+
+Input-referred noise density at every corner, 0 uA, extracted core.
+
+.. image:: eye_worst.png
+
+Eye at the worst corner of the four (ff_cold), PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA,
+extracted core, last pattern period.
+
+.. image:: offset_histogram.png
+
+Output offset of 300 mismatch samples at tt, both photocurrents.
+
+.. image:: coral_core_layout.png
+
+coral_core as drawn.
+
+Not covered
+-----------
+
+- The bias, buffer and offset-loop blocks are not drawn, so their figures are schematic with
+  estimated wire loads.
+- Noise, eye and power were not run at the crossings, nor the crossings at 1.89 V.
+- The extraction overstates Ce by about 5 % (Magic's MIM top-plate capacitance), and every
+  row is met with it.
+- The trim register has no LVS run, because the stock flow's LVS step fails as installed.
+- The sensitivity is a model figure and leaves out the photodiode's shot noise and the
+  post-amplifier's bandwidth.

@@ -18,7 +18,7 @@ bandwidth is bought back with an inductor-less equalizer.
 The TIA is a resistively loaded NMOS pair with a tail source and res_high_po feedback
 resistors. Its second input carries a dummy that copies the photodiode model, so both
 inputs see the same source impedance. The equalizer is an RC source-degenerated pair whose
-zero cancels the TIA input pole, with 2-bit trims of Re and Ce. Source followers drive the
+zero is trimmed against the TIA input pole, with 2-bit trims of Re and Ce. Source followers drive the
 next stage. A gm-C loop senses the outputs, integrates their difference and drives a
 degenerated NMOS sink on iin, which removes offset and up to 50 uA of average photocurrent.
 A fixed degenerated reserve of about 8.5 uA on inn lets the loop cancel a TIA offset of
@@ -28,38 +28,46 @@ current. Every bias current is mirrored from ibias.
 ## Results
 
 Figures from `signoff run signoff/coral_rx.toml` in the CI run (`bash .ci/run` on a clean
-clone) of commit 25d0149, read from its `build/signoff/coral_rx/spec/table.md`. Every bench
-simulates coral_core from its capacitance-only extraction and the other four blocks (bias,
-outbuf, dcoc_int, dcoc_sink) as schematic, with estimated wire loads. The tool's table marks
-these rows "met on the schematic" because those four blocks are schematic; each run's
-cells.spice holds the extracted core. The corners are the locked tt, ss_hot, ff_cold and
-ss_cold, at 0 and 50 uA of average photocurrent. The offset rows use 30 fixed-seed mismatch
-samples. That run used the earlier trim codes (slow 1001, typical 1010, fast 1011), which the
-trim search has since replaced (see Pins).
+clone) of commit bd6723d, read from its `build/signoff/coral_rx/spec/table.md`. The run ends
+SIGNOFF PASS, and `signoff run signoff/coral_core.toml` in the same run ends SIGNOFF PASS too.
+Every analog bench simulates coral_core from its capacitance-only extraction and the other
+four blocks (bias, outbuf, dcoc_int, dcoc_sink) as schematic, with estimated wire loads. The
+tool's table marks these rows "met on the schematic" because those four blocks are schematic.
+The corners are the locked tt, ss_hot, ff_cold and ss_cold, each with its process's trim
+code, at 0 and 50 uA of average photocurrent. The offset rows use 30 fixed-seed mismatch
+samples. The datasheet in doc/ gives every figure per corner, with the model, the
+transients, the crossings and the plots. No row is pending, and `signoff/pending`, which CI
+prints, lists nothing that is not built.
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
-| Midband transimpedance | at least 62 dBOhm | 69.4 dBOhm | ff_cold, 50 uA | 69.4 to 71.7 | extracted core |
-| -3 dB bandwidth | at least 800 MHz | 1170 MHz | ss_hot, 0 uA | 1170 to 1326 | extracted core |
-| Peaking above midband | at most 2 dB | 0.17 dB | ss_cold, 50 uA | 0 to 0.17 | extracted core |
-| Input-referred noise, 1 MHz to 1 GHz | at most 400 nA | 246 nA | ss_hot, 50 uA | 197 to 246 | extracted core |
-| Eye opening, PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA | at least 70 % | 96.0 % | ff_cold | 96.0 to 99.9 | extracted core |
+| Midband transimpedance | at least 62 dBOhm | 68.2 dBOhm | ff_cold, 50 uA | 68.2 to 70.4 | extracted core |
+| -3 dB bandwidth | at least 800 MHz | 1365 MHz | ss_hot, 0 uA | 1365 to 1563 | extracted core |
+| Peaking above midband | at most 2 dB | 0.77 dB | ss_cold, 50 uA | 0 to 0.77 | extracted core |
+| Input-referred noise, 1 MHz to 1 GHz | at most 400 nA | 269 nA | ss_hot, 50 uA | 212 to 269 | extracted core |
+| Eye opening, PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA | at least 70 % | 98.7 % | ff_cold | 98.7 to 100.0 | extracted core |
 | Output offset, mean and 3 sigma of 30 samples | within 8 mV | 5.2 mV | tt, 50 uA | -4.7 to 5.2 | extracted core, mismatch in the schematic blocks |
-| Low-frequency cutoff | at most 300 kHz | 137 kHz | ff_cold, 50 uA | 52 to 137 | extracted core |
-| Offset-loop phase margin | at least 55 deg | 77.9 deg | ss_cold, 50 uA | 77.9 to 84.1 | extracted core |
+| Low-frequency cutoff | at most 300 kHz | 121 kHz | ff_cold, 50 uA | 46 to 121 | extracted core |
+| Offset-loop phase margin | at least 55 deg | 79.6 deg | ss_cold, 50 uA | 79.6 to 84.9 | extracted core |
 | Power at tt, 1.8 V, 27 C | at most 15 mW | 12.27 mW | tt | | extracted core |
 | Bit errors on PRBS7 | 0 | 0 | every corner | | extracted core |
 | TIA's own peaking | at most 1 dB | 0.05 dB | ss_hot, 50 uA | 0 to 0.05 | extracted core |
-| Noise, stretch | at most 300 nA | 246 nA | ss_hot, 50 uA | | extracted core, met |
-| Bandwidth, stretch | at least 1000 MHz | 1170 MHz | ss_hot, 0 uA | | extracted core, met |
+| Model against transistors, -3 dB bandwidth | within 10 % | 2.09 % | ss_hot | 0.62 to 2.09 | model and extracted core |
+| Trim register testbench failures, unknown outputs after reset | 0 | 0 | | | Icarus |
+| Trim register setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.09 ns, 0.11 ns | 50 MHz sclk | | routed, stock flow |
+| Trim register router violations | 0 | 0 | | | routed, stock flow |
+| Noise, stretch | at most 300 nA | 269 nA | ss_hot, 50 uA | | extracted core, met |
+| Bandwidth, stretch | at least 1000 MHz | 1365 MHz | ss_hot, 0 uA | | extracted core, met |
 | Offset at every corner, 30 samples each (project row) | within 8 mV | 5.2 mV | ff_cold, 50 uA | -4.8 to 5.2 | extracted core |
 | vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.35 V | ss_hot, 0 uA | 0.35 to 0.92 | extracted core |
 | vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.18 V | ss_cold, 50 uA | 0.18 to 0.75 | extracted core |
+| Each Ce code step lowers the fitted equalizer zero (project row) | at least 5 % | 9.2 % | ff_cold | 9.2 to 9.5 | model |
+| Committed trim code meets the search's bounds (project row) | 1 | 1 | every corner | | extracted core |
 
-The model's two rows and the five rows of the trim register have been measured in
-single bench runs but not yet in a CI run. Their figures are under Model and Trim
-register below. The crossings of process against passives and the 300-sample offset run at
-tt (|mean| + 3 sigma of 4.44 mV) are recorded in the note Crossing corners in doc/.
+The four planted faults are caught in the same run: the offset sink's inputs swapped (offset
+row), the Ce bank's 0.2 pF switch on the ce0 bit (Ce-step row), the trim register's reset
+code with re0 set (testbench row), and one TIA input device on the iin track (LVS of
+coral_core).
 
 ### Design targets
 
@@ -67,12 +75,15 @@ These targets are tighter than the rows and gate nothing. Both are read from the
 bench's split by block in the same CI run, where the sink group holds the iin sink, the
 reserve and their gate filters.
 
-| Target | Limit | Worst | Where |
-|---|---|---|---|
-| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 63.5 nA | ss_hot, 50 uA |
-| Whole chain, input-referred, worst corner | at most 250 nA | 245.8 nA | ss_hot, 50 uA |
+| Target | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 68.6 nA | ss_hot, 50 uA | met |
+| Whole chain, input-referred, worst corner | at most 250 nA | 269.1 nA | ss_hot, 50 uA | missed at ss_hot (266.4 nA and 269.1 nA), met at the other corners |
 
-Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The chain met its 250 nA target (245.8 nA at ss_hot) with the earlier trim codes. The trim
+search picks the code with the widest bandwidth, which lowers the equalizer's DC gain and
+carries more noise, so the target is now missed at ss_hot. The design notes (Trim search)
+record the trade.
 
 ## Model
 
@@ -148,7 +159,7 @@ make check    # signoff run on every configuration in signoff/, then the tests
 
 `.ci/run` installs what the project uses and runs `make check`. `make gmid` writes the
 gm/ID tables that the devices were sized from, and `make blocks` runs each block's own bench
-at one corner (`CORNER=ss_hot`). Three longer runs stay outside CI. `make crossings` runs the
+at one corner (`CORNER=ss_hot`). Longer runs stay outside CI. `make crossings` runs the
 block benches and the chain's ac, dcoc_loop and offset benches at the crossing corners, and
 `make offset-300` runs the offset bench at tt with 300 mismatch samples. Both write their
 tables under `build/crossings/`, and the note Crossing corners in doc/ records the figures.
@@ -159,7 +170,9 @@ register's two Icarus testbenches, and `make flow` takes the register through th
 OpenROAD flow and prints its slack and router violations.
 `make trim` runs the trim search at the four locked corners and rewrites the trim codes, and
 `make transients` runs the start-up and overload benches of benches/datasheet/ at the same
-corners and tables their figures in `build/transients/table.rst`.
+corners and tables their figures in `build/transients/table.rst`. `make plots` redraws the
+datasheet's plots from runs of the ac, noise and eye benches at the four locked corners and
+from the runs of `make offset-300`.
 
 ## Sign-off
 
@@ -197,9 +210,9 @@ stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| TIA's own peaking | at most 1 dB | 0.047 dB | ss_hot, 50 uA | 0 to 0.047 | extracted |
-| Transimpedance at tp and tn, 10 MHz | at least 62 dBOhm | 64.3 dBOhm | ff_cold, 50 uA | 64.3 to 66.4 | extracted |
-| -3 dB bandwidth at the buffer outputs | at least 800 MHz | 1171 MHz | ss_hot, 0 uA | 1171 to 1261 | extracted |
+| TIA's own peaking | at most 1 dB | 0.046 dB | ss_hot, 50 uA | 0 to 0.046 | extracted |
+| Transimpedance at tp and tn, 10 MHz | at least 62 dBOhm | 64.4 dBOhm | ff_cold, 50 uA | 64.4 to 66.4 | extracted |
+| -3 dB bandwidth at the buffer outputs | at least 800 MHz | 1379 MHz | ss_hot, 0 uA | 1379 to 1579 | extracted |
 
 These figures come from `signoff run signoff/coral_core.toml` in the same CI run, which ends
 SIGNOFF PASS. The area is 12703 um2, and the extracted wiring adds 839 fF over all nets.
@@ -262,15 +275,15 @@ We verify the register with two Icarus testbenches and the stock sky130hd flow:
 |---|---|---|---|
 | Self-checking testbench, failures | 0 | 0 | Icarus |
 | Reset test, unknown outputs | 0 | 0 | Icarus |
-| Worst setup slack | at least 0 ns | 11.929 ns | slow corner |
-| Worst hold slack | at least 0 ns | 0.112 ns | fast corner, output register |
+| Worst setup slack | at least 0 ns | 13.089 ns | slow corner |
+| Worst hold slack | at least 0 ns | 0.110 ns | fast corner |
 | Router DRC violations | 0 | 0 | routed design |
 
-These figures come from `bash benches/logic/run.sh` and `bash flow/run.sh` (the commands of
-the benches logic and flow) on the present RTL and constraints. The routed register holds 30
-cells (8 flip-flops, 8 multiplexers, 11 buffers from port and hold repair and 3 clock
-buffers) on a 60 um by 60 um die, and the flow takes about two minutes. The planted fault ctrl_reset_re0 sets re0 in
-the reset code, and the self-checking testbench then reports 72 failures.
+These figures come from the benches logic and flow in the CI run of commit bd6723d. The
+routed register holds 30 cells (8 flip-flops, 8 multiplexers, 10 buffers from port and hold
+repair and 4 clock buffers) on a 60 um by 60 um die, and the flow takes about two minutes.
+The detailed router's seed is fixed (OR_SEED = 1). The planted fault ctrl_reset_re0 sets re0
+in the reset code, and the self-checking testbench then reports 72 failures.
 
 ## Layout of the repository
 
