@@ -160,7 +160,7 @@ set. Ce is 0.4 pF plus 0.1 pF for ce0 and 0.2 pF for ce1.
 Performance
 -----------
 
-The figures below come from the CI run of commit bd6723d (``bash .ci/run`` on a clean clone,
+The figures below come from the CI run of commit e30abc2 (``bash .ci/run`` on a clean clone,
 with an empty HOME), read from ``build/signoff/coral_rx/spec/table.md`` and ``values.csv`` of
 ``signoff run signoff/coral_rx.toml``, which ends SIGNOFF PASS. Every analog bench simulates
 coral_core from its capacitance-only extraction and the other four blocks (bias, outbuf,

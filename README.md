@@ -28,7 +28,7 @@ current. Every bias current is mirrored from ibias.
 ## Results
 
 Figures from `signoff run signoff/coral_rx.toml` in the CI run (`bash .ci/run` on a clean
-clone) of commit bd6723d, read from its `build/signoff/coral_rx/spec/table.md`. The run ends
+clone) of commit e30abc2, read from its `build/signoff/coral_rx/spec/table.md`. The run ends
 SIGNOFF PASS, and `signoff run signoff/coral_core.toml` in the same run ends SIGNOFF PASS too.
 Every analog bench simulates coral_core from its capacitance-only extraction and the other
 four blocks (bias, outbuf, dcoc_int, dcoc_sink) as schematic, with estimated wire loads. The
@@ -279,7 +279,7 @@ We verify the register with two Icarus testbenches and the stock sky130hd flow:
 | Worst hold slack | at least 0 ns | 0.110 ns | fast corner |
 | Router DRC violations | 0 | 0 | routed design |
 
-These figures come from the benches logic and flow in the CI run of commit bd6723d. The
+These figures come from the benches logic and flow in the CI run of commit e30abc2. The
 routed register holds 30 cells (8 flip-flops, 8 multiplexers, 10 buffers from port and hold
 repair and 4 clock buffers) on a 60 um by 60 um die, and the flow takes about two minutes.
 The detailed router's seed is fixed (OR_SEED = 1). The planted fault ctrl_reset_re0 sets re0
