@@ -122,7 +122,7 @@ who ran Icarus and OpenSTA on scratch copies. That reading added DR11 to DR14.
      - One input delay of 4 ns set both minimum and maximum on sdi, so hold on the chain hop
        from an upstream sdo (about 0.2 ns after the edge at the fast corner) was never
        checked. With zero minimum delay the sdi path missed hold by 0.124 ns in the
-       reviewer's unrouted mapping.
+       an unrouted mapping of the RTL.
      - moderate
      - sdi and load also get an input delay of 0 ns for hold, and the flow repairs it.
      - flow bench (row logic_hold_slack): 0.112 ns at the fast corner after routing
