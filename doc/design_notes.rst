@@ -315,6 +315,9 @@ from the four locked corners.
 Model
 -----
 
+The model bench fits the model to its own simulations of the extracted core, with the other
+blocks as schematic, so every chain figure below is from the extracted core.
+
 - **Equalizer zero at 649 MHz with two real poles** (model bench, ss_hot). Fitted with real
   wp1 and wp2, the two poles merged at 1686 MHz, the zero fell far below the 1.2 GHz of a
   linear fit, and the magnitude was off by 3 % to 6 % from 0.5 to 3 GHz. The source node's
@@ -348,6 +351,9 @@ Trim register
 
 Datasheet transients
 --------------------
+
+The startup and overload benches simulate the extracted core with the other blocks as
+schematic.
 
 - **An overload of 100 uA did not overload the loop** (overload bench, every locked corner).
   vc stayed between 1.38 V and 1.59 V and the offset within 0.05 mV, so the loop's real range
