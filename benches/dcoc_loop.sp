@@ -1,7 +1,7 @@
 coral-rx offset loop gain by Middlebrook double injection
 .include benches/include/chain.sp
 
-xdut iin outp outn ibias dret re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
+xdut iin outp outn ibias inn re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
 ipd 0 iin dc {iavg}
 
 * PROBE

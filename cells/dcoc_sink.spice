@@ -35,6 +35,15 @@ xcfvc vcf vss sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF
 xmsnk iin vcf ssnk vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ narrow and short for a small source node, up to 64 uA
 xrsnk ssnk vss vss sky130_fd_pr__res_high_po w=0.69 l=9.7 $ 5 kOhm, the most that keeps vc below 1.25 V at ss_cold and 64 uA
 
+* INPUT BALANCE
+* Each input carries the other's devices switched off, so both show the chip's vss the same
+* drain capacitance. Without them a bounce of vss against the board reached the inputs as
+* 20 nA/mV at 1 GHz.
+xmsnkd inn vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ off copy of xmsnk
+xmresd1 iin vss vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ off copy of xmres1
+xmresd2 iin vss vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ off copy of xmres2
+xmresd3 iin vss vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 nf=1 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ off copy of xmres3
+
 * WIRE LOADS
 cwire_vc vc vss 10f
 cwire_ssnk ssnk vss 5f

@@ -15,7 +15,7 @@ xrln vdd en vss sky130_fd_pr__res_high_po w=5.70 l=6.78 $ 450 Ohm, output near 1
 
 * DEGENERATION
 xre sp sn vss sky130_fd_pr__res_high_po w=2.85 l=1.29 $ 286 Ohm, 222 Ohm with re1 set
-xce sp sn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, zero near 1.2 GHz with 0.6 pF at 222 Ohm
+xce sp sn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, the bank's lowest step for a 0.21 pF photodiode
 
 * RE BANK
 xre0p sp ra0p vss sky130_fd_pr__res_high_po w=1.41 l=3.21 $ half of 2 kOhm
@@ -29,11 +29,11 @@ xsre1 ra1p re1 ra1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 p
 * Each node between a capacitor and its switch is held at the source level by 20 kOhm.
 * Left floating, it settles at vss through the junctions, and at ff_cold the switch's
 * channel noise at zero VDS and VSB reads NaN in .noise.
-xce0p sp ca0p sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF, 0.1 pF in series with its twin
-xce0n ca0n sn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF, 0.1 pF in series with its twin
+xce0p sp ca0p sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, 0.25 pF in series with its twin
+xce0n ca0n sn sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, 0.25 pF in series with its twin
 xsce0 ca0p ce0 ca0n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ RC corner well above 5 GHz
-xce1p sp ca1p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, 0.2 pF in series with its twin
-xce1n ca1n sn sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, 0.2 pF in series with its twin
+xce1p sp ca1p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, 0.5 pF in series with its twin, 1 pF at the top of the bank
+xce1n ca1n sn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, 0.5 pF in series with its twin, 1 pF at the top of the bank
 xsce1 ca1p ce1 ca1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ RC corner well above 5 GHz
 xrce0p sp ca0p vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm, 40 kOhm across Re when on, short for little substrate capacitance
 xrce0n ca0n sn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kOhm, 40 kOhm across Re when on, short for little substrate capacitance

@@ -1,4 +1,4 @@
-.subckt tia iin inn tp tn dret ib vdd vss
+.subckt tia iin inn tp tn ib vdd vss
 
 * TAIL MIRROR
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ 20 uA, 1:120 to the tail
@@ -16,8 +16,5 @@ xrlp vdd tp vss sky130_fd_pr__res_high_po w=5.70 l=6.78 $ 450 Ohm, 0.54 V drop a
 xrfn tn iin vss sky130_fd_pr__res_high_po w=1.38 l=10.94 $ 2.8 kOhm, 1.38 um wide so that it is drawn as two of the kit's 0.69 um strips
 xrfp tp inn vss sky130_fd_pr__res_high_po w=1.38 l=10.94 $ 2.8 kOhm, 1.38 um wide so that it is drawn as two of the kit's 0.69 um strips
 
-* DUMMY PHOTODIODE
-xcdum inn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, copies the photodiode
-xrdum inn dret vss sky130_fd_pr__res_high_po w=1.41 l=7.65 $ 2 kOhm, copies the photodiode shunt
 
 .ends tia

@@ -90,7 +90,7 @@ def search_deck(header, netlist):
         f".include {CHAIN}",
         ".param iavg=0",
         "",
-        "xdut iin outp outn ibias dret re1 re0 ce1 ce0 vdd 0 coral_rx",
+        "xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx",
         "ipd 0 iin dc {iavg} ac 1",
         ".save v(outp) v(outn) v(iin) v(pdret) v(vdd) v(re1) v(re0) v(ce1) v(ce0)",
         "",

@@ -39,7 +39,9 @@ rref vdd ibias 10meg
 cpd iin 0 0.3p
 rpd iin pdret 2k
 cpdret pdret 0 1u
-cdret dret 0 1u
+cdum inn 0 0.3p
+rdum inn dumret 2k
+cdumret dumret 0 1u
 
 cloadp outp 0 150f
 cloadn outn 0 150f
@@ -61,7 +63,7 @@ CHAIN_DECK = """model bench, whole chain with the offset loop, response and nois
 .include @ROOT@/benches/include/trim.sp
 .param iavg = 0
 @SUPPLY_AND_PHOTODIODE@
-xdut iin outp outn ibias dret re1 re0 ce1 ce0 vdd 0 coral_rx
+xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx
 ipd 0 iin dc {iavg} ac 1
 
 .control
@@ -111,7 +113,7 @@ LOOP_DECK = """model bench, offset loop gain by double injection
 .include @ROOT@/benches/include/trim.sp
 .param iavg = 0
 @SUPPLY_AND_PHOTODIODE@
-xdut iin outp outn ibias dret re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
+xdut iin outp outn ibias inn re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
 ipd 0 iin dc {iavg}
 
 * PROBE
@@ -152,7 +154,7 @@ CORE_DECK = """model bench, extracted core with the photodiode, bias block, sink
 @SUPPLY_AND_PHOTODIODE@
 xbias ibias ib_tia ib_eq ib_buf ib_snk ib_int vdd 0 bias
 xintload ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=1 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16
-xcore iin inn dret tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd 0 coral_core
+xcore iin inn tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd 0 coral_core
 xbuf ep en outp outn ib_buf vdd 0 outbuf
 ipd 0 iin dc {iavg} ac 1
 

@@ -16,7 +16,7 @@ xsnkload ib_snk ib_snk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 
 xintload ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=1 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16
 
 * DEVICE UNDER TEST
-xcore iin inn dret tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd_core 0 coral_core
+xcore iin inn tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd_core 0 coral_core
 xbuf ep en outp outn ib_buf vdd 0 outbuf
 cloadp outp 0 150f
 cloadn outn 0 150f
@@ -26,7 +26,9 @@ iph 0 iin dc {iavg} ac 1
 cpd iin 0 0.3p
 rpd iin pdret 2k
 cpdret pdret 0 1u
-cdret dret 0 1u
+cdum inn 0 0.3p
+rdum inn dumret 2k
+cdumret dumret 0 1u
 
 * OFFSET SINK FIXTURE
 * Mirrors stand in for the offset loop sinks at their settled currents.

@@ -12,7 +12,7 @@ xbias ibias ib_tia ib_eq ib_buf ibsnk ib vdd 0 bias
 * The core and the output buffer at zero light set the common mode to the buffer output level
 * of the corner, which is where the integrator's tail has the least room. The TIA inputs carry
 * no sink current here, which moves the TIA's own levels but not the buffer outputs.
-xcore iin_core inn_core dret tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd 0 coral_core
+xcore iin_core inn_core tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd 0 coral_core
 xbuf ep en bufp bufn ib_buf vdd 0 outbuf
 rmidp bufp mid 1meg
 rmidn bufn mid 1meg

@@ -14,7 +14,7 @@ xsnkload ib_snk ib_snk 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 
 xintload ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=1 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16
 
 * DEVICE UNDER TEST
-xcore iin inn dret tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd 0 coral_core
+xcore iin inn tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd 0 coral_core
 xbuf ep en outp outn ib_buf vdd 0 outbuf
 cloadp outp 0 150f
 cloadn outn 0 150f
@@ -24,7 +24,9 @@ iph 0 iin dc {iavg} ac 1
 cpd iin 0 0.3p
 rpd iin pdret 2k
 cpdret pdret 0 1u
-cdret dret 0 1u
+cdum inn 0 0.3p
+rdum inn dumret 2k
+cdumret dumret 0 1u
 
 * OFFSET SINK FIXTURE
 isinkp vdd sinkp {8.5u + iavg}
@@ -59,8 +61,8 @@ let tia_peaking_db = tia_zt_peak - tia_zt_dbohm
 print tia_zt_dbohm tia_bw_mhz tia_peaking_db
 
 * WITHOUT THE DUMMY SHUNT
-* Leaving dret undecoupled stops signal current in the dummy's 2 kOhm and keeps the DC point.
-alter cdret 1e-18
+* Leaving the dummy's return undecoupled stops signal current in its 2 kOhm and keeps the DC point.
+alter cdumret 1e-18
 ac dec 40 1e5 1e10
 let zt = db(v(tp)-v(tn))
 meas ac open_zt_dbohm find zt at=10e6

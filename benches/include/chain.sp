@@ -9,12 +9,15 @@ iref vdd ibias 20u
 rref vdd ibias 10meg
 
 * PHOTODIODE
-cpd iin 0 0.3p
+.param cpd=0.3p
+cpd iin 0 {cpd}
 rpd iin pdret 2k
 cpdret pdret 0 1u
 
-* DUMMY RETURN
-cdret dret 0 1u
+* DUMMY PHOTODIODE
+cdum inn 0 {cpd}
+rdum inn dumret 2k
+cdumret dumret 0 1u
 
 * NEXT STAGE
 cloadp outp 0 150f

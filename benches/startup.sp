@@ -21,20 +21,22 @@ rpd iin pdret 2k
 cpdret pdret 0 1u
 ipd 0 iin dc {iavg}
 
-* DUMMY RETURN
-cdret dret 0 1u
+* DUMMY PHOTODIODE
+cdum inn 0 0.3p
+rdum inn dumret 2k
+cdumret dumret 0 1u
 
 * RETURNS AT THEIR OPERATING LEVEL
-* The 1 uF returns stand for off-chip AC grounds. Charged from zero through 2 kOhm they would
-* take about 10 ms and measure the board, so they start at their operating level.
-.param pdret_start=0 dret_start=0
-.ic v(pdret)={pdret_start} v(dret)={dret_start}
+* The 1 uF returns only keep DC out of the photodiode models' 2 kOhm. A photodiode passes no
+* DC current, so on the board nothing charges through them, and they start at their level.
+.param pdret_start=0 dumret_start=0
+.ic v(pdret)={pdret_start} v(dumret)={dumret_start}
 
 * NEXT STAGE
 cloadp outp 0 150f
 cloadn outn 0 150f
 
-xdut iin outp outn ibias dret re1 re0 ce1 ce0 vdd 0 coral_rx
+xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx
 
 .control
 set num_threads=1
@@ -50,12 +52,12 @@ let level = 0.9*v(vdd)
 let offset = v(outp) - v(outn)
 let vc_wave = v(xdut.vc)
 let return_pd = v(pdret)
-let return_dummy = v(dret)
+let return_dummy = v(dumret)
 set supply_level = "$&level"
 set op_offset = "$&offset"
 set op_vc = "$&vc_wave"
 alterparam pdret_start = $&return_pd
-alterparam dret_start = $&return_dummy
+alterparam dumret_start = $&return_dummy
 reset
 
 * POWER-UP
