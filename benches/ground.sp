@@ -23,8 +23,10 @@ cpdret pdret board 1u
 ipd board iin dc {iavg} ac 1
 
 * DUMMY PHOTODIODE
-cdum inn board {cpd}
-rdum inn dumret 2k
+* dummy_error is its relative mismatch to the photodiode in both parts.
+.param dummy_error=0
+cdum inn board {cpd*(1+dummy_error)}
+rdum inn dumret {2k*(1+dummy_error)}
 cdumret dumret board 1u
 
 * NEXT STAGE
@@ -42,6 +44,11 @@ let pd_resistor_mv = 1000*(v(iin) - v(pdret))
 echo "pd_resistor_mv = $&pd_resistor_mv"
 if abs(pd_resistor_mv) > 1
   echo "Error: no DC operating point, the photodiode resistor carries $&pd_resistor_mv mV"
+end
+let dummy_resistor_mv = 1000*(v(inn) - v(dumret))
+echo "dummy_resistor_mv = $&dummy_resistor_mv"
+if abs(dummy_resistor_mv) > 1
+  echo "Error: no DC operating point, the dummy photodiode's resistor carries $&dummy_resistor_mv mV"
 end
 
 * TRANSIMPEDANCE

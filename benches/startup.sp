@@ -48,6 +48,11 @@ echo "pd_resistor_mv = $&pd_resistor_mv"
 if abs(pd_resistor_mv) > 1
   echo "Error: no DC operating point, the photodiode resistor carries $&pd_resistor_mv mV"
 end
+let dummy_resistor_mv = 1000*(v(inn) - v(dumret))
+echo "dummy_resistor_mv = $&dummy_resistor_mv"
+if abs(dummy_resistor_mv) > 1
+  echo "Error: no DC operating point, the dummy photodiode's resistor carries $&dummy_resistor_mv mV"
+end
 let level = 0.9*v(vdd)
 let offset = v(outp) - v(outn)
 let vc_wave = v(xdut.vc)

@@ -14,6 +14,11 @@ echo "pd_resistor_mv = $&pd_resistor_mv"
 if abs(pd_resistor_mv) > 1
   echo "Error: no DC operating point, the photodiode resistor carries $&pd_resistor_mv mV"
 end
+let dummy_resistor_mv = 1000*(v(inn) - v(dumret))
+echo "dummy_resistor_mv = $&dummy_resistor_mv"
+if abs(dummy_resistor_mv) > 1
+  echo "Error: no DC operating point, the dummy photodiode's resistor carries $&dummy_resistor_mv mV"
+end
 
 * TRANSIMPEDANCE
 ac dec 20 1meg 2g

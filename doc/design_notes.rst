@@ -32,6 +32,28 @@ TIA and equalizer
   the source level by 20 kOhm. The switches then sit 0.4 V higher, which costs 2.5 % of
   bandwidth at tt (noise and ac benches).
 
+Board rejection
+---------------
+
+These figures come from the chain benches ground and supply on the schematic core, at 0 and
+50 uA, because the drawn core still carried the old dummy when they were run. Each is the
+input-referred current per mV, worst from 1 MHz to 1 GHz.
+
+- **Dummy MIM returned to dret, 66 nA/mV to 80 nA/mV of ground bounce at ss_hot, ff_cold and
+  ss_cold** (14 nA/mV at tt). With the MIM on vss it was 1.7 uA/mV at 1 GHz, the photodiode's
+  own omega Cpd. On dret the rest came from the mismatch of the two shunts, which the chip's
+  corners set: res_high_po moved the dummy's 2 kOhm by 15 % to 18 % (36 nA/mV at 10 MHz, ss_hot)
+  and the MIM corner moved its 0.3 pF by about 11 % (87 nA/mV at 1 GHz). Supply ripple gave
+  7 nA/mV at tt, 27 nA/mV at ss_hot and 43 nA/mV at ff_cold. A resistor trim could not reach the
+  MIM's part without more trim bits, so the dummy left the chip. Pin inn (formerly dret) now
+  takes a dummy photodiode on the board.
+- **Exact dummy on the board, still 19 nA/mV to 24 nA/mV of ground bounce near 1 GHz.** The iin
+  sink (10 um by 0.5 um) puts its drain capacitance on iin alone, and inn carried only the three
+  small reserve units. That unequal capacitance to the chip's vss turned the common-mode
+  bounce differential. dcoc_sink now carries an off copy of the sink on inn and off copies of
+  the reserve units on iin. Ground bounce then gives 0.3 nA/mV to 1.1 nA/mV and supply ripple
+  0.65 nA/mV to 2.0 nA/mV at the four corners.
+
 Output buffer
 -------------
 

@@ -10,6 +10,13 @@ plan with that change added DR9 and DR10. The trim register was read after its f
 design, with its testbenches and flow constraints, by a reviewer who had no part in it and
 who ran Icarus and OpenSTA on scratch copies. That reading added DR11 to DR14.
 
+A later reading of the landed front end put it on its board: the chip's ground apart from the
+board's, ripple on vdd, dret's capacitor discharged at power-up, resistance in the core's
+wiring, and a spread of photodiode capacitance. Each of DR20 to DR24 was reproduced by
+simulation on a scratch copy while every row still passed. Their fixes changed the plan
+(the dummy photodiode left the chip), and that change was read again before it was designed,
+by a reviewer who got only the specification, the plan and the change.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -141,3 +148,53 @@ who ran Icarus and OpenSTA on scratch copies. That reading added DR11 to DR14.
        recovery and removal checks of OpenSTA stay on.
      - none beyond the flow's recovery and removal checks; the release rule is a condition
        of use
+   * - DR20
+     - The dummy's 0.3 pF MIM returned to the chip's vss while the photodiode's capacitance
+       returns to the board. With chip vss moved against the board, the output at tt and 0 uA
+       was -5.6 dB at 100 MHz and +4.0 dB at 300 MHz (V/V), 0.56 uA per mV input-referred at
+       300 MHz. 10 mV of ground bounce closed half the 20 uApp eye.
+     - serious
+     - The dummy photodiode left the chip (DR21). Pin inn takes a dummy photodiode on the
+       board, returned with the photodiode. Returning the MIM to dret alone left 66 nA/mV to
+       80 nA/mV at the corners whose MIMs are high or low (design notes).
+     - project row ground_rejection (bench ground), at most 20 nA/mV from 1 MHz to 1 GHz,
+       every corner, 0 and 50 uA
+   * - DR21
+     - The dummy's 2 kOhm res_high_po follows the resistor corner, the photodiode's 2 kOhm
+       does not. vdd to output at 10 MHz and 0 uA was -38.8 dB at tt and -21.5 dB at ss_hot,
+       25.6 nA input-referred per mV of ripple.
+     - serious
+     - Dummy photodiode on the board at pin inn, so neither its resistance nor its
+       capacitance follows the chip's corners. The inputs carry each other's offset-loop
+       devices switched off, so both show the chip the same drain capacitance.
+     - project row supply_rejection (bench supply), at most 10 nA/mV from 1 MHz to 1 GHz,
+       every corner, 0 and 50 uA; ground_rejection
+   * - DR22
+     - TIA tail rows carrying 1.6 mA reached the pair through one 0.2 um via2 cut at each end
+       of a 0.5 um metal 2 strap, the equalizer's p tail 1 mA through a 0.6 um strap, and the
+       vdd bar was 2 um of metal 1 at 4.4 mA. The capacitance-only extraction hid about
+       13 Ohm in each tail path. With resistance the equalizer tail margin at ss_hot fell from
+       0.079 V to 0.051 V and the least bandwidth from 1365 MHz to 1296 MHz.
+     - serious
+     - Straps, via arrays and supply bars sized for their current under a stated
+       current-density rule (Layout section of the design notes). coral_core is extracted with
+       resistance and capacitance in every configuration.
+     - every row of signoff/coral_rx.toml and signoff/coral_core.toml on the "rc" extraction
+   * - DR23
+     - The start-up of 0.62 us assumed both 1 uF returns charged. With dret at 0 V the offset
+       took 3.5 ms to come inside 8 mV (tt, 10 uA).
+     - serious
+     - No part of the product charges through 2 kOhm any more. The dummy is a photodiode on
+       the board, and a photodiode passes no DC current, so the benches' 1 uF returns (which
+       only keep DC out of the models' 2 kOhm) start at their level, as the bench states.
+     - project row startup (bench startup), at most 100 us, every corner
+   * - DR24
+     - The fast code already had the largest Re and Ce. At ff_cold and 0 uA the bandwidth was
+       1561 MHz at 0.30 pF, 942 MHz at 0.45 pF and 763 MHz at 0.50 pF, where no code helped. At
+       0.15 pF the typical code peaked 2.29 dB at ss_hot.
+     - moderate
+     - Ce bank widened to 0.25, 0.5, 0.75 and 1.0 pF. The trim search is run at 0.21 pF and
+       0.39 pF as well, and the datasheet gives the three code tables.
+     - ``make trim`` and its spread runs (outside CI, recorded in the datasheet); row
+       trim_committed_code; row eq_zero_ce_steps
+

@@ -15,8 +15,10 @@ rpd iin pdret 2k
 cpdret pdret 0 1u
 
 * DUMMY PHOTODIODE
-cdum inn 0 {cpd}
-rdum inn dumret 2k
+* dummy_error is its relative mismatch to the photodiode in both parts.
+.param dummy_error=0
+cdum inn 0 {cpd*(1+dummy_error)}
+rdum inn dumret {2k*(1+dummy_error)}
 cdumret dumret 0 1u
 
 * NEXT STAGE
