@@ -14,7 +14,7 @@ GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 logic flow sensitivity trim transients clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 logic flow sensitivity trim trim-spread transients clean
 
 all: sim
 
@@ -105,6 +105,26 @@ trim: venv layout
 		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner; \
 	done
 	python -m coralrx.trim write
+
+# Outside CI. The same search with the photodiode and its dummy at each capacitance of
+# TRIM_CPD_PF, each tabled in $(TRIM_OUT)/trim_cpd_<C>p/codes.rst. benches/include/trim.sp is
+# left alone. TRIM_SIM_FLAGS=--schematic simulates the schematic core.
+TRIM_CPD_PF := 0.21 0.39
+TRIM_SIM_FLAGS ?=
+TRIM_OUT ?= build
+
+trim-spread: venv layout
+	@for cpd in $(TRIM_CPD_PF); do \
+		for corner in $(LOCKED_CORNERS); do \
+			rm -rf $(TRIM_OUT)/trim_cpd_$${cpd}p/$$corner; \
+			CORALRX_TRIM_CPD_PF=$$cpd $(SIGNOFF) sim $(CONFIG) trim --corner $$corner $(TRIM_SIM_FLAGS) \
+				--out $(TRIM_OUT)/trim_cpd_$${cpd}p/$$corner; \
+		done; \
+	done
+	@status=0; for cpd in $(TRIM_CPD_PF); do \
+		python -m coralrx.trim table --runs $(TRIM_OUT)/trim_cpd_$${cpd}p || status=1; \
+		echo; \
+	done; exit $$status
 
 # DATASHEET TRANSIENTS
 # Outside CI. Start-up and overload recovery at each locked corner, tabled in build/transients.

@@ -5,11 +5,13 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from coralrx import MeasurementError
+from coralrx.crossings import rst_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAIN = ROOT / "benches" / "include" / "chain.sp"
@@ -17,22 +19,35 @@ TRIM_FILE = Path("benches/include/trim.sp")
 LIMITS = Path("signoff/coral_rx.limits.toml")
 RUNS = Path("build/trim")
 TABLE_NAME = "trim_table.csv"
+CODES_NAME = "codes.rst"
+CPD_VARIABLE = "CORALRX_TRIM_CPD_PF"
 
 BITS = ("re1", "re0", "ce1", "ce0")  # most significant first
 CODES = range(16)
 PHOTOCURRENTS = (0.0, 5e-5)
+RE_OHMS = (286, 250, 222, 200)  # re1 re0 = 00, 01, 10, 11
+CE_PF = (0.25, 0.5, 0.75, 1.0)  # ce1 ce0 = 00, 01, 10, 11
+PROCESSES = {-1: "slow", 0: "typical", 1: "fast"}
+
+# BOUNDS
+BANDWIDTH_FLOOR_MHZ = 1100.0
 PEAKING_LIMIT_DB = 1.0
 TRANSIMPEDANCE_FLOOR_DBOHM = 62.5
 PD_RESISTOR_LIMIT_MV = 1.0
-TABLE_FIELDS = ["code", "bits", "iavg", "zt_dbohm", "bw_mhz", "peaking_db", "pd_resistor_mv"]
-PROCESSES = {-1: "slow", 0: "typical", 1: "fast"}
+RULE = (f"Each process keeps the code with the least input-referred noise (1 MHz to 1 GHz) at its worst corner "
+        f"and photocurrent, among the codes with at least {BANDWIDTH_FLOOR_MHZ / 1000:g} GHz of bandwidth, "
+        f"peaking under {PEAKING_LIMIT_DB:g} dB and at least {TRANSIMPEDANCE_FLOOR_DBOHM:g} dBOhm at every "
+        f"corner of the process at 0 and 50 uA.")
 
+TABLE_FIELDS = ["code", "bits", "iavg", "cpd_pf", "zt_dbohm", "bw_mhz", "peaking_db", "irn_na", "pd_resistor_mv"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-DC_LINE = re.compile(rf"^trim_dc (\d+) ({NUMBER}) (\S+) (\S+)$")
+DC_LINE = re.compile(rf"^trim_dc (\d+) ({NUMBER}) (\S+) (\S+) (\S+) (\S+)$")
 AC_LINE = re.compile(rf"^trim_ac (\d+) ({NUMBER}) (\S+) (\S+) (\S+)$")
+NOISE_LINE = re.compile(rf"^trim_noise (\d+) ({NUMBER}) (\S+)$")
 COMMITTED_LINE = re.compile(r"^trim_committed (\S+)$")
+CPD_PARAM = re.compile(rf"^\.param\s+cpd\s*=\s*({NUMBER})p\s*$", re.I)
 LOG_FAULT = re.compile(r"^\s*(error|fatal)\b|\bmeas\w*\b.*\bfailed|timestep too small|aborted|"
-                       r"no such vector|transient op started", re.I)
+                       r"no such vector|transient op started|using klu", re.I)
 
 
 class TrimError(MeasurementError):
@@ -43,22 +58,26 @@ class TrimError(MeasurementError):
 class Point:
     code: int
     iavg: float
+    cpd_pf: float
     zt_dbohm: float
     bw_mhz: float
     peaking_db: float
+    irn_na: float
     pd_resistor_mv: float = 0.0
 
 
 @dataclass
 class Summary:
     code: int
-    zt_dbohm: float  # least of the photocurrents
-    bw_mhz: float  # least of the photocurrents
-    peaking_db: float  # most of the photocurrents
+    zt_dbohm: float  # least
+    bw_mhz: float  # least
+    peaking_db: float  # most
+    irn_na: float  # most
 
     @property
     def meets(self):
-        return self.peaking_db < PEAKING_LIMIT_DB and self.zt_dbohm >= TRANSIMPEDANCE_FLOOR_DBOHM
+        return (self.bw_mhz >= BANDWIDTH_FLOOR_MHZ and self.peaking_db < PEAKING_LIMIT_DB
+                and self.zt_dbohm >= TRANSIMPEDANCE_FLOOR_DBOHM)
 
 
 # CODES
@@ -80,19 +99,60 @@ def code_text(code):
     return "".join(str(bit) for bit in code_bits(code))
 
 
+def code_re_ohm(code):
+    re1, re0, _, _ = code_bits(code)
+    return RE_OHMS[2 * re1 + re0]
+
+
+def code_ce_pf(code):
+    _, _, ce1, ce0 = code_bits(code)
+    return CE_PF[2 * ce1 + ce0]
+
+
+# PHOTODIODE
+
+def chain_cpd_pf(chain=CHAIN):
+    """The photodiode capacitance that the chain's board model sets, in pF."""
+    chain = Path(chain)
+    if not chain.is_file():
+        raise TrimError(f"{chain} is missing")
+    values = [float(match[1]) for line in chain.read_text().splitlines() if (match := CPD_PARAM.match(line.strip()))]
+    if len(values) != 1:
+        raise TrimError(f"{chain} does not set .param cpd in pF exactly once")
+    return values[0]
+
+
+def search_cpd_pf():
+    """The photodiode capacitance asked of the search in pF, or None for the chain's own."""
+    text = os.environ.get(CPD_VARIABLE, "").strip()
+    if not text:
+        return None
+    value = number(text, CPD_VARIABLE)
+    if not 0 < value < 10:
+        raise TrimError(f"{CPD_VARIABLE} = {text} is not a capacitance in pF")
+    return value
+
+
+def same_cpd(first, second):
+    return math.isclose(first, second, rel_tol=1e-6)
+
+
 # SEARCH DECK
 
-def search_deck(header, netlist):
+def search_deck(header, netlist, cpd_pf=None):
     lines = [
         "coral-rx trim search, 16 codes at 0 and 50 uA",
         f".include {header}",
         f".include {netlist}",
         f".include {CHAIN}",
         ".param iavg=0",
+
+        # KLU breaks .noise, so the solver is named here and a log that uses KLU is refused.
+        # The deck has no .save, because ngspice then runs no .noise at all.
+        ".option sparse",
         "",
         "xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx",
         "ipd 0 iin dc {iavg} ac 1",
-        ".save v(outp) v(outn) v(iin) v(pdret) v(vdd) v(re1) v(re0) v(ce1) v(ce0)",
         "",
         ".control",
         "set num_threads=1",
@@ -105,7 +165,7 @@ def search_deck(header, netlist):
     ]
     for iavg in PHOTOCURRENTS:
         for code in CODES:
-            lines += [""] + point_lines(code, iavg)
+            lines += [""] + point_lines(code, iavg, cpd_pf)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -115,17 +175,21 @@ def pin_code():
     return " + ".join(f"{1 << shift}*(v({bit}) gt v(vdd)/2)" for bit, shift in zip(BITS, (3, 2, 1, 0)))
 
 
-def point_lines(code, iavg):
+def point_lines(code, iavg, cpd_pf=None):
     tag = f"{code}_{PHOTOCURRENTS.index(iavg)}"
     lines = [f"* CODE {code_text(code)} AT {iavg * 1e6:g} UA"]
     lines += [f"alterparam {bit}_code = {value}" for bit, value in zip(BITS, code_bits(code))]
+    if cpd_pf is not None:
+        lines.append(f"alterparam cpd = {cpd_pf:g}p")
     lines += [
         f"alterparam iavg = {iavg:g}",
         "reset",
         "op",
         f"let pd_{tag} = 1000*(v(iin) - v(pdret))",
         f"let pins_{tag} = " + pin_code(),
-        f'echo "trim_dc {code} {iavg:g} $&pd_{tag} $&pins_{tag}"',
+        f"let cpd_{tag} = 1e12*@cpd[capacitance]",
+        f"let cdum_{tag} = 1e12*@cdum[capacitance]",
+        f'echo "trim_dc {code} {iavg:g} $&pd_{tag} $&pins_{tag} $&cpd_{tag} $&cdum_{tag}"',
         "ac dec 40 1meg 10g",
         "let zt_chain = db(v(outp) - v(outn))",
         f"meas ac mid_{tag} find zt_chain at=10meg",
@@ -133,6 +197,9 @@ def point_lines(code, iavg):
         f"let edge_{tag} = mid_{tag} - 3",
         f"meas ac high_{tag} when zt_chain=$&edge_{tag} cross=last",
         f'echo "trim_ac {code} {iavg:g} $&mid_{tag} $&peak_{tag} $&high_{tag}"',
+        "noise v(outp,outn) ipd dec 40 1meg 1g",
+        f"let onoise_{tag} = onoise_total",
+        f'echo "trim_noise {code} {iavg:g} $&onoise_{tag}"',
         "destroy all",
     ]
     return lines
@@ -149,41 +216,57 @@ def number(text, what):
     return value
 
 
-def read_log(text):
-    """The committed code and one point for each code and photocurrent, from the search deck's log."""
+def read_log(text, cpd_pf):
+    """The committed code and one point for each code and photocurrent, from the search deck's log.
+    cpd_pf is the photodiode capacitance that the deck was asked for."""
     faults = [line.strip() for line in text.splitlines() if LOG_FAULT.search(line)]
     if faults:
         raise TrimError(f"ngspice: {faults[0][:160]}")
+    wanted = {(code, iavg) for iavg in PHOTOCURRENTS for code in CODES}
     committed = None
-    dc, ac = {}, {}
+    lines = {"dc": {}, "ac": {}, "noise": {}}
     for line in text.splitlines():
         line = line.strip()
         if match := COMMITTED_LINE.match(line):
+            if committed is not None:
+                raise TrimError("the log gives the committed code twice")
             committed = int(number(match[1], "the committed code"))
-        elif match := DC_LINE.match(line):
-            key = (int(match[1]), float(match[2]))
-            dc[key] = (number(match[3], f"pd resistor at {key}"), number(match[4], f"trim pins at {key}"))
-        elif match := AC_LINE.match(line):
-            key = (int(match[1]), float(match[2]))
-            ac[key] = tuple(number(word, f"ac figure at {key}") for word in match.group(3, 4, 5))
+            continue
+        for kind, pattern in (("dc", DC_LINE), ("ac", AC_LINE), ("noise", NOISE_LINE)):
+            if match := pattern.match(line):
+                key = (int(match[1]), float(match[2]))
+                if key not in wanted or key in lines[kind]:
+                    raise TrimError(f"unexpected or repeated line '{line[:80]}'")
+                lines[kind][key] = tuple(number(word, f"{kind} figure at {key}") for word in match.groups()[2:])
+                break
+        else:
+            if line.startswith("trim_"):
+                raise TrimError(f"garbled line '{line[:80]}'")
     if committed not in CODES:
         raise TrimError("the log gives no committed code")
+
     points = []
     for iavg in PHOTOCURRENTS:
         for code in CODES:
             key = (code, iavg)
-            if key not in dc or key not in ac:
-                raise TrimError(f"no figures for code {code_text(code)} at {iavg * 1e6:g} uA")
-            pd_mv, pins = dc[key]
+            where = f"code {code_text(code)} at {iavg * 1e6:g} uA"
+            if any(key not in found for found in lines.values()):
+                raise TrimError(f"no figures for {where}")
+            pd_mv, pins, cpd, cdum = lines["dc"][key]
             if pins != code:
                 raise TrimError(f"the trim pins carry {pins:g} where code {code} was set")
             if abs(pd_mv) > PD_RESISTOR_LIMIT_MV:
-                raise TrimError(f"no DC operating point for code {code_text(code)} at {iavg * 1e6:g} uA, "
-                                f"the photodiode resistor carries {pd_mv:g} mV")
-            middle, peak, high = ac[key]
+                raise TrimError(f"no DC operating point for {where}, the photodiode resistor carries {pd_mv:g} mV")
+            if not (same_cpd(cpd, cpd_pf) and same_cpd(cdum, cpd_pf)):
+                raise TrimError(f"the photodiodes hold {cpd:g} pF and {cdum:g} pF at {where}, not {cpd_pf:g} pF")
+            middle, peak, high = lines["ac"][key]
+            (onoise,) = lines["noise"][key]
+            if onoise <= 0:
+                raise TrimError(f"no output noise at {where}")
 
             # A response that only falls above midband has no peaking, as in the ac bench.
-            points.append(Point(code, iavg, middle, high / 1e6, max(peak - middle, 0.0), pd_mv))
+            irn_na = 1e9 * onoise / 10 ** (middle / 20)
+            points.append(Point(code, iavg, cpd_pf, middle, high / 1e6, max(peak - middle, 0.0), irn_na, pd_mv))
     return committed, points
 
 
@@ -194,8 +277,9 @@ def write_table(path, points):
         writer = csv.writer(handle)
         writer.writerow(TABLE_FIELDS)
         for point in points:
-            writer.writerow([point.code, code_text(point.code), f"{point.iavg:g}", f"{point.zt_dbohm:.4f}",
-                             f"{point.bw_mhz:.2f}", f"{point.peaking_db:.4f}", f"{point.pd_resistor_mv:.3g}"])
+            writer.writerow([point.code, code_text(point.code), f"{point.iavg:g}", f"{point.cpd_pf:g}",
+                             f"{point.zt_dbohm:.4f}", f"{point.bw_mhz:.2f}", f"{point.peaking_db:.4f}",
+                             f"{point.irn_na:.3f}", f"{point.pd_resistor_mv:.3g}"])
 
 
 def read_table(path):
@@ -225,6 +309,13 @@ def check_points(points, where):
     wanted = [(code, iavg) for iavg in PHOTOCURRENTS for code in CODES]
     if sorted(keys) != sorted(wanted):
         raise TrimError(f"{where} does not hold each of the 16 codes once at 0 and 50 uA")
+    if any(not same_cpd(point.cpd_pf, points[0].cpd_pf) for point in points):
+        raise TrimError(f"{where} mixes photodiode capacitances")
+
+
+def table_cpd_pf(points):
+    check_points(points, "the table")
+    return points[0].cpd_pf
 
 
 # PICK
@@ -235,32 +326,84 @@ def summarize(points):
     summaries = {}
     for code in CODES:
         mine = [point for point in points if point.code == code]
-        summaries[code] = Summary(code, min(point.zt_dbohm for point in mine),
-                                  min(point.bw_mhz for point in mine), max(point.peaking_db for point in mine))
+        summaries[code] = Summary(code, min(point.zt_dbohm for point in mine), min(point.bw_mhz for point in mine),
+                                  max(point.peaking_db for point in mine), max(point.irn_na for point in mine))
     return summaries
 
 
 def pick(summaries):
-    """The code that meets both conditions with the widest worst bandwidth, else None."""
-    best = None
-    for code in CODES:
-        summary = summaries[code]
-        if summary.meets and (best is None or summary.bw_mhz > best.bw_mhz):
-            best = summary
-    return best
+    """The code that meets the bounds with the least worst noise, else None. Equal noise goes to the
+    wider bandwidth, then to the lower code."""
+    meeting = [summaries[code] for code in CODES if summaries[code].meets]
+    if not meeting:
+        return None
+    return min(meeting, key=lambda summary: (summary.irn_na, -summary.bw_mhz, summary.code))
 
 
 def pick_over_corners(tables):
-    """The code that meets both conditions at every corner given, with the widest bandwidth of its
-    worst corner, and that worst case. tables maps a corner to its summaries."""
+    """The code that meets the bounds at every corner given, with the least noise of its worst corner,
+    and each code's worst case. tables maps a corner to its summaries."""
     if not tables:
         raise TrimError("no corner to pick from")
     combined = {}
     for code in CODES:
         each = [summaries[code] for summaries in tables.values()]
         combined[code] = Summary(code, min(item.zt_dbohm for item in each), min(item.bw_mhz for item in each),
-                                 max(item.peaking_db for item in each))
+                                 max(item.peaking_db for item in each), max(item.irn_na for item in each))
     return pick(combined), combined
+
+
+def widest(combined):
+    """The code with the widest worst bandwidth among those that meet the peaking and transimpedance
+    bounds, else None."""
+    keeping = [item for item in combined.values()
+               if item.peaking_db < PEAKING_LIMIT_DB and item.zt_dbohm >= TRANSIMPEDANCE_FLOOR_DBOHM]
+    return max(keeping, key=lambda item: (item.bw_mhz, -item.code), default=None)
+
+
+def select(tables, skews):
+    """For each process_skew, its corners, the picked code's worst case (or None) and every code's."""
+    chosen = {}
+    for skew, process in PROCESSES.items():
+        corners = [corner for corner in skews if skews[corner] == skew]
+        if not corners:
+            raise TrimError(f"no locked corner is of the {process} process")
+        best, combined = pick_over_corners({corner: tables[corner] for corner in corners})
+        chosen[skew] = (corners, best, combined)
+    return chosen
+
+
+# CODE TABLE
+
+CODE_HEADER = ["Process", "Corners", "Code", "Re (Ohm)", "Ce (pF)", "Worst noise (nA)", "Least bw (MHz)",
+               "Most peaking (dB)", "Least Zt (dBOhm)"]
+
+
+def code_row(process, corners, item, note=""):
+    cells = [process, ", ".join(corners)]
+    if item is None:
+        return cells + ["none"] + ["-"] * 6
+    return cells + [code_text(item.code) + note, f"{code_re_ohm(item.code)}", f"{code_ce_pf(item.code):g}",
+                    f"{item.irn_na:.1f}", f"{item.bw_mhz:.0f}", f"{item.peaking_db:.2f}", f"{item.zt_dbohm:.2f}"]
+
+
+def code_table(chosen, cpd_pf, previous=None):
+    """The rule, the code table and a line for each process that no code serves."""
+    rows, notes = [], []
+    for skew, (corners, best, combined) in chosen.items():
+        process = PROCESSES[skew]
+        rows.append(code_row(process, corners, best))
+        if previous is not None and (best is None or previous[skew] != best.code):
+            rows.append(code_row(process, corners, combined[previous[skew]], " (committed before)"))
+        if best is None:
+            near = widest(combined)
+            notes.append(f"No code meets the bounds at every {process} corner. "
+                         + (f"The widest that keeps peaking and transimpedance is {code_text(near.code)} "
+                            f"with {near.bw_mhz:.0f} MHz." if near else
+                            "None keeps both peaking and transimpedance."))
+    lines = textwrap.wrap(RULE, 100) + [f"Photodiode and dummy photodiode of {cpd_pf:g} pF. Codes are re1 re0 ce1 ce0.",
+                                        "", rst_table(CODE_HEADER, rows)]
+    return "\n".join(lines + ([""] + notes if notes else [])) + "\n"
 
 
 # TRIM FILE
@@ -282,10 +425,10 @@ def trim_text(codes, corners):
         f"* Written by make trim (python3 -m coralrx.trim write) from the trim search at {', '.join(corners)}",
         "",
         "* CODE PER PROCESS",
-        f"* Slow {code_text(codes[-1])}, typical {code_text(codes[0])}, fast {code_text(codes[1])} "
-        "(re1 re0 ce1 ce0). The code follows the",
-        "* process only, so it is held across supply and temperature.",
+        f"* Slow {code_text(codes[-1])}, typical {code_text(codes[0])}, fast {code_text(codes[1])} (re1 re0 ce1 ce0).",
     ]
+    lines += ["* " + line for line in textwrap.wrap(RULE, 96)]
+    lines += ["* The code follows the process only, so it is held across supply and temperature."]
     for index, bit in enumerate(BITS):
         lines.append(f".param {bit}_code = {bit_expression(slow[index], typical[index], fast[index])}")
     lines += ["", "* TRIM PIN DRIVERS"]
@@ -353,15 +496,17 @@ def locked_corners(limits=LIMITS):
 def search():
     folder = Path(need("SIGNOFF_DIR"))
     header, netlist = need("SIGNOFF_HEADER"), need("SIGNOFF_NETLIST")
+    asked = search_cpd_pf()
+    cpd_pf = chain_cpd_pf() if asked is None else asked
     deck = folder / "trim.sp"
-    deck.write_text(search_deck(header, netlist))
+    deck.write_text(search_deck(header, netlist, asked))
     log = folder / "trim.log"
     with log.open("w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise TrimError(f"ngspice exited with {done.returncode}, see {log}")
-    committed, points = read_log(text)
+    committed, points = read_log(text, cpd_pf)
     write_table(folder / TABLE_NAME, points)
 
     skew = int(number(need("SIGNOFF_PROCESS_SKEW"), "SIGNOFF_PROCESS_SKEW"))
@@ -374,13 +519,15 @@ def search():
     best = pick(summaries)
     figures = {}
     if best is not None:
-        figures = {"code": best.code, "bw_mhz": best.bw_mhz, "zt_dbohm": best.zt_dbohm,
+        figures = {"code": best.code, "irn_na": best.irn_na, "bw_mhz": best.bw_mhz, "zt_dbohm": best.zt_dbohm,
                    "peaking_db": best.peaking_db}
-    figures |= {"committed_code": committed, "committed_meets": int(held.meets), "committed_bw_mhz": held.bw_mhz}
+    figures |= {"committed_code": committed, "committed_meets": int(held.meets), "committed_irn_na": held.irn_na,
+                "committed_bw_mhz": held.bw_mhz, "cpd_pf": cpd_pf}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if best is None:
-        raise TrimError("no code keeps peaking under 1 dB and transimpedance at 62.5 dBOhm or more")
+        raise TrimError(f"no code has {BANDWIDTH_FLOOR_MHZ:g} MHz, peaking under {PEAKING_LIMIT_DB:g} dB "
+                        f"and {TRANSIMPEDANCE_FLOOR_DBOHM:g} dBOhm at this corner")
 
 
 def need(name):
@@ -390,31 +537,44 @@ def need(name):
     return value
 
 
-def write(runs=RUNS, limits=LIMITS, target=TRIM_FILE):
+def read_runs(runs, skews):
+    return {corner: read_table(table_path(runs, corner)) for corner in skews}
+
+
+def write(runs=RUNS, limits=LIMITS, target=TRIM_FILE, chain=CHAIN):
     skews = locked_corners(limits)
-    tables = {corner: summarize(read_table(table_path(runs, corner))) for corner in skews}
+    points = read_runs(runs, skews)
+    nominal = chain_cpd_pf(chain)
+    for corner, mine in points.items():
+        if not same_cpd(table_cpd_pf(mine), nominal):
+            raise TrimError(f"{corner} was searched with a {table_cpd_pf(mine):g} pF photodiode, "
+                            f"{TRIM_FILE} is written from the chain's {nominal:g} pF only")
     previous = read_trim(target)
-    codes, lines = {}, []
-    for skew, process in PROCESSES.items():
-        corners = [corner for corner in skews if skews[corner] == skew]
-        if not corners:
-            raise TrimError(f"no locked corner is of the {process} process")
-        best, combined = pick_over_corners({corner: tables[corner] for corner in corners})
-        if best is None:
-            raise TrimError(f"no code meets both conditions at every {process} corner ({', '.join(corners)})")
-        codes[skew] = best.code
-        for code, note in ((best.code, "chosen"), (previous[skew], "committed before")):
-            item = combined[code]
-            lines.append([process, ", ".join(corners), code_text(code), note, f"{item.bw_mhz:.1f}",
-                          f"{item.zt_dbohm:.2f}", f"{item.peaking_db:.3f}", "yes" if item.meets else "no"])
+    chosen = select({corner: summarize(mine) for corner, mine in points.items()}, skews)
+    print(code_table(chosen, nominal, previous), end="")
+    missing = [PROCESSES[skew] for skew, (_, best, _) in chosen.items() if best is None]
+    if missing:
+        raise TrimError(f"no code for the {', '.join(missing)} process, {target} is left as it was")
+    codes = {skew: best.code for skew, (_, best, _) in chosen.items()}
     Path(target).write_text(trim_text(codes, list(skews)))
     if read_trim(target) != codes:
         raise TrimError(f"{target} does not read back as written")
-    header = ["Process", "Corners", "Code", "", "Worst bw (MHz)", "Worst Zt (dBOhm)", "Worst peaking (dB)", "Meets"]
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    for line in [header] + lines:
-        print("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
     return codes, previous
+
+
+def tabulate(runs, limits=LIMITS):
+    """The code table of a search at any photodiode capacitance, printed and kept in the runs folder.
+    Returns each process_skew's code, None where no code meets the bounds."""
+    skews = locked_corners(limits)
+    points = read_runs(runs, skews)
+    capacitances = {round(table_cpd_pf(mine), 6) for mine in points.values()}
+    if len(capacitances) != 1:
+        raise TrimError(f"the runs in {runs} do not share one photodiode capacitance")
+    chosen = select({corner: summarize(mine) for corner, mine in points.items()}, skews)
+    text = code_table(chosen, capacitances.pop())
+    print(text, end="")
+    (Path(runs) / CODES_NAME).write_text(text)
+    return {skew: None if best is None else best.code for skew, (_, best, _) in chosen.items()}
 
 
 def table_path(runs, corner):
@@ -423,12 +583,15 @@ def table_path(runs, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim search of the Re and Ce codes.")
-    parser.add_argument("job", choices=["search", "write"])
+    parser.add_argument("job", choices=["search", "write", "table"])
     parser.add_argument("--runs", default=str(RUNS), help="folder of the per-corner signoff sim runs")
     args = parser.parse_args(argv)
     try:
         if args.job == "search":
             search()
+        elif args.job == "table":
+            if None in tabulate(Path(args.runs)).values():
+                return 1
         else:
             codes, previous = write(Path(args.runs))
             for skew, process in PROCESSES.items():
