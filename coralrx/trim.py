@@ -383,7 +383,7 @@ def code_row(process, corners, item, note=""):
     cells = [process, ", ".join(corners)]
     if item is None:
         return cells + ["none"] + ["-"] * 6
-    return cells + [code_text(item.code) + note, f"{code_re_ohm(item.code)}", f"{code_ce_pf(item.code):g}",
+    return cells + [code_text(item.code) + note, f"{code_re_ohm(item.code)}", f"{code_ce_pf(item.code):.2f}",
                     f"{item.irn_na:.1f}", f"{item.bw_mhz:.0f}", f"{item.peaking_db:.2f}", f"{item.zt_dbohm:.2f}"]
 
 
@@ -394,7 +394,9 @@ def code_table(chosen, cpd_pf, previous=None):
         process = PROCESSES[skew]
         rows.append(code_row(process, corners, best))
         if previous is not None and (best is None or previous[skew] != best.code):
-            rows.append(code_row(process, corners, combined[previous[skew]], " (committed before)"))
+            held = combined[previous[skew]]
+            note = " (committed before)" if held.meets else " (committed before, out of bounds)"
+            rows.append(code_row(process, corners, held, note))
         if best is None:
             near = widest(combined)
             notes.append(f"No code meets the bounds at every {process} corner. "

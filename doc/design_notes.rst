@@ -288,10 +288,16 @@ Benches
 Trim search
 -----------
 
-The trim bench sweeps the 16 codes of the whole chain, with the extracted core, at 0 and
-50 uA, and keeps the widest bandwidth among the codes whose peaking stays under 1 dB and
-whose transimpedance stays at 62.5 dBOhm or more. ``make trim`` picks one code per process
-from the four locked corners.
+The trim bench sweeps the 16 codes of the whole chain at 0 and 50 uA, with an AC sweep and a
+``.noise`` run for each, and ``make trim`` picks one code per process from the four locked
+corners. Sensitivity comes first. Each process keeps the code with the least input-referred
+noise at its worst corner and photocurrent, among the codes that give at least 1.1 GHz,
+peaking under 1 dB and 62.5 dBOhm or more at every corner of the process. Noise is taken as
+in the noise bench (1 MHz to 1 GHz, divided by the transimpedance at 10 MHz). The entries
+below up to the rule change were made under the earlier rule, which kept the widest
+bandwidth under the same peaking and transimpedance bounds. ``make trim-spread`` repeats the
+search with the photodiode and its dummy at 0.21 pF and 0.39 pF and leaves
+benches/include/trim.sp alone.
 
 - **The search moved every code to the end of the Re bank** (trim bench at the four locked
   corners). The earlier codes were slow 1001, typical 1010 and fast 1011, with Re at
@@ -311,6 +317,23 @@ from the four locked corners.
 - **Peaking of 1.19 dB at ff_cold_rchigh** (ac bench of ``make crossings``). The fast code's
   0.7 pF meets high capacitors there. It is under the 2 dB row and over the search's own
   1 dB bound, which only the locked corners set.
+- **Rule change, and the committed typical code now peaks 1.18 dB at tt** (trim bench at tt,
+  schematic core). Since the Ce bank was widened, ce1 ce0 = 11 stands for 1.0 pF instead of
+  0.7 pF, and code 0011 gives 1.18 dB at 50 uA, so the trim_committed_code row is missed at
+  tt. The slow code 0001 and the fast code 0011 still meet the bounds at their corners. The
+  search under the noise rule, on the schematic core at the four locked corners, picks 1001
+  (Re 222 Ohm, Ce 0.5 pF) for every process, with a worst noise of 236.5 nA (slow, ss_hot),
+  217.0 nA (typical) and 197.9 nA (fast), against 256.7 nA, 263.2 nA and 228.6 nA for the
+  committed codes. benches/include/trim.sp is not rewritten from the schematic. The search on
+  the extracted core must be run once the core is redrawn without the dummy photodiode, and
+  until then the row stays missed at tt.
+- **No noise from the first search deck** (trim bench at tt, schematic core). The deck kept
+  its ``.save`` list from the AC-only search, and ngspice then refused every ``.noise`` run
+  with "no data saved for Noise analysis". The deck now saves every vector, which costs
+  little because each code's plots are destroyed after use. The search reads 260.2 nA for
+  code 0011 at tt and 0 uA. The noise bench's log gives the same 260.2 nA on the schematic
+  core, though that run is voided by its operating-point probes, which need the labelled nets
+  of the extracted core.
 
 Model
 -----

@@ -529,14 +529,15 @@ def test_write_picks_per_process(tmp_path, capsys):
     limits.write_text(LIMITS_TEXT)
     write_runs(tmp_path / "runs", process_tables())
     target = tmp_path / "trim.sp"
-    target.write_text(trim.trim_text({-1: 9, 0: 10, 1: 11}, ["tt"]))
+    target.write_text(trim.trim_text({-1: 1, 0: 10, 1: 11}, ["tt"]))
     codes, previous = trim.write(tmp_path / "runs", limits, target)
     assert codes == {-1: 14, 0: 9, 1: 12}
-    assert previous == {-1: 9, 0: 10, 1: 11}
+    assert previous == {-1: 1, 0: 10, 1: 11}
     assert trim.read_trim(target) == codes
     printed = capsys.readouterr().out
     assert "least input-referred noise" in printed
-    assert "1110" in printed and "committed before" in printed
+    assert "0001 (committed before) " in printed
+    assert "1010 (committed before, out of bounds)" in printed
 
 
 def test_write_refuses_another_photodiode(tmp_path):
@@ -594,7 +595,7 @@ def test_table_at_another_photodiode(tmp_path, capsys):
     assert "0.21 pF" in printed
     assert "The widest that keeps peaking and transimpedance is 0001 with 1080 MHz" in printed
     row = [line for line in printed.splitlines() if line.startswith("typical")][0].split()
-    assert row[2:] == ["1001", "222", "0.5", "215.0", "1130", "0.10", "68.00"]
+    assert row[2:] == ["1001", "222", "0.50", "215.0", "1130", "0.10", "68.00"]
     assert (tmp_path / "runs" / trim.CODES_NAME).read_text() == printed
 
 
