@@ -17,14 +17,14 @@ Block diagram
                  |  sink on iin, reserve on inn    (degenerated)    (Miller)    |
                  v                                                              |
     PD --> iin -[ tia ]- tp/tn -[ eq ]- ep/en -[ outbuf ]- outp/outn --> 150 fF -+
-           inn -[ dummy 0.3 pF || 2 kOhm ]- dret   re[1:0] ce[1:0]
+    dummy PD --> inn -+                re[1:0] ce[1:0]
     ibias --> [ bias ] --> one branch current for every block
 
     sclk, rst_n, sdi, load --> [ coral_rx_ctrl ] --> re[1:0], ce[1:0], sdo
 
 The TIA is a resistively loaded NMOS pair with a tail source and 2.8 kOhm res_high_po
-feedback resistors. Its second input carries a dummy (0.3 pF MIM and 2 kOhm res_high_po) that
-copies the photodiode model, so both inputs see the same source impedance. The equalizer is
+feedback resistors. Its second input, pin inn, takes a dummy photodiode on the board, so both
+inputs see the same source impedance and return to the board in the same way. The equalizer is
 an NMOS pair with a separate tail on each side and Re and Ce between the sources, so that
 EQ(s) = GmRL/(1+GmRe/2) x (1+s/wz)/((1+s/wp1)(1+s/wp2)) with wz = 1/(ReCe). Its zero is
 trimmed near the TIA's input pole. The offset loop senses the buffer outputs, integrates their
@@ -50,9 +50,9 @@ Pins
    * - ibias
      - input
      - 20 uA reference current into the pin
-   * - dret
-     - analog
-     - return of the dummy's 2 kOhm, decoupled off chip to vss like the photodiode's return
+   * - inn
+     - input
+     - second TIA input, for the dummy photodiode on the board
    * - re1, re0, ce1, ce0
      - input
      - static trim code, CMOS levels, driven by coral_rx_ctrl and held during operation
@@ -113,7 +113,11 @@ Operating conditions
      - from a bench source in every run
    * - Photodiode
      - 0.3 pF in parallel with 2 kOhm
-     - the 2 kOhm returned through 1 uF off chip
+     - the benches return the 2 kOhm through 1 uF, which keeps DC out of the model
+   * - Dummy photodiode on inn
+     - the photodiode's model
+     - unlit, of the same type, returned to the same bias, within 3 % of the photodiode in
+       capacitance and shunt resistance with package and board path counted
    * - Average photocurrent
      - 0 to 50 uA
      - every small-signal row holds at both ends

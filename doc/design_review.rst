@@ -15,7 +15,12 @@ board's, ripple on vdd, dret's capacitor discharged at power-up, resistance in t
 wiring, and a spread of photodiode capacitance. Each of DR20 to DR24 was reproduced by
 simulation on a scratch copy while every row still passed. Their fixes changed the plan
 (the dummy photodiode left the chip), and that change was read again before it was designed,
-by a reviewer who got only the specification, the plan and the change.
+by a reviewer who got only the specification, the plan and the change. That reviewer
+worked cases by hand and with small ngspice decks of its own, not the project's netlists, and
+added DR25 to DR27. It found the rest of the change to hold: the exact board dummy, the
+balance over 0 uA to 64 uA of sink current (its drain admittance moves by at most 2 uS at
+1 GHz), no DC path or noise from the off copies, unchanged loop range and cutoff, and Ce
+switches of 20 um (35 Ohm to 50 Ohm at 1.71 V).
 
 .. list-table::
    :header-rows: 1
@@ -197,4 +202,36 @@ by a reviewer who got only the specification, the plan and the change.
        0.39 pF as well, and the datasheet gives the three code tables.
      - ``make trim`` and its spread runs (outside CI, recorded in the datasheet); row
        trim_committed_code; row eq_zero_ce_steps
+   * - DR25
+     - (the dummy on the board) The rows model the board dummy exactly. A dummy 4 % off the
+       photodiode's capacitance gives 22.6 nA/mV of ground bounce at ss_cold and 12.2 nA/mV of
+       supply ripple at ff_cold in the reviewer's own TIA deck, and 5 % fails ground at every
+       corner. The error is about the mismatch times omega Cpd times the inputs' common-mode
+       swing (0.29 of the bounce at 1 GHz).
+     - serious
+     - The datasheet requires the dummy within 3 % of the photodiode in capacitance and
+       shunt resistance, package and board path included. Both rejection rows also run with
+       the dummy 3 % low and 3 % high in both parts.
+     - rows ground_rejection and supply_rejection at dummy_error -0.03, 0 and +0.03, every
+       corner, 0 and 50 uA
+   * - DR26
+     - (the dummy on the board) A supply-ramp deck that starts from 0 V leaves both 1 uF
+       returns at 0 V, so each 2 kOhm pulls about 0.58 mA from its input, six times what the
+       offset loop cancels. The decks checked only the photodiode's 2 kOhm for a true DC point.
+     - minor
+     - The start-up bench presets both returns from a full-supply operating point at its
+       corner and says that the row measures the IP's own start-up. Every deck that checks its
+       operating point now also prints the dummy's resistor voltage and an Error line above
+       1 mV.
+     - row startup; every chain deck's DC check
+   * - DR27
+     - (the dummy on the board) The plan sizes the iin sink near 20 um by 0.5 um while the
+       design uses 10 um by 0.5 um. The balance rests on exact copies, and 1 fF between a
+       device and its off copy costs 3 nA/mV to 5 nA/mV near 1 GHz.
+     - minor
+     - The off copies are exact replicas (width, length, fingers, junction areas) in the
+       schematic. dcoc_sink is not drawn yet, so the copies' wiring is not checked. The
+       rejection rows must run on the extraction of the coral_rx macro once it is drawn.
+     - rows ground_rejection and supply_rejection on the schematic dcoc_sink; not covered
+       on a drawn dcoc_sink, which does not exist yet
 

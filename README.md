@@ -11,13 +11,15 @@ bandwidth is bought back with an inductor-less equalizer.
               |  sink on iin, reserve on inn    (degenerated)    (Miller)    |
               v                                                              |
  PD --> iin -[ tia ]- tp/tn -[ eq ]- ep/en -[ outbuf ]- outp/outn --> 150 fF -+
-        inn -[ dummy 0.3 pF || 2 kOhm ]- dret   re[1:0] ce[1:0]
+ dummy PD --> inn -+                re[1:0] ce[1:0]
  ibias --> [ bias ] --> one branch current for every block
 ```
 
 The TIA is a resistively loaded NMOS pair with a tail source and res_high_po feedback
-resistors. Its second input carries a dummy that copies the photodiode model, so both
-inputs see the same source impedance. The equalizer is an RC source-degenerated pair whose
+resistors. Its second input, pin inn, takes a dummy photodiode on the board, so both inputs
+see the same source impedance and both return to the board in the same way. Each input also
+carries the other's offset-loop devices switched off, so ground bounce and supply ripple
+reach the two inputs alike. The equalizer is an RC source-degenerated pair whose
 zero is trimmed against the TIA input pole, with 2-bit trims of Re and Ce. Source followers drive the
 next stage. A gm-C loop senses the outputs, integrates their difference and drives a
 degenerated NMOS sink on iin, which removes offset and up to 50 uA of average photocurrent.
@@ -131,7 +133,7 @@ The sensitivity estimate and its figures are in the note Sensitivity estimate in
 | iin | input | photodiode anode, photocurrent flows into the pin |
 | outp, outn | output | differential output, outp rises with photocurrent, 150 fF per side |
 | ibias | input | 20 uA reference current into the pin |
-| dret | analog | return of the dummy's 2 kOhm, decoupled off chip to vss |
+| inn | input | second TIA input, for a dummy photodiode on the board that matches the photodiode within 3 % (unlit, same type, same bias return) |
 | re1, re0, ce1, ce0 | input | static trim code for Re and Ce, CMOS levels, held during operation |
 | vdd, vss | supply | 1.8 V (1.71 V to 1.89 V), ground |
 
