@@ -81,12 +81,30 @@ flow:
 	bash flow/run.sh
 
 # CROSSINGS AND LONG RUNS
-# Outside CI. Each writes its table under build/crossings and exits 1 on a missed or void figure.
+# Outside CI. crossings runs the crossing configuration through signoff run, with the core
+# extracted as in the chain's configuration (CORE=schematic for every block as schematic).
+# The core's headroom rows probe devices that its extraction renumbers, so core_ac runs first
+# on the schematic. offset-300 takes the offset bench's rows at tt to 300 samples. Both fail on
+# a missed row or a void figure and table their runs in build/crossings.
+CROSSINGS := benches/crossings/crossings.toml
+CORE ?= chain
+
 crossings: venv layout
-	SIGNOFF=$(SIGNOFF) python -m coralrx.crossings crossings
+	@status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) core_ac -D core=schematic -j 2 --out build/crossings/core_ac || status=1; \
+	python -m coralrx.crossings crossings build/crossings/core_ac --out build/crossings/core_ac.rst \
+		--command "signoff sim $(CROSSINGS) core_ac -D core=schematic -j 2" || status=1; \
+	$(SIGNOFF) run $(CROSSINGS) -D core=$(CORE) -j 2 --out build/crossings/run || status=1; \
+	python -m coralrx.crossings crossings build/crossings/run --out build/crossings/table.rst \
+		--command "signoff run $(CROSSINGS) -D core=$(CORE) -j 2" || status=1; \
+	exit $$status
 
 offset-300: venv layout
-	SIGNOFF=$(SIGNOFF) python -m coralrx.crossings offset --samples 300
+	@status=0; \
+	$(SIGNOFF) sim $(CROSSINGS) offset -D core=$(CORE) --corner tt --samples 300 -j 2 --out build/crossings/offset_300 || status=1; \
+	python -m coralrx.crossings offset build/crossings/offset_300 --out build/crossings/offset_300.rst \
+		--command "signoff sim $(CROSSINGS) offset -D core=$(CORE) --corner tt --samples 300 -j 2" || status=1; \
+	exit $$status
 
 # Outside CI. The model bench at each locked corner, then the model's sensitivity from its
 # parameters, written to build/sensitivity/table.rst.
