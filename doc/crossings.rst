@@ -5,11 +5,9 @@ The locked corners pair slow transistors with high resistors and capacitors, and
 transistors with low ones. Every headroom stack in coral-rx hangs from vdd through a
 res_high_po drop (RL in the TIA and the equalizer, the sinks' degeneration), so a corner that
 sets the transistors against the passives moves the stacks in ways the locked corners do not.
-We ran each block's bench and the chain's short benches once at those crossings, outside CI.
-The block benches simulate every block as schematic, because they probe devices inside the
-core and a capacitance-only extraction moves no DC level. The chain benches simulate the
-extracted core with the other blocks as schematic, as the sign-off configuration does. Each
-corner uses the trim code of its process, read by the benches from process_skew.
+We run each block's shortest bench and the chain's short benches once at those crossings,
+outside CI, and hold them to the locked rows and to rows of our own. Each corner uses the
+trim code of its process, read by the benches from process_skew.
 
 Corners
 -------
@@ -30,78 +28,221 @@ Corners
      - 1.71 V
      - -40 C
      - high
-     - 1001
-     - slow and cold, the locked corner, here for the block benches
+     - 0001
+     - slow and cold, the locked corner
    * - ff_hot_rclow
      - ff
      - 1.71 V
      - 85 C
      - low
-     - 1011
+     - 0011
      - fast and hot at the low supply, the harder passives for transimpedance and bandwidth
    * - ff_hot_rchigh
      - ff
      - 1.71 V
      - 85 C
      - high
-     - 1011
+     - 0011
      - fast and hot at the low supply, and fast transistors against high passives, hot
    * - ss_hot_rclow
      - ss
      - 1.71 V
      - 85 C
      - low
-     - 1001
+     - 0001
      - slow transistors against low passives, the transimpedance case of Design review, DR4
    * - ss_cold_rclow
      - ss
      - 1.71 V
      - -40 C
      - low
-     - 1001
+     - 0001
      - slow transistors against low passives, cold
    * - ff_cold_rchigh
      - ff
      - 1.71 V
      - -40 C
      - high
-     - 1011
+     - 0011
      - fast transistors against high passives, cold
 
-The trim codes are re1 re0 ce1 ce0. All crossings sit at 1.71 V. The low supply is the harder
-end for every stack, because the drops across the loads do not shrink with vdd. Hand runs of
-the first design at 1.89 V gave more margin at every place they were read.
+The trim codes are re1 re0 ce1 ce0, as committed in the trim include. All crossings sit at
+1.71 V. The low supply is the harder end for every stack, because the drops across the loads
+do not shrink with vdd. Hand runs of the first design at 1.89 V gave more margin at every
+place they were read.
 
 Both temperatures are run for each passive crossing because no single one is the hardest. Hot
 is the harder case for transimpedance, bandwidth and the TIA and equalizer tails. Cold is the
 harder case for the integrator tail and the offset loop's phase margin. Fast and hot at
 1.71 V is run with both passive settings for the same reason.
 
-Runs
-----
+Method
+------
 
-The corners and the rows that judge the block benches are in
-``benches/crossings/crossings.toml``. It includes the locked limits and points to the same
-decks as the sign-off configuration, so every chain figure is held to its locked row. The
-added rows hold the block benches to the same limits, every printed headroom margin (VDS less
-VDSAT) to zero, and the vc margins to 0.15 V. ``benches/crossings/chain.toml`` includes it and
-gives coral_core its layout key for the chain benches.
+The sign-off tool judges the crossings, and its verdict and table are the result.
+``make crossings`` runs ``signoff run benches/crossings/crossings.toml -D core=chain -j 2``.
+The configuration includes the locked limits, so every locked row stands at the four locked
+corners and at the five crossings above, and it adds the crossing rows. Its cells and the
+core's layout key are those of the chain's configuration, so the core is simulated from its
+capacitance-only extraction and the other blocks as schematic. ``make crossings
+CORE=schematic`` takes the core as schematic too, which is how the present design was run.
 
-``make crossings`` runs ``signoff sim CONFIG BENCH --corner NAME -j 2 --out
-build/crossings/NAME_BENCH`` for every corner and bench. The benches are core_ac, tia_dummy,
-dcoc_int_dc, dcoc_int_loop and dcoc_sink_dc on the blocks, and ac, dcoc_loop and offset (30
-mismatch samples) on the whole chain. Rows with an iavg list run at 0 and 50 uA.
-``python -m coralrx.crossings`` reads each run's ``spec/values.csv``, keeps the worst value of
-each row at each corner and photocurrent, and writes ``build/crossings/table.csv`` and
-``build/crossings/table.rst``, from which the tables at the end are pasted. The target exits 1
-when a figure is missed or void. Stretch rows are printed and gate nothing.
+The TIA and equalizer tails and the buffer sinks are read through device probes, which the
+extraction renumbers. Their rows are added only where the core is schematic, and
+``make crossings`` first runs them through ``signoff sim benches/crossings/crossings.toml
+core_ac -D core=schematic -j 2`` at every corner. The extraction carries capacitance alone,
+so these DC margins hold for the extracted core as well.
 
-The figures below come from ``make crossings`` on commit aa92c32 and ``make offset-300`` on
-commit 5e799e4, with the trim codes of the trim search (slow 0001, typical 0011, fast 0011).
-The circuits are the same at both commits. The two took about 35 minutes on two cores each.
+The target exits 1 when the headroom run misses a row or voids a figure, or when the
+crossing run ends SIGNOFF FAIL. A void figure fails its row. signoff prints the verdict as
+the last line of the run. The locked rows that have no bench in the crossing run are listed
+in the pending list under ``crossings``, so a run in which every other row holds ends
+SIGNOFF OPEN. ``python -m coralrx.crossings`` copies each run's own table (``spec/table.md``)
+into ``build/crossings/core_ac.rst`` and ``build/crossings/table.rst``, headed by the command
+and commit, for this note.
 
-Results
--------
+The crossing rows take the limits of the locked rows and of the core's own configuration.
+Every headroom margin (VDS less VDSAT) must stay above zero and each vc margin above 0.15 V.
+The runs are listed below. "All nine" stands for the four locked corners and the five
+crossings, and "the six crossings" for ss_cold and the five.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 14 26
+
+   * - Bench
+     - Rows
+     - Corners
+     - Netlist
+   * - core_alone
+     - core_transimpedance, core_bandwidth, core_peaking, core_tia_transimpedance,
+       core_tia_peaking
+     - all nine
+     - extracted core, other blocks as schematic
+   * - core_ac
+     - core_tia_tail_margin, core_eq_tail_margin, core_buf_sink_margin (``signoff sim``)
+     - all nine
+     - schematic
+   * - dcoc_int_dc
+     - int_reach_low_0p25, int_reach_high_0p25, int_reach_low_0p55, int_reach_high_0p55
+     - all nine
+     - schematic (no core)
+   * - dcoc_int_loop
+     - int_tail_margin, int_pair_margin, int_phase_margin
+     - all nine
+     - schematic (no core)
+   * - dcoc_sink_dc
+     - sink_vc_margin_low, sink_vc_margin_high, sink_margin, sink_reserve_margin,
+       sink_margin_50ua
+     - all nine
+     - schematic (no core)
+   * - ac
+     - the locked transimpedance, bandwidth, peaking, lf_cutoff, tia_peaking and
+       bandwidth_stretch, and chain_buf_sink_margin, chain_sink_margin,
+       chain_reserve_margin, chain_int_tail_margin
+     - all nine
+     - extracted core, other blocks as schematic
+   * - dcoc_loop
+     - the locked offset_loop_phase_margin
+     - all nine
+     - extracted core, other blocks as schematic
+   * - offset
+     - the locked offset, 30 samples
+     - tt
+     - extracted core, other blocks as schematic
+   * - offset
+     - offset_crossings, sample_buf_sink_margin, sample_sink_margin, sample_reserve_margin,
+       sample_int_tail_margin, vc_margin_low, vc_margin_high, 30 samples
+     - the six crossings
+     - extracted core, other blocks as schematic
+   * - none
+     - the locked noise, eye, function, function_typical, power, model_bandwidth and the five
+       logic rows (pending), noise_stretch (printed only)
+     - not run
+     - none
+
+With ``CORE=schematic`` every entry above is simulated as schematic. Rows with an iavg list
+run at 0 and 50 uA.
+
+Offset over 300 samples
+-----------------------
+
+The offset row takes 30 samples, and an estimate of sigma from 30 samples scatters by about
+13 %. ``make offset-300`` runs ``signoff sim benches/crossings/crossings.toml offset -D
+core=chain --corner tt --samples 300 -j 2``, which holds every row of the offset bench at tt
+to 300 samples. These are the offset's mean -/+ 3 sigma within 8 mV, and every printed
+headroom margin and both vc margins in every sample. signoff sim exits 1 on a missed row or a
+void figure. ``python -m coralrx.crossings offset`` copies the run's table into
+``build/crossings/offset_300.rst`` and adds the mean and sigma at each photocurrent, taken
+from the pair of values that signoff gives for mean -/+ 3 sigma. The datasheet's offset
+histogram reads the sample runs in ``build/crossings/offset_300``.
+
+Present design
+--------------
+
+``make crossings CORE=schematic`` was run on commit e9b0d94, with every block as schematic.
+It takes under 5 minutes on two cores and ends SIGNOFF FAIL. Of the 49 rows of the crossing
+run, 20 are met, 17 are void, 1 is missed and 11 have no bench there. The 11, the missed
+row and the void locked peaking row are listed as pending.
+
+- Every figure of the ac and offset benches is void at every corner. Their operating-point
+  include reads the core's tails by the names that the extraction gives them (xtia_tail,
+  xeq_sp), which the schematic core does not have, and the reserve's drain as an inner net of
+  the open chain (xopen.inn), which became the pin inn and has that name on neither netlist.
+- core_peaking is missed at ff_cold_rchigh, 2.04 dB at 50 uA against 2 dB (Design notes,
+  Trim search). The locked peaking row, on the void ac bench, is listed with it.
+- The three headroom rows of core_ac are met, least at ss_hot at zero light (a locked corner).
+  The equalizer tail keeps 0.074 V, the TIA tail 0.132 V and the buffer sinks 0.167 V.
+
+The other rows are met as follows (worst over all nine corners and both photocurrents).
+
+========================  =================  =====  ===================
+Row                       Limit              Worst  Where
+========================  =================  =====  ===================
+offset_loop_phase_margin  at least 55 deg    79.1   ss_cold, 50 uA
+core_transimpedance       at least 62 dBOhm  66.32  ff_hot_rclow, 50 uA
+core_bandwidth            at least 800 MHz   1366   ss_hot_rclow, 0 uA
+core_tia_transimpedance   at least 62 dBOhm  63.60  ff_hot_rclow, 50 uA
+core_tia_peaking          at most 1 dB       0      every corner
+int_reach_low_0p25        at most 0.3 V      0.077  ss_hot
+int_reach_high_0p25       at least 1.4 V     1.71   ss_hot
+int_reach_low_0p55        at most 0.3 V      0.041  ss_hot
+int_reach_high_0p55       at least 1.4 V     1.71   ff_hot_rclow
+int_tail_margin           at least 0 V       0.158  ff_cold
+int_pair_margin           at least 0 V       0.380  ss_hot
+int_phase_margin          at least 55 deg    72.4   ss_cold_rclow
+sink_vc_margin_low        at least 0.15 V    0.236  ff_hot_rclow
+sink_vc_margin_high       at least 0.15 V    0.152  ss_cold
+sink_margin               at least 0 V       0.947  ss_hot
+sink_reserve_margin       at least 0 V       0.439  ss_hot
+sink_margin_50ua          at least 0 V       0.519  ss_hot
+========================  =================  =====  ===================
+
+What was not run
+----------------
+
+- Nothing has been run on the redrawn core's extraction yet, nor ``make crossings`` with
+  ``CORE=chain`` on the present design. The layout that this commit draws still has the
+  dummy photodiode and no labels on the core's tails.
+- ``make offset-300`` was not run on the present design.
+- The noise, eye and power benches are not run at the crossings, and no crossing takes more
+  than 30 mismatch samples.
+- The crossings were not repeated at 1.89 V on the present design.
+- The trim search and the start-up and overload transients were not run at the crossings.
+  Each crossing uses the code of its process.
+
+Earlier design
+--------------
+
+The figures below come from the earlier design, before the dummy photodiode moved to the
+board and the Ce bank was widened, and are to be rerun. ``make crossings`` then ran
+``signoff sim`` for each bench and corner and judged the values in its own script, on commit
+aa92c32, and ``make offset-300`` ran on commit 5e799e4, with the trim codes of the trim search
+(slow 0001, typical 0011, fast 0011). The block benches simulated every block as schematic,
+and the chain benches the extracted core with the other blocks as schematic.
+
+Results of the earlier design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 All 384 judged figures are met, and no block stops working at any crossing.
 
@@ -131,16 +272,10 @@ missed six headroom figures. The steering pair's tail was 14 mV out of saturatio
 sample at ss_hot_rclow and 6 mV at ff_hot_rclow, and the integrator tail 2 mV at
 ss_cold_rclow. The sink was then replaced by the degenerated sink and reserve, and the
 integrator's mirror diode moved into weak inversion (Design notes, Offset loop). Neither
-figure is missed in the present record.
+figure is missed in the record of aa92c32.
 
-Offset over 300 samples
------------------------
-
-The offset row takes 30 samples, and an estimate of sigma from 30 samples scatters by about
-13 %. ``make offset-300`` runs the offset bench at tt with 300 samples and reads offset_mv and
-the printed margins from each sample's run log. It checks the mean and sigma against the mean
--/+ 3 sigma that sign-off writes for the offset row, and writes
-``build/crossings/offset_300.rst``, pasted below.
+Offset over 300 samples, earlier design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Made by ``make offset-300`` (``signoff sim signoff/coral_rx.toml offset --corner tt --samples 300 -j 2 --out build/crossings/offset_300``) on commit 5e799e4, with the extracted core and the other blocks as schematic.
 
@@ -167,18 +302,8 @@ The mean is within 0.03 mV of zero, so the systematic part is negligible. With s
 8 mV and inside the design review's budget of 5.5 mV. Every margin that the offset bench
 prints stays positive in all 600 runs.
 
-What was not run
-----------------
-
-- The noise, eye and power benches were not run at the crossings, and no crossing takes more
-  than 30 mismatch samples.
-- The crossings were not repeated at 1.89 V on the present design.
-- The block benches were not run at the locked corners here (``make blocks`` does that).
-- The trim search and the start-up and overload transients were not run at the crossings.
-  Each crossing uses the code of its process.
-
-Figures at every crossing
--------------------------
+Figures at every crossing, earlier design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each cell is the worst value of the row at that corner and photocurrent, over 30 mismatch
 samples where the row takes them. The offset row gives the worse of mean -/+ 3 sigma. Least
@@ -187,7 +312,7 @@ margin is in the row's unit, and "(miss)" marks a value outside its limit.
 Made by ``make crossings`` (``signoff sim CONFIG BENCH --corner NAME -j 2``) on commit aa92c32. The block benches use benches/crossings/crossings.toml, with every block as schematic. The chain benches (ac, dcoc_loop, offset) use benches/crossings/chain.toml, with the extracted core and the other blocks as schematic.
 
 core_ac
-~~~~~~~
+^^^^^^^
 
 =================  =====  =====  ============  =======  ============  =============  ============  =============  ==============  ============  ==============
 Figure             iavg   Unit   Limit         ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
@@ -209,7 +334,7 @@ buf_sink_margin_v  5e-05  V      at least 0    0.2154   0.3823        0.2724    
 =================  =====  =====  ============  =======  ============  =============  ============  =============  ==============  ============  ==============
 
 tia_dummy
-~~~~~~~~~
+^^^^^^^^^
 
 ==============  =====  ====  =========  =======  ============  =============  ============  =============  ==============  ============  =============
 Figure          iavg   Unit  Limit      ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
@@ -219,7 +344,7 @@ tia_peaking_db  5e-05  dB    at most 1  0.03694  0             0.04323        0 
 ==============  =====  ====  =========  =======  ============  =============  ============  =============  ==============  ============  =============
 
 dcoc_int_dc
-~~~~~~~~~~~
+^^^^^^^^^^^
 
 ==============  ====  ====  ============  =======  ============  =============  ============  =============  ==============  ============  ============
 Figure          iavg  Unit  Limit         ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
@@ -231,7 +356,7 @@ vc_high_0p55_v  -     V     at least 1.4  1.71     1.71          1.71           
 ==============  ====  ====  ============  =======  ============  =============  ============  =============  ==============  ============  ============
 
 dcoc_int_loop
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 ================  ====  ====  ===========  =======  ============  =============  ============  =============  ==============  ============  =============
 Figure            iavg  Unit  Limit        ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
@@ -242,7 +367,7 @@ phase_margin_deg  -     deg   at least 55  74.51    74.06         75.9          
 ================  ====  ====  ===========  =======  ============  =============  ============  =============  ==============  ============  =============
 
 dcoc_sink_dc
-~~~~~~~~~~~~
+^^^^^^^^^^^^
 
 ==================  ====  ====  =============  =======  ============  =============  ============  =============  ==============  ============  ============
 Figure              iavg  Unit  Limit          ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
@@ -255,7 +380,7 @@ sink_margin_50ua_v  -     V     at least 0     0.5952   0.9335        0.844     
 ==================  ====  ====  =============  =======  ============  =============  ============  =============  ==============  ============  ============
 
 ac
-~~
+^^
 
 =================  =====  =====  =======================  =======  ============  =============  ============  =============  ==============  ============  ==============
 Figure             iavg   Unit   Limit                    ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
@@ -283,7 +408,7 @@ int_tail_margin_v  5e-05  V      at least 0               0.3193   0.3614       
 =================  =====  =====  =======================  =======  ============  =============  ============  =============  ==============  ============  ==============
 
 dcoc_loop
-~~~~~~~~~
+^^^^^^^^^
 
 ======  =====  ====  ===========  =======  ============  =============  ============  =============  ==============  ============  ==============
 Figure  iavg   Unit  Limit        ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At
@@ -293,7 +418,7 @@ pm_deg  5e-05  deg   at least 55  79.56    83.21         82.56          82.38   
 ======  =====  ====  ===========  =======  ============  =============  ============  =============  ==============  ============  ==============
 
 offset
-~~~~~~
+^^^^^^
 
 =================  =====  ====  =============  =======  ============  =============  ============  =============  ==============  ============  ==============
 Figure             iavg   Unit  Limit          ss_cold  ff_hot_rclow  ff_hot_rchigh  ss_hot_rclow  ss_cold_rclow  ff_cold_rchigh  Least margin  At

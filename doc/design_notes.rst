@@ -284,6 +284,13 @@ Benches
   8.5 uA plus the photocurrent on iin, as core_ac does. The least core bandwidth at the
   buffer outputs moved from 1171 MHz to 1184 MHz at ss_hot (``signoff sim`` of
   signoff/coral_core.toml at tt, ss_hot and ff_cold, extracted core).
+- **Every ac and offset figure void at every corner** (``make crossings CORE=schematic``).
+  benches/include/operating_point.sp reads the core's tails as xtia_tail and xeq_sp, the names
+  that the extraction gives them, so the chain benches can't run on the schematic core. It
+  also reads the reserve's drain as v(xdut.xopen.inn), and inn has been a pin of coral_rx since
+  the dummy photodiode moved to the board, so that probe fails on the extraction too. Reading
+  it as v(inn) mends the second. The first holds once the redrawn core labels both tails. The
+  include is not mended yet, and the crossing run reports these figures void until it is.
 
 Trim search
 -----------
@@ -311,6 +318,14 @@ from the four locked corners.
 - **Peaking of 1.19 dB at ff_cold_rchigh** (ac bench of ``make crossings``). The fast code's
   0.7 pF meets high capacitors there. It is under the 2 dB row and over the search's own
   1 dB bound, which only the locked corners set.
+- **Peaking of 2.04 dB at ff_cold_rchigh, 50 uA** (core_alone in ``make crossings
+  CORE=schematic``, schematic core). Since the Ce bank was widened, code 0011 switches in
+  1.0 pF of Ce, where it switched in 0.7 pF when the search chose it, and the search has not
+  been run on the new bank. The same code gives 1.21 dB at tt and 0.59 dB at ff_cold, so most
+  of the excess comes from the crossing's high capacitors and low supply. The chain's ac bench read 2.01 dB
+  at the same corner in a run whose operating-point include read the probes by their
+  schematic names. The fix is a new trim search on the present bank, then the crossing run
+  again. Until then the crossing run lists core_peaking and the locked peaking row as pending.
 
 Model
 -----

@@ -37,7 +37,8 @@ The corners are the locked tt, ss_hot, ff_cold and ss_cold, each with its proces
 code, at 0 and 50 uA of average photocurrent. The offset rows use 30 fixed-seed mismatch
 samples. The datasheet in doc/ gives every figure per corner, with the model, the
 transients, the crossings and the plots. No row is pending, and `signoff/pending`, which CI
-prints, lists nothing that is not built.
+prints, lists nothing of coral_rx that is not built. Its rows under `crossings` belong to
+the crossing run.
 
 | Row | Limit | Worst | Where | Range over corners | Source |
 |---|---|---|---|---|---|
@@ -159,10 +160,14 @@ make check    # signoff run on every configuration in signoff/, then the tests
 
 `.ci/run` installs what the project uses and runs `make check`. `make gmid` writes the
 gm/ID tables that the devices were sized from, and `make blocks` runs each block's own bench
-at one corner (`CORNER=ss_hot`). Longer runs stay outside CI. `make crossings` runs the
-block benches and the chain's ac, dcoc_loop and offset benches at the crossing corners, and
-`make offset-300` runs the offset bench at tt with 300 mismatch samples. Both write their
-tables under `build/crossings/`, and the note Crossing corners in doc/ records the figures.
+at one corner (`CORNER=ss_hot`). Longer runs stay outside CI. `make crossings` runs `signoff run`
+on benches/crossings/crossings.toml, which holds the locked rows and the crossing rows at the
+four locked corners and five crossings of process against passives at 1.71 V, with the core
+extracted as in the chain's configuration (`CORE=schematic` takes it as schematic). The
+core's headroom rows run before it, through `signoff sim` on the schematic core. `make
+offset-300` holds the offset bench's rows at tt to 300 mismatch samples through `signoff sim`.
+Both exit 1 on a missed row or a void figure, write their tables under `build/crossings/`,
+and the note Crossing corners in doc/ records the figures.
 `make sensitivity` runs the model bench at the four locked corners and the model's
 sensitivity estimate, writes `build/sensitivity/table.rst`, and takes about three minutes.
 `make plot` redraws doc/coral_core_layout.png from the GDS. `make logic` runs the trim
