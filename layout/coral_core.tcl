@@ -240,7 +240,7 @@ lassign [pair xeq_m $eq_x 0 5 8 4.9 3.1 $eq_unit $pair_dummy \
 set tn_link [expr {$tia_right + 1.4}]
 set tp_link [expr {$tia_right + 3.0}]
 set eq_start [expr {$eq_left - 0.5}]
-set bank_end 167.5
+set bank_end 192.7
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tn_link + 0.5}] $track_a $track_width
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tp_link + 0.5}] $track_b $track_width
 # Input tracks end past the last gate drop of their half
@@ -309,33 +309,9 @@ foreach i {0 1 2 3} output [list $track_a $track_b $track_b $track_a] input [lis
 	pad_drop $bx [expr {$bottom_low + 0.2}] [expr {$bottom_high - 0.2}] $input 0.2
 }
 
-# DUMMY PHOTODIODE
-# The MIM is drawn here, not by the generator, with one 2 um strip of top plate contacts at the
-# corner nearest the inn track. Magic counts metal 4 over the plate as capacitance to the bottom
-# plate, which is vss, and iin has nothing to match it: 14.7 fF at the generator's full coverage,
-# 2.0 fF at its narrowest strip, 0.6 fF here. It sits below the tracks, so iin leaves on metal 3.
-set cdum_right 16.0
-set cdum_top [expr {$track_d - 1.85}]
-set cdum_left [expr {$cdum_right - 12.0}]
-set cdum_bottom [expr {$cdum_top - 12.0}]
-rect m3 [expr {$cdum_left - 0.2}] [expr {$cdum_bottom - 0.2}] [expr {$cdum_right + 0.2}] [expr {$cdum_top + 0.2}]
-rect mimcap $cdum_left $cdum_bottom $cdum_right $cdum_top
-set cdum_contact [expr {$cdum_right - 0.36}]
-rect mimcc [expr {$cdum_contact - 0.16}] [expr {$cdum_top - 2.2}] [expr {$cdum_contact + 0.16}] [expr {$cdum_top - 0.2}]
-vwire m4 $cdum_contact [expr {$cdum_top - 2.205}] [expr {$track_d + 0.3}] 0.33
-hwire m4 [expr {$cdum_contact - 0.165}] 17.2 $track_d 0.6
-cut via3 16.6 [expr {$track_d - 0.2}] 17.2 [expr {$track_d + 0.2}] 0.05 0.05 0.005 0.005
-set rdum_l 7.65
-set rdum [device res_high_po_1p41 l $rdum_l guard 0]
-set rdum_x 16.9
-set rdum_y -11.35
-place $rdum xtia_rdum $rdum_x $rdum_y
-lassign [pad_high $rdum_y $rdum_l] low high
-pad_drop $rdum_x [expr {$low + 0.2}] [expr {$high - 0.2}] $track_d 0.3
-lassign [pad_low $rdum_y $rdum_l] low high
-pin dret m1 [expr {$rdum_x - 0.5}] [expr {$low + 0.2}] [expr {$rdum_x + 0.5}] [expr {$high - 0.2}]
+# INPUT PINS
 pin iin m3 16.5 [expr {$track_c - 0.5}] 17.5 [expr {$track_c + 0.5}]
-pin inn m3 18.0 [expr {$track_d - 0.5}] 18.3 [expr {$track_d + 0.5}]
+pin inn m3 16.5 [expr {$track_d - 0.5}] 17.5 [expr {$track_d + 0.5}]
 
 # TAILS
 set row_1 -14.6
@@ -439,8 +415,8 @@ cut via2 [expr {$re_x + 0.3}] [expr {$track_e - 0.14}] [expr {$re_x + 1.2}] [exp
 
 branch xre0 re0 1p41 3.21 95.8 97.9 96.85 {95.2 97.1} {96.1 98.4}
 branch xre1 re1 2p85 3.21 101.0 104.6 102.8 {100.5 103.1} {102.0 105.1}
-branch xrce1 ce1 0p35 20 111.0 112.2 111.6 {110.5 123.3} {110.7 132.9}
-branch xrce0 ce0 0p35 20 141.0 142.2 141.6 {140.5 153.9} {140.7 160.8}
+branch xrce1 ce1 0p35 20 111.0 112.2 111.6 {110.5 128.5} {110.7 141.7}
+branch xrce0 ce0 0p35 20 146.0 147.2 146.6 {145.5 173.2} {145.7 183.1}
 
 # Capacitors hang below the tracks, top plate on the left, bottom plate strip on the right
 set cap_top -10.8
@@ -455,17 +431,16 @@ proc capacitor {name size x top_target bottom_target} {
 	vwire m4 $strip [expr {$y + $size / 2.0 - 0.86}] [expr {$bottom_target + 0.2}] 0.48
 	cut via3 [expr {$strip - 0.16}] [expr {$bottom_target - 0.2}] [expr {$strip + 0.16}] [expr {$bottom_target + 0.2}] 0.05 0.05 0.005 0.005
 }
-capacitor xeq_ce 14 97.8 $track_f $track_e
-capacitor xeq_ce1p 14 115.2 $track_f $local_p
-capacitor xeq_ce1n 14 132.6 $local_n $track_e
-capacitor xeq_ce0p 9.8 147.9 $track_f $local_p
-capacitor xeq_ce0n 9.8 161.1 $local_n $track_e
+capacitor xeq_ce 11 96.3 $track_f $track_e
+capacitor xeq_ce1p 22.2 116.3 $track_f $local_p
+capacitor xeq_ce1n 22.2 141.9 $local_n $track_e
+capacitor xeq_ce0p 15.7 164.25 $track_f $local_p
+capacitor xeq_ce0n 15.7 183.35 $local_n $track_e
 
 # SUPPLY
 hwire m3 2.3 88.5 $supply_1 1.0
 hwire m3 2.3 88.5 $supply_2 1.0
 vwire m3 2.8 [expr {$supply_2 - 0.5}] [expr {$supply_1 + 0.5}] 1.0
-rect m3 [expr {$cdum_left - 0.2}] $supply_1 [expr {$cdum_right + 0.2}] $cdum_bottom
 # Ring tap on the ring itself, clear of the iin feedback drops
 set ring_drop $tia_left
 cut via1 [expr {$ring_drop - 0.13}] -3.63 [expr {$ring_drop + 0.13}] -3.37 0.05 0.03 0 0.05
