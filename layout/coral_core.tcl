@@ -190,6 +190,14 @@ proc supply_bar {x1 x2 y} {
 	rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.14}]
 }
 
+# Metal 4 strap between two metal 3 tracks, with two rows of via 3 on each
+proc strap {x y1 y2 width} {
+	vwire m4 $x [expr {min($y1, $y2) - 0.4}] [expr {max($y1, $y2) + 0.4}] $width
+	foreach y [list $y1 $y2] {
+		cut via3 [expr {$x - $width / 2.0 + 0.01}] [expr {$y - 0.36}] [expr {$x + $width / 2.0 - 0.01}] [expr {$y + 0.36}] 0.06 0.06 0.005 0.005
+	}
+}
+
 # Long-channel row: drains to a track, sources into a supply bar, gates on the bottom bar out to gate_to
 proc tail_row {cell name cx cy w l nf drain source gate_to} {
 	place $cell $name $cx $cy
@@ -209,6 +217,14 @@ proc reference {cell name cx cy w l gate_to source} {
 }
 
 # TOP CELL
+# Every path that carries milliamperes is held to half of the kit's DC limit (Iavg_max at
+# Tj = 90 C) in the technology LEF of sky130_fd_sc_hd, LAYER sections, DCCURRENTDENSITY
+# AVERAGE. Half, because the hot corner sits close to that temperature and current crowds
+# into the first cuts of an array.
+#   metal 1 and 2   1.4 mA/um
+#   metal 3 and 4   3.4 mA/um
+#   via 1           0.145 mA a cut
+#   via 2 and 3     0.24 mA a cut
 load coral_core
 snap internal
 drc off
@@ -291,9 +307,16 @@ set tia_center [expr {$tia_x + 8.1}]
 set eq_center [expr {$eq_x + 7.35}]
 loads xtia_rl $tia_center $load_y $load_l $track_a $track_b
 loads xeq_rl $eq_center $load_y $load_l $track_b $track_a
+# vdd bar on metal 1 to 3, 4.4 mA at the pin end
 lassign [pad_high $load_y $load_l] vdd_low vdd_high
-rect m1 [expr {$tia_center - 6.4}] [expr {$vdd_low + 0.1}] [expr {$eq_center + 6.4}] [expr {$vdd_high - 0.1}]
-pin vdd m1 [expr {$tia_center - 6.4}] [expr {$vdd_low + 0.1}] [expr {$tia_center - 4.4}] [expr {$vdd_high - 0.1}]
+set vdd_left [expr {$tia_center - 6.4}]
+set vdd_right [expr {$eq_center + 6.4}]
+set vdd_bottom [expr {$vdd_low + 0.1}]
+set vdd_top [expr {$vdd_high - 0.1}]
+foreach type {via1 via2} {
+	cut $type [expr {$vdd_left + 0.1}] [expr {$vdd_bottom + 0.1}] [expr {$vdd_right - 0.1}] [expr {$vdd_top - 0.1}] 0.1 0.1 0.1 0.1
+}
+pin vdd m3 $vdd_left $vdd_bottom [expr {$vdd_left + 2.0}] $vdd_top
 
 # FEEDBACK
 # RF is two 0.69 um strips in parallel, placed ABBA with its twin between the output and input tracks
@@ -320,6 +343,7 @@ set row_3 -37.5
 set supply_1 -20.6
 set supply_2 -43.6
 set track_g -31.8
+set tail_track 1.6
 set tail_w 9
 
 set tia_tail [device nfet_01v8 w $tail_w l 0.5 nf 32 guard 0]
@@ -333,11 +357,10 @@ set tia_tail_left [expr {$tia_tail_x - $tia_tail_half}]
 set tia_tail_right [expr {$tia_tail_x + $tia_tail_half}]
 supply_bar $tia_tail_left $tia_tail_right $supply_1
 supply_bar $tia_tail_left $tia_tail_right $supply_2
-set tia_tail_link [expr {$tia_tail_right + 0.5}]
-hwire m3 [expr {$tia_tail_left - 0.2}] [expr {$tia_tail_link + 0.25}] $track_g $track_width
-vwire m2 $tia_tail_link [expr {$track_g - 0.4}] [expr {$track_e + 0.4}] 0.5
-foreach y [list $track_g [expr {$track_e - 0.3}]] {
-	cut via2 [expr {$tia_tail_link - 0.14}] [expr {$y - 0.3}] [expr {$tia_tail_link + 0.14}] [expr {$y + 0.3}] 0.1 0.05 0.05 0.05
+# Rows 2 and 3 (1.6 mA) reach track e through two straps of 8 cuts at each end
+hwire m3 [expr {$tia_tail_left - 0.2}] [expr {$tia_tail_right + 0.2}] $track_g $tail_track
+foreach side {-1 1} {
+	strap [expr {$tia_tail_x + $side * 6.4}] $track_g $track_e 2.0
 }
 vwire m1 $tia_gate_x [expr {$row_3 - $tail_w / 2.0 - 0.39}] [expr {$row_1 - 3.6 - 0.16}] 0.4
 set tia_ref [device nfet_01v8 w 7.2 l 0.5 nf 1 guard 0]
@@ -356,11 +379,9 @@ set eq_gate_x [expr {$eq_tail_right + 0.8}]
 tail_row $eq_tail xeq_mtailn $eq_tail_x $row_1 $tail_w 1 25 [expr {$track_e - 0.3}] $supply_1 $eq_gate_x
 tail_row $eq_tail xeq_mtailp $eq_tail_x $row_2 $tail_w 1 25 $track_g $supply_1 $eq_gate_x
 supply_bar $eq_tail_left $eq_tail_right $supply_1
-set sp_link [expr {$eq_gate_x + 1.3}]
-hwire m3 [expr {$eq_tail_left + 0.2}] [expr {$sp_link + 0.4}] $track_g $track_width
-vwire m2 $sp_link [expr {$track_g - 0.4}] [expr {$track_f + 0.4}] 0.6
-foreach y [list $track_g $track_f] {
-	cut via2 [expr {$sp_link - 0.16}] [expr {$y - 0.3}] [expr {$sp_link + 0.16}] [expr {$y + 0.3}] 0.1 0.05 0.05 0.05
+hwire m3 [expr {$eq_tail_left + 0.2}] [expr {$eq_tail_right - 0.2}] $track_g $tail_track
+foreach side {-1 1} {
+	strap [expr {$eq_tail_x + $side * 8.1}] $track_g $track_f 2.0
 }
 vwire m1 $eq_gate_x [expr {$row_2 - $tail_w / 2.0 - 0.39}] [expr {$row_1 - 2.25 - 0.16}] 0.4
 set eq_ref [device nfet_01v8 w 4.5 l 1 nf 1 guard 0]
@@ -438,9 +459,10 @@ capacitor xeq_ce0p 15.7 164.25 $track_f $local_p
 capacitor xeq_ce0n 15.7 183.35 $local_n $track_e
 
 # SUPPLY
-hwire m3 2.3 88.5 $supply_1 1.0
-hwire m3 2.3 88.5 $supply_2 1.0
-vwire m3 2.8 [expr {$supply_2 - 0.5}] [expr {$supply_1 + 0.5}] 1.0
+# vss bars, 4.4 mA at the pin
+hwire m3 2.3 88.5 $supply_1 2.0
+hwire m3 2.3 88.5 $supply_2 2.0
+vwire m3 3.3 [expr {$supply_2 - 1.0}] [expr {$supply_1 + 1.0}] 2.0
 # Ring tap on the ring itself, clear of the iin feedback drops
 set ring_drop $tia_left
 cut via1 [expr {$ring_drop - 0.13}] -3.63 [expr {$ring_drop + 0.13}] -3.37 0.05 0.03 0 0.05
