@@ -319,14 +319,15 @@ foreach type {via1 via2} {
 pin vdd m3 $vdd_left $vdd_bottom [expr {$vdd_left + 2.0}] $vdd_top
 
 # FEEDBACK
-# RF is two 0.69 um strips in parallel, placed ABBA with its twin between the output and input tracks
+# RF is two 0.69 um strips in parallel, placed ABBA with its twin between the output and input tracks.
+# The outer strips go to inn. Their pads see more substrate, and that evens out the longer iin track.
 set feedback_l 10.94
 set feedback [device res_high_po_0p69 l $feedback_l nx 4 guard 0]
 set rf_x 20.5
 place $feedback xtia_rf $rf_x 0
 lassign [pad_high 0 $feedback_l] top_low top_high
 lassign [pad_low 0 $feedback_l] bottom_low bottom_high
-foreach i {0 1 2 3} output [list $track_a $track_b $track_b $track_a] input [list $track_c $track_d $track_d $track_c] {
+foreach i {0 1 2 3} output [list $track_b $track_a $track_a $track_b] input [list $track_d $track_c $track_c $track_d] {
 	set bx [expr {$rf_x + ($i - 1.5) * 1.17}]
 	pad_drop $bx [expr {$top_low + 0.2}] [expr {$top_high - 0.2}] $output 0.2
 	pad_drop $bx [expr {$bottom_low + 0.2}] [expr {$bottom_high - 0.2}] $input 0.2
@@ -373,15 +374,15 @@ set eq_tail_half [expr {25 * 1.29 / 2.0 + 0.145}]
 set eq_tail_left [expr {$eq_tail_x - $eq_tail_half}]
 set eq_tail_right [expr {$eq_tail_x + $eq_tail_half}]
 set eq_gate_x [expr {$eq_tail_right + 0.8}]
-# sn takes the tail next to its track (e) and sp the lower one, with its link up to track f.
-# sn already carries the bottom plates of Ce and of the two n-side bank capacitors (about 11 fF
+# sn takes the tail next to its track (e) and sp the lower one, with three straps up to track f.
+# sn already carries the bottom plates of Ce and of the two n-side bank capacitors (about 20 fF
 # to the substrate), so the longer route goes to sp to even out the two source nodes.
 tail_row $eq_tail xeq_mtailn $eq_tail_x $row_1 $tail_w 1 25 [expr {$track_e - 0.3}] $supply_1 $eq_gate_x
 tail_row $eq_tail xeq_mtailp $eq_tail_x $row_2 $tail_w 1 25 $track_g $supply_1 $eq_gate_x
 supply_bar $eq_tail_left $eq_tail_right $supply_1
 hwire m3 [expr {$eq_tail_left + 0.2}] [expr {$eq_tail_right - 0.2}] $track_g $tail_track
-foreach side {-1 1} {
-	strap [expr {$eq_tail_x + $side * 8.1}] $track_g $track_f 2.0
+foreach side {-1 0 1} {
+	strap [expr {$eq_tail_x + $side * 10.8}] $track_g $track_f 2.0
 }
 vwire m1 $eq_gate_x [expr {$row_2 - $tail_w / 2.0 - 0.39}] [expr {$row_1 - 2.25 - 0.16}] 0.4
 set eq_ref [device nfet_01v8 w 4.5 l 1 nf 1 guard 0]
