@@ -358,7 +358,7 @@ set tia_tail_left [expr {$tia_tail_x - $tia_tail_half}]
 set tia_tail_right [expr {$tia_tail_x + $tia_tail_half}]
 supply_bar $tia_tail_left $tia_tail_right $supply_1
 supply_bar $tia_tail_left $tia_tail_right $supply_2
-# Rows 2 and 3 (1.6 mA) reach track e through two straps of 8 cuts at each end
+# Rows 2 and 3 (1.6 mA) reach track e through two straps of 10 cuts at each end
 hwire m3 [expr {$tia_tail_left - 0.2}] [expr {$tia_tail_right + 0.2}] $track_g $tail_track
 foreach side {-1 1} {
 	strap [expr {$tia_tail_x + $side * 6.4}] $track_g $track_e 2.0
