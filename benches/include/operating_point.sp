@@ -26,6 +26,8 @@ echo "vc_v = $&vc_v"
 * CORE TAILS
 * The core is simulated from its extraction, where devices are renumbered, so its tails
 * are read from their labelled nets. Their VDSAT comes from the core's block bench.
+* With wire resistance each net is split into pieces and one of them keeps the net's name.
+* The pieces of these two nets lie within 8 mV of each other at the tail currents.
 let tia_tail_v = v(xdut.xopen.xcore.xtia_tail)
 let eq_source_v = v(xdut.xopen.xcore.xeq_sp)
 echo "tia_tail_v = $&tia_tail_v"
@@ -35,7 +37,7 @@ echo "eq_source_v = $&eq_source_v"
 * VDS minus VDSAT of the sinks that sit lowest at the slow corners.
 let buf_sink_margin_v = v(outp) - @m.xdut.xopen.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_margin_v = v(iin) - v(xdut.xopen.xsnk.ssnk) - @m.xdut.xopen.xsnk.xmsnk.msky130_fd_pr__nfet_01v8[vdsat]
-let reserve_margin_v = v(xdut.xopen.inn) - v(xdut.xopen.xsnk.sres) - @m.xdut.xopen.xsnk.xmres1.msky130_fd_pr__nfet_01v8[vdsat]
+let reserve_margin_v = v(inn) - v(xdut.xopen.xsnk.sres) - @m.xdut.xopen.xsnk.xmres1.msky130_fd_pr__nfet_01v8[vdsat]
 let int_tail_margin_v = v(vdd) - v(xdut.xopen.xint.cs) - abs(@m.xdut.xopen.xint.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
 echo "buf_sink_margin_v = $&buf_sink_margin_v"
 echo "sink_margin_v = $&sink_margin_v"
