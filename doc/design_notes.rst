@@ -269,6 +269,188 @@ keeps its worst case except the TIA's peaking, which is now 0.047 dB at ss_hot, 
      - 0, 0
      - 1358.4, 1346.1
 
+Dummy photodiode off chip, wider Ce bank and current density
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dummy photodiode now sits on the board at pin inn, so the dummy MIM, its 2 kOhm resistor
+and pin dret left the layout, and the entries above on the dummy MIM describe the layout
+before that. The Ce bank is drawn at its new sizes (Ce 11 um, the ce0 pair 15.7 um and the
+ce1 pair 22.2 um), which widens the core by 25 um. From here on every chain bench, the
+datasheet transients, the crossings' chain benches and the core's own configuration simulate
+the extraction with wire resistance (parasitics "rc").
+
+We hold every DC path of the core to half of the DC limit that SkyWater gives for each layer
+in the technology LEF of the sky130_fd_sc_hd library (LAYER sections, DCCURRENTDENSITY
+AVERAGE, Iavg_max at Tj = 90 C). Half, because ss_hot runs at 85 C and current crowds into
+the first cuts of an array. The LEF gives no limit for local interconnect, so the strips and
+resistor heads are left as the generators draw them.
+
+.. list-table:: DC current rule
+   :header-rows: 1
+
+   * - Layer
+     - Kit limit
+     - Our rule
+   * - met1, met2
+     - 2.8 mA/um
+     - 1.4 mA/um
+   * - met3, met4
+     - 6.8 mA/um
+     - 3.4 mA/um
+   * - via
+     - 0.29 mA a cut
+     - 0.145 mA a cut
+   * - via2, via3
+     - 0.48 mA a cut
+     - 0.24 mA a cut
+
+.. list-table:: Paths that carry milliamperes, as drawn
+   :header-rows: 1
+
+   * - Path
+     - Current
+     - Drawn
+     - Load
+   * - TIA tail rows 2 and 3 to track e
+     - 1.6 mA
+     - two 2 um met4 straps, 10 via3 cuts at each end of each
+     - 0.4 mA/um, 0.08 mA a cut
+   * - Equalizer p tail to track f
+     - 1 mA
+     - three 2 um met4 straps, 10 via3 cuts at each end of each
+     - 0.17 mA/um, 0.03 mA a cut
+   * - TIA and equalizer pair sources, tail drains
+     - 2.4 mA, 1 mA
+     - one via2 cut on each strip's met2 drop
+     - 0.12 mA a cut at most
+   * - Loads to tp, tn, ep, en
+     - 1.2 mA, 1 mA a side
+     - 1.8 um met4 risers, 4 via3 cuts each, 1 um met3 tracks
+     - 0.15 mA a cut, 1.2 mA/um
+   * - vdd bar
+     - 4.4 mA
+     - 1.84 um of met1, met2 and met3 with full via arrays
+     - 2.4 mA/um if met3 alone carried it
+   * - vss bars
+     - 3.6 mA, 4.4 mA at the pin
+     - 2 um of met3
+     - 2.2 mA/um
+
+- **Tail straps with one via2 cut at each end.** The TIA's rows 2 and 3 (1.6 mA) reached
+  track e through a 0.5 um met2 strap with a single via2 cut at each end, 3.3 times the kit's
+  limit for a cut and 3.2 mA/um in the strap. The equalizer's p tail (1 mA) did the same
+  through a 0.6 um strap. With resistance extracted (signoff extract, "rc"), the mean path
+  from the tail fingers to the pair's source fingers came to 7.7 Ohm in the TIA and 18.1 Ohm
+  on sp, against 4.9 Ohm on sn, whose tail drops straight onto its track. Both links are now
+  met4 straps over the tail rows, two for the TIA and three for sp, which gives 2.1 Ohm and
+  5.3 Ohm. What is left on sp and sn lies in the units' own strips and single-cut drops,
+  which every finger has in parallel.
+- **vdd bar over the rule.** It was 1.84 um of met1 carrying 4.4 mA at the pin end
+  (2.4 mA/um). met2 and met3 now run over the same footprint with via1 and via2 arrays along
+  its whole length, and the vdd pin is on met3.
+- **vss bars over the rule.** The met3 bar under the tails was 1 um wide and carried 3.6 mA
+  toward the pin. Both bars and the link between them are now 2 um wide.
+- **inn carried 2 fF less than iin to vss once the dummy photodiode had gone** (7.04 fF
+  against 5.05 fF, signoff extract). The iin track is 5.5 um longer, because the last iin
+  gate drop lies further right, and the dummy's MIM and resistor head had made up for it.
+  The outer RF strips, whose pads see more of the substrate, now feed inn instead of iin.
+  This gives 6.44 fF and 5.62 fF to vss, and 9.06 fF and 9.80 fF of coupling to the tail, tp
+  and tn, so each input carries about 19.1 fF in all.
+- **sn carried 6.7 fF more than sp with the wider bank** (51.21 fF against 44.50 fF). The
+  bottom plates of Ce, ce1n and ce0n, all on sn as the schematic orders the plates, add about
+  20 fF to the substrate. The schematic was kept, and the third met4 strap on sp brings sp to
+  49.94 fF against 51.60 fF on sn.
+
+Capacitances are summed for each pair of nets from the netlist that ``signoff extract``
+writes. Before is the layout with the dummy photodiode and the old bank against its own
+schematic, after is this layout.
+
+.. list-table:: Extracted capacitance in fF, before and after
+   :header-rows: 1
+
+   * - Nets
+     - To vss before
+     - To vss after
+     - Between before
+     - Between after
+   * - iin, inn
+     - 6.82, 6.33
+     - 6.44, 5.62
+     - 4.02
+     - 3.67
+   * - tp, tn
+     - 11.82, 12.40
+     - 12.27, 11.77
+     - 12.10
+     - 12.07
+   * - sp, sn
+     - 41.83, 44.26
+     - 49.94, 51.60
+     - 35.64
+     - 32.85
+   * - ep, en
+     - 4.83, 3.93
+     - 4.75, 3.85
+     - 6.02
+     - 6.02
+
+The total wiring capacitance went from 839 fF to 958 fF and the area from 12703 um2 to
+14736 um2, most of both from the larger bank. The tail resistances below come from a DC
+solution of each tail net's extracted resistor network, with the tail current drawn evenly
+from the tail fingers and fed evenly into the pair's source fingers. They are the mean
+voltage between the two sets of fingers per ampere.
+
+.. list-table:: Tail path resistance in Ohm, mean over fingers (worst tail finger)
+   :header-rows: 1
+
+   * - Net
+     - Before
+     - After
+   * - TIA tail
+     - 7.7 (10.8)
+     - 2.1 (2.2)
+   * - sp
+     - 18.1 (20.2)
+     - 5.3 (7.9)
+   * - sn
+     - 4.9 (7.7)
+     - 4.9 (7.7)
+
+``signoff run signoff/coral_core.toml -j 2`` ends SIGNOFF PASS after 119 s, with DRC in
+KLayout and Magic, LVS, the rc extraction, the core_alone rows at tt, ss_hot and ff_cold, and
+the LVS fault caught. Its least bandwidth at the buffer outputs is 1271 MHz (ss_hot, 0 uA).
+The chain on the rc extraction at ss_hot, 0 and 50 uA (``signoff sim`` of
+signoff/coral_rx.toml, outside CI) gives the figures below. The other corners of the chain
+were not run for this change.
+
+.. list-table:: Chain at ss_hot on the rc extraction
+   :header-rows: 1
+
+   * - Figure
+     - 0 uA
+     - 50 uA
+   * - bw_mhz (ac)
+     - 1258.0
+     - 1258.5
+   * - peaking_db (ac)
+     - 0.522
+     - 0.526
+   * - zt_dbohm (ac)
+     - 70.28
+     - 70.27
+   * - tia_tail_v, eq_source_v (ac)
+     - 0.248, 0.272
+     - 0.248, 0.272
+   * - ground_na_per_mv (ground)
+     - 3.24
+     - 2.67
+   * - supply_na_per_mv (supply)
+     - 5.33
+     - 5.38
+
+The schematic core gives 0.132 V of TIA tail margin and 0.074 V of equalizer tail margin at
+ss_hot, 0 uA (core_ac).
+
 Benches
 -------
 
@@ -284,6 +466,11 @@ Benches
   8.5 uA plus the photocurrent on iin, as core_ac does. The least core bandwidth at the
   buffer outputs moved from 1171 MHz to 1184 MHz at ss_hot (``signoff sim`` of
   signoff/coral_core.toml at tt, ss_hot and ff_cold, extracted core).
+
+- **Every chain bench that reads the operating point was void after pin inn came out**
+  (ac, ss_hot). The reserve margin was read at v(xdut.xopen.inn), which stopped existing
+  once inn became a port of coral_rx_open, and ngspice rejected the line. It is now read at
+  the deck's own node inn.
 
 Trim search
 -----------

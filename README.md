@@ -186,7 +186,7 @@ are pending the run ends `SIGNOFF OPEN`.
 coral_core (the TIA and the equalizer) is drawn by layout/coral_core.tcl with Magic's device
 generators for sky130A and wired by hand. The build writes build/layout/coral_core.gds, which
 is never committed. Every bench of signoff/coral_rx.toml simulates the core from its
-capacitance-only extraction, with the other blocks as schematic.
+extraction with wire resistance (parasitics "rc"), with the other blocks as schematic.
 
 ![coral_core](doc/coral_core_layout.png)
 
@@ -196,26 +196,29 @@ capacitance-only extraction, with the other blocks as schematic.
   the kit's poly resistor comes in fixed widths and a split in series would add a second head
   resistance. The schematic sizes follow the strips (RL 5.70 um by 6.78 um, RF 1.38 um by
   10.94 um), which keeps 450 Ohm and 2.8 kOhm.
-- iin and inn run as equal parallel tracks from the pair to the left edge. The dummy
-  photodiode (0.3 pF MIM and 2 kOhm) sits just below the inn track, and its MIM is drawn in
-  the script with one corner strip of top-plate contacts, because Magic counts metal 4 over
-  a fully contacted plate as capacitance to vss. The extraction gives 6.8 fF to vss on iin and
-  6.3 fF on inn.
+- iin and inn run as parallel tracks from the pair to the left edge. The dummy photodiode is
+  on the board at pin inn, not in the core. The outer RF strips feed inn, which evens out the
+  longer iin track. The extraction gives 6.4 fF to vss on iin and 5.6 fF on inn.
 - tp, tn, sp and sn are 1 um to 1.4 um metal 3 tracks next to the devices that they join.
+- Every path that carries milliamperes is held to half of the DC current limits in the
+  technology LEF of sky130_fd_sc_hd. The tails reach their pairs through metal 4 straps with
+  10 via 3 cuts at each end, and the vdd and vss bars are 1.84 um of metal 1 to 3 and 2 um of
+  metal 3. doc/design_notes.rst has the rule and the sized paths.
 
 `signoff run signoff/coral_core.toml` checks DRC (KLayout deck and Magic's full rules), LVS and
-the rows below on the extracted netlist (capacitance only). Its bench, benches/blocks/core_alone.sp,
+the rows below on the extracted netlist with wire resistance. Its bench, benches/blocks/core_alone.sp,
 feeds the core from the bias block and loads it with the output buffer (both schematic), and
 stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0 and 50 uA.
 
 | Row | Limit | Worst | Where | Range | Source |
 |---|---|---|---|---|---|
-| TIA's own peaking | at most 1 dB | 0.046 dB | ss_hot, 50 uA | 0 to 0.046 | extracted |
-| Transimpedance at tp and tn, 10 MHz | at least 62 dBOhm | 64.4 dBOhm | ff_cold, 50 uA | 64.4 to 66.4 | extracted |
-| -3 dB bandwidth at the buffer outputs | at least 800 MHz | 1379 MHz | ss_hot, 0 uA | 1379 to 1579 | extracted |
+| TIA's own peaking | at most 1 dB | 0.00001 dB | ss_hot, 50 uA | 0 to 0.00001 | extracted |
+| Transimpedance at tp and tn, 10 MHz | at least 62 dBOhm | 64.07 dBOhm | ff_cold, 50 uA | 64.07 to 66.58 | extracted |
+| -3 dB bandwidth at the buffer outputs | at least 800 MHz | 1271 MHz | ss_hot, 0 uA | 1271 to 1715 | extracted |
 
-These figures come from `signoff run signoff/coral_core.toml` in the same CI run, which ends
-SIGNOFF PASS. The area is 12703 um2, and the extracted wiring adds 839 fF over all nets.
+These figures come from `signoff run signoff/coral_core.toml -j 2` of commit 78874ad, run
+outside CI, which ends SIGNOFF PASS after 119 s. The area is 14736 um2, and the extracted
+wiring adds 958 fF over all nets.
 
 ## Trim register
 
