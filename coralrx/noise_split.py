@@ -20,8 +20,9 @@ GROUPS = [
     ("bench_other", r""),
 ]
 # A device's total, never one of its parts (a plain resistor's _thermal or _1overf,
-# a MOSFET's .id, .1overf and so on).
-DEVICE = re.compile(r"^v\(onoise_total(?:\.m\.(?P<mos>.+\.m\S+_01v8)|_r\.(?P<res>.+\.r(?:body|head))"
+# a MOSFET's .id, .1overf and so on). Wires of an extraction with resistance are plain
+# resistors named rw and a number, and their gate poly makes noise of its own.
+DEVICE = re.compile(r"^v\(onoise_total(?:\.m\.(?P<mos>.+\.m\S+_01v8)|_r\.(?P<res>.+\.r(?:body|head|w\d+))"
                     r"|_(?P<bench>[^.]+?))\)$")
 PART = re.compile(r"_(?:thermal|1overf)\)$")
 CLOSURE = 0.01

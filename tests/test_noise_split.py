@@ -16,6 +16,7 @@ DEVICES = {
     "v(onoise_total.m.xdut.xopen.xcore.xtia.xmtail.msky130_fd_pr__nfet_01v8)": ("tia_other", 5.0),
     "v(onoise_total.m.xdut.xopen.xcore.xeq.xmn.msky130_fd_pr__nfet_01v8)": ("eq", 40.0),
     "v(onoise_total.m.xdut.xopen.xcore.x27.msky130_fd_pr__nfet_01v8)": ("core", 30.0),
+    "v(onoise_total_r.xdut.xopen.xcore.rw552)": ("core", 20.0),
     "v(onoise_total.m.xdut.xopen.xsnk.xmsp.msky130_fd_pr__nfet_01v8)": ("sink", 120.0),
     "v(onoise_total.m.xdut.xopen.xint.xmpp.msky130_fd_pr__pfet_01v8)": ("integrator", 15.0),
 }
@@ -23,6 +24,7 @@ DEVICES = {
 PARTS = {
     "v(onoise_total_rpd_thermal)": 90.0,
     "v(onoise_total_r.xdut.xopen.xcore.xtia.xrdum.rbody_thermal)": 80.0,
+    "v(onoise_total_r.xdut.xopen.xcore.rw552_thermal)": 20.0,
     "v(onoise_total.m.xdut.xopen.xsnk.xmsp.msky130_fd_pr__nfet_01v8.id)": 110.0,
 }
 
