@@ -190,6 +190,14 @@ proc supply_bar {x1 x2 y} {
 	rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.14}] [expr {$x2 - 0.1}] [expr {$y + 0.14}]
 }
 
+# Metal 4 strap between two metal 3 tracks, with two rows of via 3 on each
+proc strap {x y1 y2 width} {
+	vwire m4 $x [expr {min($y1, $y2) - 0.4}] [expr {max($y1, $y2) + 0.4}] $width
+	foreach y [list $y1 $y2] {
+		cut via3 [expr {$x - $width / 2.0 + 0.01}] [expr {$y - 0.36}] [expr {$x + $width / 2.0 - 0.01}] [expr {$y + 0.36}] 0.06 0.06 0.005 0.005
+	}
+}
+
 # Long-channel row: drains to a track, sources into a supply bar, gates on the bottom bar out to gate_to
 proc tail_row {cell name cx cy w l nf drain source gate_to} {
 	place $cell $name $cx $cy
@@ -209,6 +217,14 @@ proc reference {cell name cx cy w l gate_to source} {
 }
 
 # TOP CELL
+# Every path that carries milliamperes is held to half of the kit's DC limit (Iavg_max at
+# Tj = 90 C) in the technology LEF of sky130_fd_sc_hd, LAYER sections, DCCURRENTDENSITY
+# AVERAGE. Half, because the hot corner sits close to that temperature and current crowds
+# into the first cuts of an array.
+#   metal 1 and 2   1.4 mA/um
+#   metal 3 and 4   3.4 mA/um
+#   via 1           0.145 mA a cut
+#   via 2 and 3     0.24 mA a cut
 load coral_core
 snap internal
 drc off
@@ -240,7 +256,7 @@ lassign [pair xeq_m $eq_x 0 5 8 4.9 3.1 $eq_unit $pair_dummy \
 set tn_link [expr {$tia_right + 1.4}]
 set tp_link [expr {$tia_right + 3.0}]
 set eq_start [expr {$eq_left - 0.5}]
-set bank_end 167.5
+set bank_end 192.7
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tn_link + 0.5}] $track_a $track_width
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tp_link + 0.5}] $track_b $track_width
 # Input tracks end past the last gate drop of their half
@@ -291,51 +307,35 @@ set tia_center [expr {$tia_x + 8.1}]
 set eq_center [expr {$eq_x + 7.35}]
 loads xtia_rl $tia_center $load_y $load_l $track_a $track_b
 loads xeq_rl $eq_center $load_y $load_l $track_b $track_a
+# vdd bar on metal 1 to 3, 4.4 mA at the pin end
 lassign [pad_high $load_y $load_l] vdd_low vdd_high
-rect m1 [expr {$tia_center - 6.4}] [expr {$vdd_low + 0.1}] [expr {$eq_center + 6.4}] [expr {$vdd_high - 0.1}]
-pin vdd m1 [expr {$tia_center - 6.4}] [expr {$vdd_low + 0.1}] [expr {$tia_center - 4.4}] [expr {$vdd_high - 0.1}]
+set vdd_left [expr {$tia_center - 6.4}]
+set vdd_right [expr {$eq_center + 6.4}]
+set vdd_bottom [expr {$vdd_low + 0.1}]
+set vdd_top [expr {$vdd_high - 0.1}]
+foreach type {via1 via2} {
+	cut $type [expr {$vdd_left + 0.1}] [expr {$vdd_bottom + 0.1}] [expr {$vdd_right - 0.1}] [expr {$vdd_top - 0.1}] 0.1 0.1 0.1 0.1
+}
+pin vdd m3 $vdd_left $vdd_bottom [expr {$vdd_left + 2.0}] $vdd_top
 
 # FEEDBACK
-# RF is two 0.69 um strips in parallel, placed ABBA with its twin between the output and input tracks
+# RF is two 0.69 um strips in parallel, placed ABBA with its twin between the output and input tracks.
+# The outer strips go to inn. Their pads see more substrate, and that evens out the longer iin track.
 set feedback_l 10.94
 set feedback [device res_high_po_0p69 l $feedback_l nx 4 guard 0]
 set rf_x 20.5
 place $feedback xtia_rf $rf_x 0
 lassign [pad_high 0 $feedback_l] top_low top_high
 lassign [pad_low 0 $feedback_l] bottom_low bottom_high
-foreach i {0 1 2 3} output [list $track_a $track_b $track_b $track_a] input [list $track_c $track_d $track_d $track_c] {
+foreach i {0 1 2 3} output [list $track_b $track_a $track_a $track_b] input [list $track_d $track_c $track_c $track_d] {
 	set bx [expr {$rf_x + ($i - 1.5) * 1.17}]
 	pad_drop $bx [expr {$top_low + 0.2}] [expr {$top_high - 0.2}] $output 0.2
 	pad_drop $bx [expr {$bottom_low + 0.2}] [expr {$bottom_high - 0.2}] $input 0.2
 }
 
-# DUMMY PHOTODIODE
-# The MIM is drawn here, not by the generator, with one 2 um strip of top plate contacts at the
-# corner nearest the inn track. Magic counts metal 4 over the plate as capacitance to the bottom
-# plate, which is vss, and iin has nothing to match it: 14.7 fF at the generator's full coverage,
-# 2.0 fF at its narrowest strip, 0.6 fF here. It sits below the tracks, so iin leaves on metal 3.
-set cdum_right 16.0
-set cdum_top [expr {$track_d - 1.85}]
-set cdum_left [expr {$cdum_right - 12.0}]
-set cdum_bottom [expr {$cdum_top - 12.0}]
-rect m3 [expr {$cdum_left - 0.2}] [expr {$cdum_bottom - 0.2}] [expr {$cdum_right + 0.2}] [expr {$cdum_top + 0.2}]
-rect mimcap $cdum_left $cdum_bottom $cdum_right $cdum_top
-set cdum_contact [expr {$cdum_right - 0.36}]
-rect mimcc [expr {$cdum_contact - 0.16}] [expr {$cdum_top - 2.2}] [expr {$cdum_contact + 0.16}] [expr {$cdum_top - 0.2}]
-vwire m4 $cdum_contact [expr {$cdum_top - 2.205}] [expr {$track_d + 0.3}] 0.33
-hwire m4 [expr {$cdum_contact - 0.165}] 17.2 $track_d 0.6
-cut via3 16.6 [expr {$track_d - 0.2}] 17.2 [expr {$track_d + 0.2}] 0.05 0.05 0.005 0.005
-set rdum_l 7.65
-set rdum [device res_high_po_1p41 l $rdum_l guard 0]
-set rdum_x 16.9
-set rdum_y -11.35
-place $rdum xtia_rdum $rdum_x $rdum_y
-lassign [pad_high $rdum_y $rdum_l] low high
-pad_drop $rdum_x [expr {$low + 0.2}] [expr {$high - 0.2}] $track_d 0.3
-lassign [pad_low $rdum_y $rdum_l] low high
-pin dret m1 [expr {$rdum_x - 0.5}] [expr {$low + 0.2}] [expr {$rdum_x + 0.5}] [expr {$high - 0.2}]
+# INPUT PINS
 pin iin m3 16.5 [expr {$track_c - 0.5}] 17.5 [expr {$track_c + 0.5}]
-pin inn m3 18.0 [expr {$track_d - 0.5}] 18.3 [expr {$track_d + 0.5}]
+pin inn m3 16.5 [expr {$track_d - 0.5}] 17.5 [expr {$track_d + 0.5}]
 
 # TAILS
 set row_1 -14.6
@@ -344,6 +344,7 @@ set row_3 -37.5
 set supply_1 -20.6
 set supply_2 -43.6
 set track_g -31.8
+set tail_track 1.6
 set tail_w 9
 
 set tia_tail [device nfet_01v8 w $tail_w l 0.5 nf 32 guard 0]
@@ -357,11 +358,10 @@ set tia_tail_left [expr {$tia_tail_x - $tia_tail_half}]
 set tia_tail_right [expr {$tia_tail_x + $tia_tail_half}]
 supply_bar $tia_tail_left $tia_tail_right $supply_1
 supply_bar $tia_tail_left $tia_tail_right $supply_2
-set tia_tail_link [expr {$tia_tail_right + 0.5}]
-hwire m3 [expr {$tia_tail_left - 0.2}] [expr {$tia_tail_link + 0.25}] $track_g $track_width
-vwire m2 $tia_tail_link [expr {$track_g - 0.4}] [expr {$track_e + 0.4}] 0.5
-foreach y [list $track_g [expr {$track_e - 0.3}]] {
-	cut via2 [expr {$tia_tail_link - 0.14}] [expr {$y - 0.3}] [expr {$tia_tail_link + 0.14}] [expr {$y + 0.3}] 0.1 0.05 0.05 0.05
+# Rows 2 and 3 (1.6 mA) reach track e through two straps of 10 cuts at each end
+hwire m3 [expr {$tia_tail_left - 0.2}] [expr {$tia_tail_right + 0.2}] $track_g $tail_track
+foreach side {-1 1} {
+	strap [expr {$tia_tail_x + $side * 6.4}] $track_g $track_e 2.0
 }
 vwire m1 $tia_gate_x [expr {$row_3 - $tail_w / 2.0 - 0.39}] [expr {$row_1 - 3.6 - 0.16}] 0.4
 set tia_ref [device nfet_01v8 w 7.2 l 0.5 nf 1 guard 0]
@@ -374,17 +374,15 @@ set eq_tail_half [expr {25 * 1.29 / 2.0 + 0.145}]
 set eq_tail_left [expr {$eq_tail_x - $eq_tail_half}]
 set eq_tail_right [expr {$eq_tail_x + $eq_tail_half}]
 set eq_gate_x [expr {$eq_tail_right + 0.8}]
-# sn takes the tail next to its track (e) and sp the lower one, with its link up to track f.
-# sn already carries the bottom plates of Ce and of the two n-side bank capacitors (about 11 fF
+# sn takes the tail next to its track (e) and sp the lower one, with three straps up to track f.
+# sn already carries the bottom plates of Ce and of the two n-side bank capacitors (about 20 fF
 # to the substrate), so the longer route goes to sp to even out the two source nodes.
 tail_row $eq_tail xeq_mtailn $eq_tail_x $row_1 $tail_w 1 25 [expr {$track_e - 0.3}] $supply_1 $eq_gate_x
 tail_row $eq_tail xeq_mtailp $eq_tail_x $row_2 $tail_w 1 25 $track_g $supply_1 $eq_gate_x
 supply_bar $eq_tail_left $eq_tail_right $supply_1
-set sp_link [expr {$eq_gate_x + 1.3}]
-hwire m3 [expr {$eq_tail_left + 0.2}] [expr {$sp_link + 0.4}] $track_g $track_width
-vwire m2 $sp_link [expr {$track_g - 0.4}] [expr {$track_f + 0.4}] 0.6
-foreach y [list $track_g $track_f] {
-	cut via2 [expr {$sp_link - 0.16}] [expr {$y - 0.3}] [expr {$sp_link + 0.16}] [expr {$y + 0.3}] 0.1 0.05 0.05 0.05
+hwire m3 [expr {$eq_tail_left + 0.2}] [expr {$eq_tail_right - 0.2}] $track_g $tail_track
+foreach side {-1 0 1} {
+	strap [expr {$eq_tail_x + $side * 10.8}] $track_g $track_f 2.0
 }
 vwire m1 $eq_gate_x [expr {$row_2 - $tail_w / 2.0 - 0.39}] [expr {$row_1 - 2.25 - 0.16}] 0.4
 set eq_ref [device nfet_01v8 w 4.5 l 1 nf 1 guard 0]
@@ -439,8 +437,8 @@ cut via2 [expr {$re_x + 0.3}] [expr {$track_e - 0.14}] [expr {$re_x + 1.2}] [exp
 
 branch xre0 re0 1p41 3.21 95.8 97.9 96.85 {95.2 97.1} {96.1 98.4}
 branch xre1 re1 2p85 3.21 101.0 104.6 102.8 {100.5 103.1} {102.0 105.1}
-branch xrce1 ce1 0p35 20 111.0 112.2 111.6 {110.5 123.3} {110.7 132.9}
-branch xrce0 ce0 0p35 20 141.0 142.2 141.6 {140.5 153.9} {140.7 160.8}
+branch xrce1 ce1 0p35 20 111.0 112.2 111.6 {110.5 128.5} {110.7 141.7}
+branch xrce0 ce0 0p35 20 146.0 147.2 146.6 {145.5 173.2} {145.7 183.1}
 
 # Capacitors hang below the tracks, top plate on the left, bottom plate strip on the right
 set cap_top -10.8
@@ -455,17 +453,17 @@ proc capacitor {name size x top_target bottom_target} {
 	vwire m4 $strip [expr {$y + $size / 2.0 - 0.86}] [expr {$bottom_target + 0.2}] 0.48
 	cut via3 [expr {$strip - 0.16}] [expr {$bottom_target - 0.2}] [expr {$strip + 0.16}] [expr {$bottom_target + 0.2}] 0.05 0.05 0.005 0.005
 }
-capacitor xeq_ce 14 97.8 $track_f $track_e
-capacitor xeq_ce1p 14 115.2 $track_f $local_p
-capacitor xeq_ce1n 14 132.6 $local_n $track_e
-capacitor xeq_ce0p 9.8 147.9 $track_f $local_p
-capacitor xeq_ce0n 9.8 161.1 $local_n $track_e
+capacitor xeq_ce 11 96.3 $track_f $track_e
+capacitor xeq_ce1p 22.2 116.3 $track_f $local_p
+capacitor xeq_ce1n 22.2 141.9 $local_n $track_e
+capacitor xeq_ce0p 15.7 164.25 $track_f $local_p
+capacitor xeq_ce0n 15.7 183.35 $local_n $track_e
 
 # SUPPLY
-hwire m3 2.3 88.5 $supply_1 1.0
-hwire m3 2.3 88.5 $supply_2 1.0
-vwire m3 2.8 [expr {$supply_2 - 0.5}] [expr {$supply_1 + 0.5}] 1.0
-rect m3 [expr {$cdum_left - 0.2}] $supply_1 [expr {$cdum_right + 0.2}] $cdum_bottom
+# vss bars, 4.4 mA at the pin
+hwire m3 2.3 88.5 $supply_1 2.0
+hwire m3 2.3 88.5 $supply_2 2.0
+vwire m3 3.3 [expr {$supply_2 - 1.0}] [expr {$supply_1 + 1.0}] 2.0
 # Ring tap on the ring itself, clear of the iin feedback drops
 set ring_drop $tia_left
 cut via1 [expr {$ring_drop - 0.13}] -3.63 [expr {$ring_drop + 0.13}] -3.37 0.05 0.03 0 0.05
