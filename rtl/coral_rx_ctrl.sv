@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module coral_rx_ctrl #(
-  parameter logic [3:0] RESET_CODE = 4'b0011  // re1 re0 ce1 ce0, typical process
+  parameter logic [3:0] RESET_CODE = 4'b1110  // re1 re0 ce1 ce0, typical process
 ) (
   input  logic       sclk,
   input  logic       rst_n,

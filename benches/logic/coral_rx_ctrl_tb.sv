@@ -2,7 +2,7 @@
 
 module coral_rx_ctrl_tb;
 
-  localparam logic [3:0] TYPICAL = 4'b0011;  // re1 re0 ce1 ce0 of the typical process
+  localparam logic [3:0] TYPICAL = 4'b1110;  // re1 re0 ce1 ce0 of the typical process
   localparam time HALF_PERIOD = 10ns;         // 50 MHz sclk
 
   logic sclk = 1'b0;
