@@ -275,9 +275,9 @@ Dummy photodiode off chip, wider Ce bank and current density
 The dummy photodiode now sits on the board at pin inn, so the dummy MIM, its 2 kOhm resistor
 and pin dret left the layout, and the entries above on the dummy MIM describe the layout
 before that. The Ce bank is drawn at its new sizes (Ce 11 um, the ce0 pair 15.7 um and the
-ce1 pair 22.2 um), which widens the core by 25 um. From here on every chain bench, the
-datasheet transients, the crossings' chain benches and the core's own configuration simulate
-the extraction with wire resistance (parasitics "rc").
+ce1 pair 22.2 um), which widens the core by 25 um. The core's own configuration now
+simulates its extraction with wire resistance (parasitics "rc"). The chain stays on the
+capacitance-only extraction, for the reason in the last entry below.
 
 We hold every DC path of the core to half of the DC limit that SkyWater gives for each layer
 in the technology LEF of the sky130_fd_sc_hd library (LAYER sections, DCCURRENTDENSITY
@@ -416,40 +416,62 @@ voltage between the two sets of fingers per ampere.
      - 4.9 (7.7)
      - 4.9 (7.7)
 
+- **Noise split refused the rc record** (noise, ss_hot, 50 uA, chain on "rc"). The wire
+  resistors of the extraction (Rw and a number) matched no device pattern of
+  coralrx.noise_split, and they carry 9.8 % of the output noise power, most of it from the
+  gate poly of the equalizer pair. The split now counts them as core.
+- **Chain too slow on the rc extraction** (eye, tt). The extraction holds 17371 resistors,
+  15825 of them in the vss mesh of taps, rings and substrate, against 379 capacitors. The
+  first 31 ns of the eye's 310 ns transient took 1138 s, where the whole run on the
+  capacitance-only extraction takes 272 s, so the eye cannot finish in its 20 minutes. ac and
+  noise runs take about 105 s against 7 s (one run of ``signoff sim``). signoff/coral_rx.toml, the datasheet and the
+  crossings' chain configuration therefore stay on "c", and the tails and supply bars are
+  judged on "rc" in coral_core's own configuration.
+
 ``signoff run signoff/coral_core.toml -j 2`` ends SIGNOFF PASS after 119 s, with DRC in
 KLayout and Magic, LVS, the rc extraction, the core_alone rows at tt, ss_hot and ff_cold, and
 the LVS fault caught. Its least bandwidth at the buffer outputs is 1271 MHz (ss_hot, 0 uA).
-The chain on the rc extraction at ss_hot, 0 and 50 uA (``signoff sim`` of
-signoff/coral_rx.toml, outside CI) gives the figures below. The other corners of the chain
-were not run for this change.
 
-.. list-table:: Chain at ss_hot on the rc extraction
+We ran the chain at ss_hot, 0 and 50 uA, on both extractions of this layout (``signoff sim``
+of signoff/coral_rx.toml, and of a copy with "rc", outside CI). The two runs give the same
+figure at both photocurrents where a single value is shown. Other corners were not run for
+this change.
+
+.. list-table:: Chain at ss_hot, capacitance-only and rc extraction
    :header-rows: 1
 
    * - Figure
-     - 0 uA
-     - 50 uA
+     - "c"
+     - "rc"
    * - bw_mhz (ac)
-     - 1258.0
-     - 1258.5
+     - 1313.2, 1313.8
+     - 1258.0, 1258.5
    * - peaking_db (ac)
-     - 0.522
-     - 0.526
+     - 0.336, 0.340
+     - 0.522, 0.526
    * - zt_dbohm (ac)
-     - 70.28
-     - 70.27
+     - 70.60
+     - 70.28, 70.27
    * - tia_tail_v, eq_source_v (ac)
+     - 0.259, 0.282
      - 0.248, 0.272
-     - 0.248, 0.272
+   * - irn_na (noise, 50 uA only)
+     - 263.5
+     - 280.6
    * - ground_na_per_mv (ground)
-     - 3.24
-     - 2.67
+     - 4.43, 4.12
+     - 3.24, 2.67
    * - supply_na_per_mv (supply)
-     - 5.33
-     - 5.38
+     - 6.77, 6.78
+     - 5.33, 5.38
 
-The schematic core gives 0.132 V of TIA tail margin and 0.074 V of equalizer tail margin at
-ss_hot, 0 uA (core_ac).
+Most of the difference is not in the tails. From the pair's source fingers to the terminal of
+Re the rc extraction holds 12.1 Ohm on sp and 13.1 Ohm on sn, which adds about 9 % to Re's
+286 Ohm and lowers the equalizer's gain, and 6 Ohm to 7 Ohm lie between the vdd pin and the
+top of each RL strip. Part of both may be Magic's resistance of the resistor heads, which the
+kit's model of res_high_po already holds as its own head resistor, so the rc figures may be
+on the low side. The schematic core gives
+0.132 V of TIA tail margin and 0.074 V of equalizer tail margin at ss_hot, 0 uA (core_ac).
 
 Benches
 -------

@@ -186,7 +186,9 @@ are pending the run ends `SIGNOFF OPEN`.
 coral_core (the TIA and the equalizer) is drawn by layout/coral_core.tcl with Magic's device
 generators for sky130A and wired by hand. The build writes build/layout/coral_core.gds, which
 is never committed. Every bench of signoff/coral_rx.toml simulates the core from its
-extraction with wire resistance (parasitics "rc"), with the other blocks as schematic.
+capacitance-only extraction, with the other blocks as schematic. The core's own configuration
+uses the extraction with wire resistance (parasitics "rc"), which is too slow for the chain's
+transients.
 
 ![coral_core](doc/coral_core_layout.png)
 
