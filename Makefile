@@ -126,7 +126,9 @@ trim: venv layout
 
 # Outside CI. The same search with the photodiode and its dummy at each capacitance of
 # TRIM_CPD_PF, each tabled in $(TRIM_OUT)/trim_cpd_<C>p/codes.rst. benches/include/trim.sp is
-# left alone. TRIM_SIM_FLAGS=--schematic simulates the schematic core.
+# left alone. TRIM_SIM_FLAGS=--schematic simulates the schematic core. The committed code need
+# not meet the bounds at another capacitance, so a missed trim_committed_code row stops nothing
+# here. The table step fails on a missing or void run.
 TRIM_CPD_PF := 0.21 0.39
 TRIM_SIM_FLAGS ?=
 TRIM_OUT ?= build
@@ -136,7 +138,7 @@ trim-spread: venv layout
 		for corner in $(LOCKED_CORNERS); do \
 			rm -rf $(TRIM_OUT)/trim_cpd_$${cpd}p/$$corner; \
 			CORALRX_TRIM_CPD_PF=$$cpd $(SIGNOFF) sim $(CONFIG) trim --corner $$corner $(TRIM_SIM_FLAGS) \
-				--out $(TRIM_OUT)/trim_cpd_$${cpd}p/$$corner; \
+				--out $(TRIM_OUT)/trim_cpd_$${cpd}p/$$corner || true; \
 		done; \
 	done
 	@status=0; for cpd in $(TRIM_CPD_PF); do \
