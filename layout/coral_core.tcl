@@ -101,13 +101,23 @@ proc gate_bar {cx cy w l nf side {from ""} {to ""}} {
 	rect m1 $left $inner $right $outer
 }
 
-# Short-channel unit: gate pads alternate, so both bars are joined by a frame on the left
-proc gate_frame {cx cy w l nf} {
-	set x0 [strip_x $cx $l $nf 0]
-	set left [expr {$x0 - 0.59}]
-	set right [expr {$x0 - 0.29}]
-	if {$nf > 1} { gate_bar $cx $cy $w $l $nf 1 $left }
-	gate_bar $cx $cy $w $l $nf -1 $left
+# Short-channel unit: gate pads alternate, so both bars are joined by a frame on one side
+proc gate_frame {cx cy w l nf {side left}} {
+	if {$side eq "left"} {
+		set x0 [strip_x $cx $l $nf 0]
+		set left [expr {$x0 - 0.59}]
+		set right [expr {$x0 - 0.29}]
+		set from $left
+		set to ""
+	} else {
+		set x0 [strip_x $cx $l $nf $nf]
+		set left [expr {$x0 + 0.29}]
+		set right [expr {$x0 + 0.59}]
+		set from ""
+		set to $right
+	}
+	if {$nf > 1} { gate_bar $cx $cy $w $l $nf 1 $from $to }
+	gate_bar $cx $cy $w $l $nf -1 $from $to
 	rect m1 $left [expr {$cy - $w / 2.0 - 0.39}] $right [expr {$cy + $w / 2.0 + 0.39}]
 	return [expr {($left + $right) / 2.0}]
 }
@@ -134,19 +144,20 @@ proc ring {x1 y1 x2 y2} {
 }
 
 # Common-centroid pair: dummy, A, B, B, A, dummy, inside a p-tap ring
-# Each net list is drain track, gate track, source track of that half.
-proc pair {prefix x y w nf pitch margin unit dummy_cell a b} {
+# Each net list is drain track, gate track, source track of that half. Each unit's frame side
+# and drain strip parity come from faces, a pair of values for each unit.
+proc pair {prefix x y w nf pitch margin unit dummy_cell a b {faces {left 1 left 1 left 1 left 1}}} {
 	set l 0.15
 	set ring_y [expr {$w / 2.0 + 1.0}]
 	set xs [list $x [expr {$x + $pitch}] [expr {$x + 2 * $pitch}] [expr {$x + 3 * $pitch}]]
 	set halves [list $a $b $b $a]
 	set names [list ${prefix}a1 ${prefix}b1 ${prefix}b2 ${prefix}a2]
-	foreach cx $xs half $halves name $names {
+	foreach cx $xs half $halves name $names {side parity} $faces {
 		place $unit $name $cx $y
 		lassign $half drain gate source
-		strips $cx $y $w $l $nf 1 $drain
-		strips $cx $y $w $l $nf 0 $source
-		set gx [gate_frame $cx $y $w $l $nf]
+		strips $cx $y $w $l $nf $parity $drain
+		strips $cx $y $w $l $nf [expr {1 - $parity}] $source
+		set gx [gate_frame $cx $y $w $l $nf $side]
 		cut via1 [expr {$gx - 0.13}] [expr {$y - $w / 2.0 - 0.36}] [expr {$gx + 0.13}] [expr {$y - $w / 2.0 - 0.1}] 0 0.03 0 0.05
 		drop $gx [expr {$y - $w / 2.0 - 0.36}] $gate
 	}
@@ -244,9 +255,15 @@ set tia_unit [device nfet_01v8 w 5 l 0.15 nf 9 guard 0]
 set eq_unit [device nfet_01v8 w 5 l 0.15 nf 8 guard 0]
 set pair_dummy [device nfet_01v8 w 5 l 0.15 nf 1 guard 0]
 
+# The TIA units alternate in mirror image, each with its frame beside its own drain strip. The
+# gates of A1 and B1 and of B2 and A2 then face each other, and both inputs see the same
+# neighbours. With every frame on the left, B2's gate faced a tp drain where A1's faced the
+# dummy, which put 0.4 fF more of tp and tn on inn than on iin.
 set tia_x 28.4
-lassign [pair xtia_m $tia_x 0 5 9 5.4 3.4 $tia_unit $pair_dummy \
-	[list $track_a $track_c [expr {$track_e + 0.3}]] [list $track_b $track_d [expr {$track_e + 0.3}]]] tia_left tia_right
+set tia_pitch 5.8
+lassign [pair xtia_m $tia_x 0 5 9 $tia_pitch 3.4 $tia_unit $pair_dummy \
+	[list $track_a $track_c [expr {$track_e + 0.3}]] [list $track_b $track_d [expr {$track_e + 0.3}]] \
+	{right 1 left 0 right 1 left 0}] tia_left tia_right
 
 set eq_x [expr {$tia_right + 10.0}]
 lassign [pair xeq_m $eq_x 0 5 8 4.9 3.1 $eq_unit $pair_dummy \
@@ -260,8 +277,8 @@ set bank_end 192.7
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tn_link + 0.5}] $track_a $track_width
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tp_link + 0.5}] $track_b $track_width
 # Input tracks end past the last gate drop of their half
-hwire m3 16.5 42.5 $track_c $track_width
-hwire m3 16.5 37.0 $track_d $track_width
+hwire m3 16.5 [expr {$tia_x + 3 * $tia_pitch - 2.1}] $track_c $track_width
+hwire m3 16.5 [expr {$tia_x + 2 * $tia_pitch + 3.1}] $track_d $track_width
 hwire m3 [expr {$tia_left - 1}] [expr {$tia_right + 1.0}] $track_e $wide_track
 hwire m3 $eq_start [expr {$eq_right + 1}] $track_a $track_width
 hwire m3 $eq_start [expr {$eq_right + 1}] $track_b $track_width
@@ -303,7 +320,7 @@ proc loads {name x y l a b} {
 		pad_rise $bx [expr {$low + 0.3}] [expr {$high - 0.3}] $track 0.9
 	}
 }
-set tia_center [expr {$tia_x + 8.1}]
+set tia_center [expr {$tia_x + 1.5 * $tia_pitch}]
 set eq_center [expr {$eq_x + 7.35}]
 loads xtia_rl $tia_center $load_y $load_l $track_a $track_b
 loads xeq_rl $eq_center $load_y $load_l $track_b $track_a
@@ -396,7 +413,12 @@ set local_p 19.0
 set local_n 20.3
 set switch_y 26.8
 set bar_bottom -6.2
-set switch [device nfet_01v8 w 10 l 0.15 nf 2 guard 1]
+# Each switch is drawn as three fingers of 6.67 um for the schematic's two of 10 um, with a gate
+# frame on each side. With two fingers both outer strips fell on the n side (6.2 um2 of junction
+# against 3.3 um2), and an open switch loaded its n-side node more than its p-side node.
+set switch_w 6.67
+set switch_nf 3
+set switch [device nfet_01v8 w $switch_w l 0.15 nf $switch_nf guard 1]
 
 proc bar {kind l name x half target_low target_high} {
 	global bar_bottom
@@ -409,15 +431,16 @@ proc bar {kind l name x half target_low target_high} {
 }
 
 proc branch {prefix gate kind l xp xn xs p_span n_span} {
-	global switch switch_y local_p local_n track_e track_f
+	global switch switch_w switch_nf switch_y local_p local_n track_e track_f
 	bar $kind $l ${prefix}p $xp 0.13 $track_f $local_p
 	bar $kind $l ${prefix}n $xn 0.13 $track_e $local_n
 	hwire m3 {*}$p_span $local_p 1.0
 	hwire m3 {*}$n_span $local_n 1.0
 	place $switch x[string range $prefix 1 end]_switch $xs $switch_y
-	strips $xs $switch_y 10 0.15 2 1 $local_p
-	strips $xs $switch_y 10 0.15 2 0 $local_n
-	set gx [gate_frame $xs $switch_y 10 0.15 2]
+	strips $xs $switch_y $switch_w 0.15 $switch_nf 0 $local_p
+	strips $xs $switch_y $switch_w 0.15 $switch_nf 1 $local_n
+	set gx [gate_frame $xs $switch_y $switch_w 0.15 $switch_nf left]
+	gate_frame $xs $switch_y $switch_w 0.15 $switch_nf right
 	pin $gate m1 [expr {$gx - 0.15}] [expr {$switch_y - 1}] [expr {$gx + 0.15}] [expr {$switch_y + 1}]
 }
 
@@ -435,10 +458,10 @@ cut via1 [expr {$re_x + 0.3}] [expr {$low + 0.2}] [expr {$re_x + 1.2}] [expr {$h
 vwire m2 [expr {$re_x + 0.75}] [expr {$track_e - 0.19}] [expr {$high - 0.15}] 0.9
 cut via2 [expr {$re_x + 0.3}] [expr {$track_e - 0.14}] [expr {$re_x + 1.2}] [expr {$track_e + 0.14}] 0 0.05 0.05 0.05
 
-branch xre0 re0 1p41 3.21 95.8 97.9 96.85 {95.2 97.1} {96.1 98.4}
-branch xre1 re1 2p85 3.21 101.0 104.6 102.8 {100.5 103.1} {102.0 105.1}
-branch xrce1 ce1 0p35 20 111.0 112.2 111.6 {110.5 128.5} {110.7 141.7}
-branch xrce0 ce0 0p35 20 146.0 147.2 146.6 {145.5 173.2} {145.7 183.1}
+branch xre0 re0 1p41 3.21 95.8 97.9 96.52 {95.2 97.3} {96.0 98.4}
+branch xre1 re1 2p85 3.21 101.0 104.6 102.8 {100.5 103.3} {102.0 105.1}
+branch xrce1 ce1 0p35 20 111.0 112.2 111.48 {110.5 128.5} {110.7 141.7}
+branch xrce0 ce0 0p35 20 146.0 147.2 146.48 {145.5 173.2} {145.7 183.1}
 
 # Capacitors hang below the tracks, top plate on the left, bottom plate strip on the right
 set cap_top -10.8
@@ -459,14 +482,27 @@ capacitor xeq_ce1n 22.2 141.9 $local_n $track_e
 capacitor xeq_ce0p 15.7 164.25 $track_f $local_p
 capacitor xeq_ce0n 15.7 183.35 $local_n $track_e
 
+# Metal 1 plates on the top plate risers of the n-side capacitors, ca1n and ca0n. The bottom plate
+# of each p-side capacitor lies on its local node and that of each n-side capacitor on sn, so an
+# open switch left ca1p 5.6 fF and ca0p 2.4 fF heavier to the substrate than their twins.
+proc plate {riser y width height} {
+	rect m1 [expr {$riser + 0.5 - $width}] $y [expr {$riser + 0.5}] [expr {$y + $height}]
+	set mid [expr {$y + $height / 2.0}]
+	foreach type {via1 via2 via3} {
+		cut $type [expr {$riser - 0.4}] [expr {$mid - 0.4}] [expr {$riser + 0.4}] [expr {$mid + 0.4}] 0.06 0.06 0.06 0.06
+	}
+}
+plate [expr {141.9 - 0.73}] 0.0 9.5 15.6
+plate [expr {183.35 - 0.73}] 0.0 6.5 8.1
+
 # SUPPLY
 # vss bars, 4.4 mA at the pin
 hwire m3 2.3 88.5 $supply_1 2.0
 hwire m3 2.3 88.5 $supply_2 2.0
 vwire m3 3.3 [expr {$supply_2 - 1.0}] [expr {$supply_1 + 1.0}] 2.0
-# Ring tap on the ring itself, clear of the iin feedback drops
-set ring_drop $tia_left
-cut via1 [expr {$ring_drop - 0.13}] -3.63 [expr {$ring_drop + 0.13}] -3.37 0.05 0.03 0 0.05
+# Ring tap on the ring itself, clear of the iin feedback drops and in line with the first tail strip
+set ring_drop [strip_x $tia_tail_x 0.5 32 0]
+cut via1 [expr {$ring_drop - 0.13}] -3.63 [expr {$ring_drop + 0.13}] -3.37 0.35 0.03 0 0.05
 drop $ring_drop -3.5 $supply_1
 pin vss m3 4.0 [expr {$supply_2 - 0.5}] 6.0 [expr {$supply_2 + 0.5}]
 
