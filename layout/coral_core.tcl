@@ -144,22 +144,29 @@ proc ring {x1 y1 x2 y2} {
 }
 
 # Common-centroid pair: dummy, A, B, B, A, dummy, inside a p-tap ring
-# Each net list is drain track, gate track, source track of that half. Each unit's frame side
-# and drain strip parity come from faces, a pair of values for each unit.
-proc pair {prefix x y w nf pitch margin unit dummy_cell a b {faces {left 1 left 1 left 1 left 1}}} {
+# Each net list is drain track, gate track, source track of that half. With shield set, a metal 1
+# line from the ring runs between each two units, so every gate frame and every outer drain strip
+# faces the ring's potential, as the end units do toward their dummies.
+proc pair {prefix x y w nf pitch margin unit dummy_cell a b {shield 0}} {
 	set l 0.15
 	set ring_y [expr {$w / 2.0 + 1.0}]
 	set xs [list $x [expr {$x + $pitch}] [expr {$x + 2 * $pitch}] [expr {$x + 3 * $pitch}]]
 	set halves [list $a $b $b $a]
 	set names [list ${prefix}a1 ${prefix}b1 ${prefix}b2 ${prefix}a2]
-	foreach cx $xs half $halves name $names {side parity} $faces {
+	foreach cx $xs half $halves name $names {
 		place $unit $name $cx $y
 		lassign $half drain gate source
-		strips $cx $y $w $l $nf $parity $drain
-		strips $cx $y $w $l $nf [expr {1 - $parity}] $source
-		set gx [gate_frame $cx $y $w $l $nf $side]
+		strips $cx $y $w $l $nf 1 $drain
+		strips $cx $y $w $l $nf 0 $source
+		set gx [gate_frame $cx $y $w $l $nf]
 		cut via1 [expr {$gx - 0.13}] [expr {$y - $w / 2.0 - 0.36}] [expr {$gx + 0.13}] [expr {$y - $w / 2.0 - 0.1}] 0 0.03 0 0.05
 		drop $gx [expr {$y - $w / 2.0 - 0.36}] $gate
+	}
+	if {$shield} {
+		foreach cx [lrange $xs 0 2] {
+			set sx [expr {([strip_x $cx $l $nf $nf] + [strip_x [expr {$cx + $pitch}] $l $nf 0] - 0.44) / 2.0}]
+			vwire m1 $sx [expr {$y - $ring_y}] [expr {$y + $ring_y}] 0.3
+		}
 	}
 	set left [expr {$x - $margin}]
 	set right [expr {$x + 3 * $pitch + $margin}]
@@ -255,15 +262,13 @@ set tia_unit [device nfet_01v8 w 5 l 0.15 nf 9 guard 0]
 set eq_unit [device nfet_01v8 w 5 l 0.15 nf 8 guard 0]
 set pair_dummy [device nfet_01v8 w 5 l 0.15 nf 1 guard 0]
 
-# The TIA units alternate in mirror image, each with its frame beside its own drain strip. The
-# gates of A1 and B1 and of B2 and A2 then face each other, and both inputs see the same
-# neighbours. With every frame on the left, B2's gate faced a tp drain where A1's faced the
-# dummy, which put 0.4 fF more of tp and tn on inn than on iin.
+# The TIA pair is shielded. Without the lines, B1's gate faced A1's tn drain, B2's gate B1's tp
+# drain and A2's gate B2's tp drain, while A1's gate faced the dummy, which put 0.4 fF more of tp
+# and tn on inn than on iin.
 set tia_x 28.4
-set tia_pitch 5.8
+set tia_pitch 5.7
 lassign [pair xtia_m $tia_x 0 5 9 $tia_pitch 3.4 $tia_unit $pair_dummy \
-	[list $track_a $track_c [expr {$track_e + 0.3}]] [list $track_b $track_d [expr {$track_e + 0.3}]] \
-	{right 1 left 0 right 1 left 0}] tia_left tia_right
+	[list $track_a $track_c [expr {$track_e + 0.3}]] [list $track_b $track_d [expr {$track_e + 0.3}]] 1] tia_left tia_right
 
 set eq_x [expr {$tia_right + 10.0}]
 lassign [pair xeq_m $eq_x 0 5 8 4.9 3.1 $eq_unit $pair_dummy \
@@ -278,7 +283,7 @@ hwire m3 [expr {$tia_left - 6.0}] [expr {$tn_link + 0.5}] $track_a $track_width
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tp_link + 0.5}] $track_b $track_width
 # Input tracks end past the last gate drop of their half
 hwire m3 16.5 [expr {$tia_x + 3 * $tia_pitch - 2.1}] $track_c $track_width
-hwire m3 16.5 [expr {$tia_x + 2 * $tia_pitch + 3.1}] $track_d $track_width
+hwire m3 16.5 [expr {$tia_x + 2 * $tia_pitch - 2.1}] $track_d $track_width
 hwire m3 [expr {$tia_left - 1}] [expr {$tia_right + 1.0}] $track_e $wide_track
 hwire m3 $eq_start [expr {$eq_right + 1}] $track_a $track_width
 hwire m3 $eq_start [expr {$eq_right + 1}] $track_b $track_width
