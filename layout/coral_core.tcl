@@ -281,9 +281,10 @@ set eq_start [expr {$eq_left - 0.5}]
 set bank_end 192.7
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tn_link + 0.5}] $track_a $track_width
 hwire m3 [expr {$tia_left - 6.0}] [expr {$tp_link + 0.5}] $track_b $track_width
-# Input tracks end past the last gate drop of their half
+# Input tracks end past the last gate drop of their half. The inn track starts 2.4 um further
+# left, so that it carries as much capacitance to the substrate as the longer iin track.
 hwire m3 16.5 [expr {$tia_x + 3 * $tia_pitch - 2.1}] $track_c $track_width
-hwire m3 16.5 [expr {$tia_x + 2 * $tia_pitch - 2.1}] $track_d $track_width
+hwire m3 14.1 [expr {$tia_x + 2 * $tia_pitch - 2.1}] $track_d $track_width
 hwire m3 [expr {$tia_left - 1}] [expr {$tia_right + 1.0}] $track_e $wide_track
 hwire m3 $eq_start [expr {$eq_right + 1}] $track_a $track_width
 hwire m3 $eq_start [expr {$eq_right + 1}] $track_b $track_width
