@@ -495,6 +495,212 @@ kit's model of res_high_po already holds as its own head resistor, so the rc fig
 on the low side. The schematic core gives
 0.132 V of TIA tail margin and 0.074 V of equalizer tail margin at ss_hot, 0 uA (core_ac).
 
+Balance of supply ripple and ground bounce
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows supply_rejection and ground_rejection hold the chain with the board's dummy
+photodiode exact and 3 % off in both parts. On the schematic core the 3 % cases set the worst
+figures, and the exact dummy gives 0.65 nA/mV to 1.96 nA/mV of supply ripple and 0.31 nA/mV
+to 1.11 nA/mV of ground bounce. Any difference between the two halves of the drawn core adds
+a differential part that grows with frequency and shows near 1 GHz.
+
+We traced the paths on the capacitance-only extraction, with the chain's supply and ground
+decks run directly in ngspice. Each pair of mirrored capacitances (iin to vss against inn to
+vss, tp to sp against tn to sn, and so on) was made equal in turn in the extracted netlist,
+and the trim switches were given equal junctions on both sides. With every pair equal, the
+extracted core gave the schematic's figure at ff_cold within 0.02 nA/mV. The wiring and the
+switch junctions therefore held the whole difference. The supply and ground bars play no
+part in these figures, because the capacitance-only extraction has no bar resistance. The rc
+extraction (signoff/coral_rx_rc.toml) gives 7.62 nA/mV, 1.13 nA/mV and 7.59 nA/mV at
+ff_cold, 0 uA, for the dummy 3 % low, exact and 3 % high, against 11.78 nA/mV, 4.12 nA/mV
+and 6.86 nA/mV before, close to the capacitance-only figures in both cases.
+
+- **Supply ripple of 11.68 nA/mV at ff_cold with the dummy 3 % low** (supply, 0 uA, extracted
+  core, 7.84 nA/mV on the schematic). The dummy 3 % low also missed at ss_hot (10.23 nA/mV)
+  and ss_cold (10.26 nA/mV), and the exact dummy gave 3.3 nA/mV to 4.5 nA/mV. At 1 GHz about
+  half of the extra output came from the coupling of the inputs to tp and tn, and half from
+  the junctions of the open trim switches. The next entries fix both.
+- **inn coupled 0.4 fF more to tp and tn than iin.** Supply ripple moves tp and tn together
+  through the loads, and each femtofarad of difference between the inputs' coupling to them
+  gives about 4 nA/mV at the input at 1 GHz. Every gate frame of the TIA pair lay on the left
+  of its unit. B1's gate faced A1's tn drain, B2's gate faced B1's tp drain and A2's gate
+  faced B2's tp drain, while A1's gate faced the dummy. The pair now has a metal 1 line from
+  the ring between each two units, and the unit pitch went from 5.4 um to 5.7 um to make room.
+  Every gate frame and every outer drain strip now faces the ring, as the end units face
+  their dummies.
+- **Mirrored TIA units cost 2 % of bandwidth** (ac, ss_hot, 0 uA, extracted core). Our first
+  fix drew the units in mirror image, with each gate frame beside its own drain strip, so
+  that the gates of A1 and B1 and of B2 and A2 faced each other. The inputs then matched
+  within 0.02 fF, but iin carried 1.5 fF and inn 1.0 fF more to their own outputs, and iin
+  carried 1.9 fF more to inn. The chain's bandwidth fell from 1118.6 MHz to 1095.5 MHz, under
+  the trim search's 1.1 GHz bound for the committed code. The shield lines balance the inputs
+  as well and keep the gate to drain wiring of the earlier layout.
+- **Open trim switches loaded their n-side node more than their p-side node.** Each switch
+  was one device of two fingers, and both outer strips, which carry more junction, went to
+  the n side (6.2 um2 and 41.2 um of junction against 3.3 um2 and 20.7 um). An open switch's
+  node follows sp or sn through its capacitor or resistor. Each switch is now three fingers
+  of 6.67 um, which LVS takes as the schematic's two of 10 um, and each side has one outer and
+  one inner strip (4.27 um2 and 28.0 um each). The switches also have a gate frame on both
+  sides, because a single frame put 1.4 fF to 1.8 fF of gate on the strip beside it against
+  0.4 fF on the other side. The Re0 switch moved to x = 96.52 um and the two Ce switches
+  0.12 um to the left, so that each resistor drop still lands on a strip of its own net. In
+  their old places Magic DRC found metal 2 and via 2 spacing errors.
+- **Dummy 3 % high at 8.83 nA/mV at ff_cold once the switches were even** (supply, 0 uA,
+  extracted core with the mirrored TIA units, 1.65 nA/mV with the exact dummy). The bottom
+  plate of each p-side bank capacitor lies on its local node and that of each n-side
+  capacitor on sn, as the schematic orders the plates. With the ce1 switch open (slow and
+  fast codes), ca1p carried 5.6 fF more to the substrate than ca1n, and with the ce0 switch
+  open (typical code) ca0p carried 2.4 fF more than ca0n. A metal 1 plate on the top plate
+  riser of each n-side capacitor makes up the difference, 9.5 um by 15.6 um on ca1n and 6.5 um
+  by 8.1 um on ca0n.
+- **Ground bounce of 18.22 nA/mV at ff_cold, 50 uA, with the dummy 3 % high** (ground,
+  extracted core with the shield lines, 16.96 nA/mV on the schematic). iin carried 7.17 fF
+  to vss and inn 6.94 fF, because the iin track runs one unit pitch further to the right. The
+  inn track now starts 2.4 um further to the left, and both carry 7.17 fF.
+- **Metal spacing errors at the ring tap** (Magic DRC, 2 to 4 errors). Centring the tails
+  under the wider pair moved the first tail strip off the ring tap's drop, and the drop and
+  its via then left gaps of 0.005 um to 0.125 um to the supply strip, the ring and the
+  dummy's strap. The tap now drops in line with the first tail strip, and the metal 1 of its
+  via reaches the ring's side and the dummy's strap.
+
+The rejection figures below come from ``signoff sim`` of signoff/coral_rx.toml at the four
+locked corners, at 0 and 50 uA, and each is the worse of the two photocurrents. The
+schematic column is the same run with ``--schematic``, and before is the layout described in
+the section above. The dummy 3 % low now gives figures within 0.3 nA/mV of the schematic's
+for supply ripple. For ground bounce it stays 0.6 nA/mV to 0.9 nA/mV above. With every
+mirrored pair made equal in the extraction, the ground figure at ff_cold, 0 uA, falls only
+from 17.70 nA/mV to 17.50 nA/mV (direct ngspice run). That part comes from the drawn core's
+larger capacitance at both inputs, not from a difference between them.
+
+.. list-table:: Supply ripple in nA/mV, schematic / before / after, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Dummy 3 % low
+     - Exact dummy
+     - Dummy 3 % high
+   * - tt
+     - 6.74 / 9.83 / 6.94
+     - 1.58 / 3.32 / 1.56
+     - 6.68 / 6.70 / 6.70
+   * - ss_hot
+     - 5.74 / 10.23 / 5.94
+     - 1.29 / 4.53 / 1.29
+     - 5.76 / 5.81 / 5.81
+   * - ff_cold
+     - 7.88 / 11.68 / 7.61
+     - 1.96 / 4.17 / 1.96
+     - 7.77 / 7.74 / 7.86
+   * - ss_cold
+     - 6.01 / 10.26 / 6.08
+     - 1.50 / 4.29 / 1.50
+     - 6.21 / 6.26 / 6.26
+
+.. list-table:: Ground bounce in nA/mV, schematic / before / after, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Dummy 3 % low
+     - Exact dummy
+     - Dummy 3 % high
+   * - tt
+     - 16.38 / 17.31 / 17.30
+     - 0.99 / 2.08 / 1.05
+     - 16.35 / 16.53 / 16.39
+   * - ss_hot
+     - 16.76 / 19.16 / 17.41
+     - 1.03 / 2.83 / 0.95
+     - 16.75 / 14.99 / 16.50
+   * - ff_cold
+     - 16.88 / 17.99 / 17.76
+     - 1.11 / 2.12 / 1.08
+     - 16.96 / 17.31 / 17.37
+   * - ss_cold
+     - 16.91 / 18.99 / 17.48
+     - 0.93 / 2.47 / 0.90
+     - 16.93 / 15.57 / 16.88
+
+Capacitances are summed for each pair of nets from the netlist that ``signoff extract``
+writes for coral_core, with the pieces of each net merged. The p-side net is given first in
+each row. The switch rows hold for all four switches.
+
+.. list-table:: Extracted capacitance in fF, before and after
+   :header-rows: 1
+
+   * - Nets
+     - Before
+     - After
+   * - iin, inn to vss
+     - 6.44, 5.62
+     - 7.17, 7.17
+   * - iin to tn, inn to tp
+     - 2.48, 2.80
+     - 2.47, 2.38
+   * - iin to tp, inn to tn
+     - 0.52, 0.63
+     - 0.11, 0.22
+   * - iin, inn to the TIA tail
+     - 6.06, 6.37
+     - 6.04, 6.35
+   * - iin to inn
+     - 3.67
+     - 3.69
+   * - tp, tn to vss
+     - 12.27, 11.77
+     - 13.72, 12.54
+   * - tp to sp, tn to sn
+     - 5.02, 5.94
+     - 5.02, 5.94
+   * - tp to sn, tn to sp
+     - 1.57, 4.35
+     - 1.57, 4.37
+   * - ep, en to vss
+     - 4.75, 3.85
+     - 4.75, 3.85
+   * - sp, sn to vss
+     - 49.94, 51.60
+     - 49.86, 51.54
+   * - sp, sn to ib_eq
+     - 22.35, 18.09
+     - 22.35, 18.10
+   * - ca1p, ca1n to vss
+     - 12.78, 9.60
+     - 13.41, 13.32
+   * - ca0p, ca0n to vss
+     - 9.30, 9.53
+     - 10.09, 10.24
+   * - ra0p, ra0n to vss
+     - 1.96, 3.71
+     - 2.80, 2.10
+   * - ra1p, ra1n to vss
+     - 1.84, 4.61
+     - 2.58, 3.09
+   * - Switch gate to its p-side and n-side node
+     - 0.37, 1.79
+     - 1.43, 1.44
+   * - Switch junction area, p side and n side (um2)
+     - 3.3, 6.2
+     - 4.27, 4.27
+
+Some differences were left as drawn, among them tp and tn to vss, ep and en to vss, and sp
+and sn to vss and ib_eq. Making any one of them equal moves the exact-dummy supply figure at
+1 GHz by up to 1 nA/mV, but they offset one another, and with all of them as drawn the exact
+dummy gives the schematic's figure at every corner. The ra0 and ra1 nodes differ by under
+0.8 fF, and their switches are closed at every locked corner except ra0 at ss_hot, ss_cold
+and ff_cold, where equal values move the figure by 0.2 nA/mV.
+
+Total wiring capacitance went from 958 fF to 974 fF, and the area from 14736 um2 to
+14419 um2, because the three-finger switches are shorter. The chain's ac bench gives a least
+bandwidth of 1115.5 MHz at ss_hot and 1167.9 MHz at ff_cold, both at 0 uA, against
+1118.6 MHz and 1170.0 MHz before. Its transimpedance, peaking and low-frequency cutoff move by
+under 0.01 dB and 0.02 kHz. The noise bench gives 240.5 nA at ss_hot, 50 uA, as before.
+``signoff run signoff/coral_core.toml -j 2`` ends SIGNOFF PASS with a least bandwidth at the buffer
+outputs of 1100.1 MHz (ss_hot, 0 uA), against 1103.4 MHz for the layout before in the same
+bench. Both layout fault patches were redrawn against the new script and make the same slips.
+The LVS fault is caught in that run, and the Ce switch fault still misses eq_zero_ce_steps
+(-241.8 %, model bench at tt). The eye, offset, trim, start-up and crossing runs and the
+model bench of the design itself were not repeated for this change.
+
 Benches
 -------
 

@@ -145,8 +145,8 @@ proc ring {x1 y1 x2 y2} {
 
 # Common-centroid pair: dummy, A, B, B, A, dummy, inside a p-tap ring
 # Each net list is drain track, gate track, source track of that half. With shield set, a metal 1
-# line from the ring runs between each two units, so every gate frame and every outer drain strip
-# faces the ring's potential, as the end units do toward their dummies.
+# line from the ring runs between each two units. Every gate frame and every outer drain strip
+# then faces the ring's potential, as the end units do toward their dummies.
 proc pair {prefix x y w nf pitch margin unit dummy_cell a b {shield 0}} {
 	set l 0.15
 	set ring_y [expr {$w / 2.0 + 1.0}]
@@ -489,8 +489,9 @@ capacitor xeq_ce0p 15.7 164.25 $track_f $local_p
 capacitor xeq_ce0n 15.7 183.35 $local_n $track_e
 
 # Metal 1 plates on the top plate risers of the n-side capacitors, ca1n and ca0n. The bottom plate
-# of each p-side capacitor lies on its local node and that of each n-side capacitor on sn, so an
-# open switch left ca1p 5.6 fF and ca0p 2.4 fF heavier to the substrate than their twins.
+# of each p-side capacitor lies on its local node and that of each n-side capacitor on sn. Without
+# the plates an open switch left ca1p 5.6 fF and ca0p 2.4 fF heavier to the substrate than their
+# twins.
 proc plate {riser y width height} {
 	rect m1 [expr {$riser + 0.5 - $width}] $y [expr {$riser + 0.5}] [expr {$y + $height}]
 	set mid [expr {$y + $height / 2.0}]
