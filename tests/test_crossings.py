@@ -162,7 +162,7 @@ def load(path):
 
 def test_crossings_simulate_the_chain_as_configured():
     mine, chain = load("benches/crossings/crossings.toml"), load("signoff/coral_rx.toml")
-    assert chain["include"] in mine["include"]
+    assert all(path in mine["include"] for path in chain["include"])
     assert mine["library"] == chain["library"]
     assert load(f"benches/crossings/{mine['vars']['core']}.toml")["cell"] == chain["cell"]
     assert "cell" not in load("benches/crossings/schematic.toml")
