@@ -132,34 +132,59 @@ Trim codes
 ----------
 
 The code is chosen per process and held over supply and temperature. The trim search (bench
-trim, ``make trim``) sweeps the 16 codes of the whole chain with the extracted core at each
-locked corner and at 0 and 50 uA, and keeps, for each process, the code with the widest
-bandwidth at its worst corner and photocurrent among those whose peaking stays under 1 dB and
-whose transimpedance stays at 62.5 dBOhm or more. It writes benches/include/trim.sp, which
-every bench reads. The typical code is the trim register's reset value.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Process
-     - re1 re0 ce1 ce0
-     - Re
-     - Ce
-   * - slow
-     - 0 0 0 1
-     - 286 Ohm
-     - 0.5 pF
-   * - typical
-     - 0 0 1 1
-     - 286 Ohm
-     - 0.7 pF
-   * - fast
-     - 0 0 1 1
-     - 286 Ohm
-     - 0.7 pF
+trim, ``make trim``) runs the whole chain's ``.ac`` and ``.noise`` for each of the 16 codes at
+each locked corner and at 0 and 50 uA, with the core from its capacitance-only extraction. For
+each process it keeps the code with the least input-referred noise at the process's worst
+corner and photocurrent, among the codes whose bandwidth is at least 1.1 GHz, whose peaking
+stays under 1 dB and whose transimpedance stays at 62.5 dBOhm or more at every corner of the
+process. A wider bandwidth buys nothing at 1.25 Gb/s and costs noise, because it takes more
+equalizer boost. The search writes benches/include/trim.sp, which every bench reads, and the
+typical code is the trim register's reset value.
 
 Re is 286 Ohm with both Re bits low, and 222 Ohm, 250 Ohm or 200 Ohm with re1, re0 or both
-set. Ce is 0.4 pF plus 0.1 pF for ce0 and 0.2 pF for ce1.
+set. Ce is 0.25 pF, plus 0.25 pF for ce0 and 0.5 pF for ce1. The tables below come from
+``make trim`` (0.3 pF) and ``make trim-spread`` (0.21 pF and 0.39 pF, the photodiode and its
+dummy 30 % either side) on commit d8caae5, on the capacitance-only extraction of the core.
+Noise is the worst over the process's corners and both photocurrents, and bandwidth, peaking
+and transimpedance are the least or most over the same.
+
+Photodiode and dummy of 0.3 pF, the committed codes:
+
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+Process  Corners          Code  Re (Ohm)  Ce (pF)  Worst noise (nA)  Least bw (MHz)  Most peaking (dB)  Least Zt (dBOhm)
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+slow     ss_hot, ss_cold  1001  222       0.50     240.5             1116            0.01               71.81
+typical  tt               1110  200       0.75     223.6             1181            0.01               70.68
+fast     ff_cold          1001  222       0.50     199.4             1168            0.01               69.18
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+
+Photodiode and dummy of 0.21 pF:
+
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+Process  Corners          Code  Re (Ohm)  Ce (pF)  Worst noise (nA)  Least bw (MHz)  Most peaking (dB)  Least Zt (dBOhm)
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+slow     ss_hot, ss_cold  0100  250       0.25     232.9             1179            0.01               71.24
+typical  tt               1101  200       0.50     215.4             1238            0.01               70.68
+fast     ff_cold          1100  200       0.25     192.4             1127            0.01               69.66
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+
+Photodiode and dummy of 0.39 pF:
+
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+Process  Corners          Code  Re (Ohm)  Ce (pF)  Worst noise (nA)  Least bw (MHz)  Most peaking (dB)  Least Zt (dBOhm)
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+slow     ss_hot, ss_cold  0001  286       0.50     261.9             1140            0.13               70.58
+typical  tt               1111  200       1.00     230.5             1103            0.01               70.70
+fast     ff_cold          1111  200       1.00     205.2             1201            0.02               69.70
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+
+At 0.3 pF every code sits inside the Ce bank with a step to spare on each side, and the
+typical code takes the lowest Re. At 0.21 pF the slow and fast codes reach the bottom of the
+Ce bank, and at 0.39 pF the typical and fast codes take the top of the Ce bank and the lowest
+Re, so a photodiode outside 0.21 pF to 0.39 pF leaves no code in reserve. At each of the
+three capacitances the searched codes meet the bandwidth, peaking and transimpedance rows at
+every locked corner and both photocurrents, because the search's own bounds are tighter.
+The noise target of 250 nA is missed only at 0.39 pF on the slow process (261.9 nA).
 
 Performance
 -----------
@@ -422,8 +447,11 @@ injection at the sink gates (dcoc_loop bench). All from the same CI run.
      - 83.2, 79.6 deg
 
 No block has a self-biased start-up state. Every mirror takes its current from ibias, and the
-TIA's DC point is set through RF, so no start-up row applies. The start-up transient below
-shows the chain reaching its DC operating point from a supply ramp.
+TIA's DC point is set through RF. The start-up row (bench startup, at most 100 us at every
+corner) ramps the supply and times the output offset into 8 mV for good. No off-chip
+capacitor of the product charges at power-up. The photodiode and its dummy pass no DC
+current, so the benches' 1 uF returns, which only keep DC out of the models' 2 kOhm, start at
+their operating level, as the bench states.
 
 Model
 ~~~~~

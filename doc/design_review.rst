@@ -182,9 +182,16 @@ switches of 20 um (35 Ohm to 50 Ohm at 1.71 V).
        0.079 V to 0.051 V and the least bandwidth from 1365 MHz to 1296 MHz.
      - serious
      - Straps, via arrays and supply bars sized for their current under a stated
-       current-density rule (Layout section of the design notes). coral_core is extracted with
-       resistance and capacitance in every configuration.
-     - every row of signoff/coral_rx.toml and signoff/coral_core.toml on the "rc" extraction
+       current-density rule (Layout section of the design notes), which took the tail paths
+       from 7.7 Ohm to 2.1 Ohm (TIA) and from 18.1 Ohm to 5.3 Ohm (equalizer sp). The core is
+       extracted with resistance in its own configuration and in coral_rx_rc. The eye, power
+       and model rows stay on the capacitance-only extraction, because signoff's extraction
+       with resistance gives the core 17,371 resistors and the eye transient did not finish in
+       20 minutes. They are listed in signoff/pending with reasons that start with 'tool:'.
+     - signoff/coral_core.toml (DRC, LVS, core rows) and signoff/coral_rx_rc.toml
+       (transimpedance, bandwidth, peaking, noise, cutoff, loop phase margin, TIA peaking,
+       board rejection) on the extraction with resistance; not covered with resistance: eye,
+       bit errors, power, model
    * - DR23
      - The start-up of 0.62 us assumed both 1 uF returns charged. With dret at 0 V the offset
        took 3.5 ms to come inside 8 mV (tt, 10 uA).

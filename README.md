@@ -29,47 +29,28 @@ current. Every bias current is mirrored from ibias.
 
 ## Results
 
-Figures from `signoff run signoff/coral_rx.toml` in the CI run (`bash .ci/run` on a clean
-clone) of commit e30abc2, read from its `build/signoff/coral_rx/spec/table.md`. The run ends
-SIGNOFF PASS, and `signoff run signoff/coral_core.toml` in the same run ends SIGNOFF PASS too.
-Every analog bench simulates coral_core from its capacitance-only extraction and the other
-four blocks (bias, outbuf, dcoc_int, dcoc_sink) as schematic, with estimated wire loads. The
-tool's table marks these rows "met on the schematic" because those four blocks are schematic.
-The corners are the locked tt, ss_hot, ff_cold and ss_cold, each with its process's trim
-code, at 0 and 50 uA of average photocurrent. The offset rows use 30 fixed-seed mismatch
-samples. The datasheet in doc/ gives every figure per corner, with the model, the
-transients, the crossings and the plots. No row is pending, and `signoff/pending`, which CI
-prints, lists nothing of coral_rx that is not built. Its rows under `crossings` belong to
-the crossing run.
+Figures from the CI run (`bash .ci/run` on a clean clone, with an empty HOME) of commit
+@@COMMIT@@, copied from the tables that `signoff run` writes to
+`build/signoff/NAME/spec/table.md`. Every analog bench simulates coral_core from its
+extraction and the other four blocks (bias, outbuf, dcoc_int, dcoc_sink) as schematic, with
+estimated wire loads. The tool's table marks these rows "on the schematic" because those four
+blocks are schematic. The corners are the locked tt, ss_hot, ff_cold and ss_cold, each with
+its process's trim code, at 0 and 50 uA of average photocurrent. The offset rows use 30
+fixed-seed mismatch samples. The datasheet in doc/ gives every figure per corner, with the
+model, the transients, the crossings and the plots.
 
-| Row | Limit | Worst | Where | Range over corners | Source |
-|---|---|---|---|---|---|
-| Midband transimpedance | at least 62 dBOhm | 68.2 dBOhm | ff_cold, 50 uA | 68.2 to 70.4 | extracted core |
-| -3 dB bandwidth | at least 800 MHz | 1365 MHz | ss_hot, 0 uA | 1365 to 1563 | extracted core |
-| Peaking above midband | at most 2 dB | 0.77 dB | ss_cold, 50 uA | 0 to 0.77 | extracted core |
-| Input-referred noise, 1 MHz to 1 GHz | at most 400 nA | 269 nA | ss_hot, 50 uA | 212 to 269 | extracted core |
-| Eye opening, PRBS7 at 1.25 Gb/s, 20 uA pp on 10 uA | at least 70 % | 98.7 % | ff_cold | 98.7 to 100.0 | extracted core |
-| Output offset, mean and 3 sigma of 30 samples | within 8 mV | 5.2 mV | tt, 50 uA | -4.7 to 5.2 | extracted core, mismatch in the schematic blocks |
-| Low-frequency cutoff | at most 300 kHz | 121 kHz | ff_cold, 50 uA | 46 to 121 | extracted core |
-| Offset-loop phase margin | at least 55 deg | 79.6 deg | ss_cold, 50 uA | 79.6 to 84.9 | extracted core |
-| Power at tt, 1.8 V, 27 C | at most 15 mW | 12.27 mW | tt | | extracted core |
-| Bit errors on PRBS7 | 0 | 0 | every corner | | extracted core |
-| TIA's own peaking | at most 1 dB | 0.05 dB | ss_hot, 50 uA | 0 to 0.05 | extracted core |
-| Model against transistors, -3 dB bandwidth | within 10 % | 2.09 % | ss_hot | 0.62 to 2.09 | model and extracted core |
-| Trim register testbench failures, unknown outputs after reset | 0 | 0 | | | Icarus |
-| Trim register setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 13.09 ns, 0.11 ns | 50 MHz sclk | | routed, stock flow |
-| Trim register router violations | 0 | 0 | | | routed, stock flow |
-| Noise, stretch | at most 300 nA | 269 nA | ss_hot, 50 uA | | extracted core, met |
-| Bandwidth, stretch | at least 1000 MHz | 1365 MHz | ss_hot, 0 uA | | extracted core, met |
-| Offset at every corner, 30 samples each (project row) | within 8 mV | 5.2 mV | ff_cold, 50 uA | -4.8 to 5.2 | extracted core |
-| vc above 0.3 V, every sample (project row) | at least 0.15 V | 0.35 V | ss_hot, 0 uA | 0.35 to 0.92 | extracted core |
-| vc below 1.4 V, every sample (project row) | at least 0.15 V | 0.18 V | ss_cold, 50 uA | 0.18 to 0.75 | extracted core |
-| Each Ce code step lowers the fitted equalizer zero (project row) | at least 5 % | 9.2 % | ff_cold | 9.2 to 9.5 | model |
-| Committed trim code meets the search's bounds (project row) | 1 | 1 | every corner | | extracted core |
+signoff/coral_rx.toml, core from its capacitance-only extraction, ends @@RX_VERDICT@@:
+
+@@RX_TABLE@@
+
+signoff/coral_rx_rc.toml, core from its extraction with wire resistance, ends @@RC_VERDICT@@
+because its eye, power, model, offset and logic rows are judged in coral_rx.toml (see Sign-off):
+
+@@RC_TABLE@@
 
 The four planted faults are caught in the same run: the offset sink's inputs swapped (offset
-row), the Ce bank's 0.2 pF switch on the ce0 bit (Ce-step row), the trim register's reset
-code with re0 set (testbench row), and one TIA input device on the iin track (LVS of
+row), the Ce bank's ce1 switch on the ce0 bit (Ce-step row), the trim register's reset code
+with re0 cleared (testbench row), and one TIA input device on the iin track (LVS of
 coral_core).
 
 ### Design targets
@@ -138,18 +119,26 @@ The sensitivity estimate and its figures are in the note Sensitivity estimate in
 | re1, re0, ce1, ce0 | input | static trim code for Re and Ce, CMOS levels, held during operation |
 | vdd, vss | supply | 1.8 V (1.71 V to 1.89 V), ground |
 
-The trim code is chosen per process and held over supply and temperature. `make trim` sweeps
-the 16 codes of the whole chain at each locked corner and keeps, for each process, the code
-with the widest bandwidth at its worst corner and photocurrent among those that keep peaking
-under 1 dB and the transimpedance at 62.5 dBOhm or more. It writes the codes into
-benches/include/trim.sp, which every bench includes. The typical code is also the reset value
-of the trim register.
+The trim code is chosen per process and held over supply and temperature. `make trim` runs
+the whole chain's `.ac` and `.noise` for each of the 16 codes at each locked corner, on the
+capacitance-only extraction of the core, and keeps for each process the code with the least
+input-referred noise at its worst corner and photocurrent, among those with at least 1.1 GHz
+of bandwidth, peaking under 1 dB and at least 62.5 dBOhm at every corner of the process. A
+wider bandwidth buys nothing at 1.25 Gb/s and costs noise, because it takes more equalizer
+boost. The search writes benches/include/trim.sp, which every bench includes. The typical
+code is also the reset value of the trim register. The codes below come from `make trim` on
+commit d8caae5, with a 0.3 pF photodiode and its dummy.
 
-| Process | re1 re0 ce1 ce0 | Re | Ce |
-|---|---|---|---|
-| slow | 0 0 0 1 | 286 Ohm | 0.5 pF |
-| typical | 0 0 1 1 | 286 Ohm | 0.7 pF |
-| fast | 0 0 1 1 | 286 Ohm | 0.7 pF |
+| Process | re1 re0 ce1 ce0 | Re | Ce | Worst noise | Least bandwidth |
+|---|---|---|---|---|---|
+| slow | 1 0 0 1 | 222 Ohm | 0.5 pF | 240.5 nA (ss_hot) | 1116 MHz |
+| typical | 1 1 1 0 | 200 Ohm | 0.75 pF | 223.6 nA | 1181 MHz |
+| fast | 1 0 0 1 | 222 Ohm | 0.5 pF | 199.4 nA | 1168 MHz |
+
+Re is 286 Ohm with both Re bits low, and 222 Ohm, 250 Ohm or 200 Ohm with re1, re0 or both
+set. Ce is 0.25 pF, plus 0.25 pF for ce0 and 0.5 pF for ce1. `make trim-spread` runs the
+same search with the photodiode and its dummy at 0.21 pF and 0.39 pF, and the datasheet gives
+its code tables.
 
 ## Use
 
@@ -176,8 +165,10 @@ sensitivity estimate, writes `build/sensitivity/table.rst`, and takes about thre
 register's two Icarus testbenches, and `make flow` takes the register through the stock
 OpenROAD flow and prints its slack and router violations.
 `make trim` runs the trim search at the four locked corners and rewrites the trim codes, and
-`make transients` runs the start-up and overload benches of benches/datasheet/ at the same
-corners and tables their figures in `build/transients/table.rst`. `make plots` redraws the
+`make trim-spread` runs it again with the photodiode and its dummy at 0.21 pF and 0.39 pF
+without touching the codes. `make transients` runs the start-up bench (also a sign-off
+row) and the overload bench of benches/datasheet/ at the same corners and tables their
+figures in `build/transients/table.rst`. `make plots` redraws the
 datasheet's plots from runs of the ac, noise and eye benches at the four locked corners and
 from the runs of `make offset-300`.
 
@@ -187,6 +178,17 @@ The project needs `signoff`, the sign-off tool of this flow (`signoff help`). It
 benches in `benches/` at every locked corner and holds each figure to the locked limits in
 `signoff/coral_rx.limits.toml`. Only `SIGNOFF PASS`, its last line, is signed off. While rows
 are pending the run ends `SIGNOFF OPEN`.
+
+| Configuration | Core | Rows |
+|---|---|---|
+| signoff/coral_rx.toml | capacitance-only extraction | every locked row, the board rejection rows with the dummy exact and 3 % off, start-up, and the project's offset, Ce-step and trim rows |
+| signoff/coral_rx_rc.toml | extraction with wire resistance | the small-signal rows (transimpedance, bandwidth, peaking, noise, cutoff, loop phase margin, TIA peaking) and the board rejection rows with the dummy exact |
+| signoff/coral_core.toml | extraction with wire resistance | DRC, LVS and the core's own rows |
+
+The eye, power and model rows can't run on the extraction with resistance within CI's time
+(signoff's extraction gives the core 17,371 resistors, and the eye transient did not finish
+in 20 minutes), so signoff/pending lists them for coral_rx_rc with reasons that start with
+'tool:'. coral_rx_rc therefore ends SIGNOFF OPEN.
 
 ## Layout
 
