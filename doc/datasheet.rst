@@ -458,8 +458,9 @@ Model
 
 The Python model (model/coral_rx.py) is the product of the TIA's two poles, the equalizer's
 transfer function, the buffer pole and the offset loop's high pass. The model bench fits it at
-each corner to its own block simulations on the extracted core, and compares its -3 dB
-bandwidth with the transistor chain's (same CI run, 0 uA).
+each corner to its own block simulations on the capacitance-only extraction of the core, and
+compares its -3 dB bandwidth with the transistor chain's at 0 uA. The figures come from
+``make sensitivity`` on commit d8caae5 (its uncommitted changes were documents only).
 
 .. list-table::
    :header-rows: 1
@@ -470,58 +471,69 @@ bandwidth with the transistor chain's (same CI run, 0 uA).
      - ss_hot
      - ff_cold
      - ss_cold
-   * - Bandwidth, model / chain (MHz)
-     - 1507 / 1482
-     - 1393 / 1365
-     - 1570 / 1560
-     - 1590 / 1562
-   * - Bandwidth error
-     - 1.66 %
-     - 2.09 %
-     - 0.62 %
-     - 1.83 %
-   * - TIA input and output poles (MHz)
-     - 1002, 1767
-     - 1163 pair
-     - 966, 2745
-     - 1269 pair
-   * - Equalizer zero, pole pair (MHz)
-     - 710, 2001
-     - 718, 1798
-     - 910, 2610
-     - 721, 2002
-   * - Equalizer DC gain
-     - 4.97 dB
-     - 5.49 dB
-     - 4.90 dB
-     - 5.55 dB
+   * - -3 dB bandwidth, model / chain (MHz)
+     - 1165.2 / 1180.7
+     - 1104.8 / 1115.3
+     - 1147.0 / 1167.5
+     - 1275.6 / 1278.9
+   * - Bandwidth error (row model_bandwidth, at most 10 %)
+     - 1.31 %
+     - 0.95 %
+     - 1.75 %
+     - 0.26 %
+   * - Midband transimpedance, model / chain (dBOhm)
+     - 70.71 / 70.69
+     - 71.84 / 71.82
+     - 69.19 / 69.19
+     - 71.93 / 71.92
+   * - TIA poles (MHz), Q, phase margin
+     - 933 and 1910, 0.47, 77.8 deg
+     - 1141 and 1186, 0.50, 76.3 deg
+     - 1026 and 2650, 0.45, 78.8 deg
+     - 1272 pair, 0.50, 76.1 deg
+   * - Equalizer zero, pole pair (MHz), pole Q, gain
+     - 959, 2036, 0.59, 6.66 dB
+     - 947, 1876, 0.64, 6.71 dB
+     - 1543, 3027, 0.59, 6.11 dB
+     - 950, 2076, 0.61, 6.89 dB
+   * - Buffer pole (MHz)
+     - 8709
+     - 6972
+     - 11456
+     - 8477
    * - High-pass corner (kHz)
-     - 58.0
-     - 49.1
-     - 86.4
-     - 72.6
+     - 70.7
+     - 58.5
+     - 96.4
+     - 86.6
    * - Offset sigma (mV)
      - 1.62
      - 1.55
      - 1.63
      - 1.53
-   * - Noise 1 MHz to 1 GHz, model / chain (nA)
-     - 243.8 / 246.0
-     - 258.4 / 266.4
-     - 215.6 / 212.1
-     - 213.7 / 218.8
+   * - Input noise 1 MHz to 1 GHz, model / chain (nA)
+     - 217.6 / 220.9
+     - 233.8 / 238.0
+     - 196.2 / 196.4
+     - 193.9 / 196.4
+   * - Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %)
+     - 20.74 %
+     - 19.59 %
+     - 19.84 %
+     - 19.91 %
 
 The equalizer's two poles come out as a complex pair at every corner, so they are given at
-their natural frequency. With the searched codes the zero sits below the TIA's input pole,
-which gives the widest bandwidth under 1 dB of peaking.
+their natural frequency. With the noise-first codes the zero sits close to the TIA's input
+pole at tt and on the slow process, and above it on the fast process, where the code takes
+less boost.
 
 Sensitivity
 ~~~~~~~~~~~
 
 The sensitivity is a model figure: a PRBS31 record of 2^20 bits carried through the fitted
 model, with Gaussian statistics over its ISI-included levels for a bit error rate of 10^-12.
-The note Sensitivity estimate in doc/ gives the method. ``make sensitivity`` on commit 5301010
-(same circuits and codes as the CI run) gives, as peak-to-peak photocurrent:
+The note Sensitivity estimate in doc/ gives the method. ``make sensitivity`` on commit
+d8caae5 gives, as peak-to-peak photocurrent:
 
 .. list-table::
    :header-rows: 1
@@ -533,30 +545,30 @@ The note Sensitivity estimate in doc/ gives the method. ``make sensitivity`` on 
      - ff_cold
      - ss_cold
    * - OMA at 10^-12
-     - 5.53 uA
-     - 5.43 uA
-     - 5.70 uA
-     - 4.68 uA
+     - 4.78 uA
+     - 4.93 uA
+     - 4.72 uA
+     - 4.24 uA
    * - With the decision threshold 3 sigma off by the offset
-     - 8.94 uA
-     - 8.16 uA
-     - 9.52 uA
-     - 7.41 uA
+     - 7.59 uA
+     - 7.26 uA
+     - 8.19 uA
+     - 6.54 uA
 
-With the earlier codes (slow 1001, typical 1010, fast 1011) the same estimate gave 4.18 uA to
-5.20 uA. The searched codes buy 200 MHz to 340 MHz of bandwidth for 10 % to 12 % of
-sensitivity.
+With the widest-bandwidth codes of the earlier design the same estimate gave 4.68 uA to
+5.70 uA. The noise-first codes give up bandwidth that 1.25 Gb/s does not need and gain 9 % to
+17 % of sensitivity.
 
 Transients
 ~~~~~~~~~~
 
-Two transients that CI does not gate come from ``make transients`` on commit 5301010 (same
-circuits and codes as the CI run), benches startup and overload of benches/datasheet/, with
-the extracted core and the other blocks as schematic.
+Two transients come from ``make transients`` on commit d8caae5, benches startup (also the
+sign-off row startup) and overload of benches/datasheet/, with the capacitance-only
+extraction of the core and the other blocks as schematic.
 
 - startup: the supply ramps from 0 to its corner value in 10 us through 0.5 Ohm, with ibias
-  from its 20 uA source and 10 uA of average photocurrent. The time counts from the supply
-  reaching 90 %.
+  from its 20 uA source and 10 uA of average photocurrent. The returns of the photodiode and
+  of its dummy start at their operating level. The time counts from the supply reaching 90 %.
 - overload: 300 uA of average photocurrent for 50 us, well beyond the loop's range, which
   drives vc to the supply, then a step back to 10 uA with a 1 ns edge. The time counts from
   the step.
@@ -570,33 +582,33 @@ the extracted core and the other blocks as schematic.
      - ss_hot
      - ff_cold
      - ss_cold
-   * - Start-up, offset inside 8 mV for good
-     - 0.62 us
-     - 0.52 us
-     - 1.98 us
-     - 2.46 us
+   * - Start-up, offset inside 8 mV for good (row startup, at most 100 us)
+     - 0.99 us
+     - 1.96 us
+     - 0.25 us
+     - 2.44 us
    * - Start-up, vc within 10 mV of its final value
-     - 2.69 us
-     - 1.59 us
-     - 3.05 us
-     - 3.79 us
+     - 2.36 us
+     - 3.48 us
+     - 1.33 us
+     - 3.26 us
    * - Start-up, end state less DC operating point (offset, vc)
-     - 0.00 mV, 0.10 mV
-     - 0.00 mV, -0.25 mV
-     - 0.00 mV, 0.78 mV
-     - 0.00 mV, -0.04 mV
+     - 0.00 mV, 0.17 mV
+     - 0.00 mV, 0.18 mV
+     - 0.00 mV, 0.14 mV
+     - 0.00 mV, 0.20 mV
    * - Overload, output offset at its end
-     - 420 mV
-     - 563 mV
-     - 278 mV
-     - 565 mV
+     - 502 mV
+     - 637 mV
+     - 309 mV
+     - 643 mV
    * - Overload, recovery of the offset inside 8 mV
-     - 13.1 us
-     - 14.6 us
-     - 10.8 us
-     - 12.7 us
+     - 12.5 us
+     - 13.9 us
+     - 10.6 us
+     - 12.3 us
 
-After the overload vc ends 2.6 mV to 10.6 mV from its level before it, because the bench's
+After the overload vc ends 3.2 mV to 9.1 mV from its level before it, because the bench's
 1 uF photodiode return took charge through 2 kOhm during the overload and leaks it back with a
 2 ms time constant. The output offset stays inside 8 mV meanwhile.
 

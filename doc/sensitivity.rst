@@ -33,10 +33,12 @@ Method
 Results
 -------
 
-We ran ``make sensitivity`` on commit 5301010, with the trim codes of the trim search (slow
-0001, typical 0011, fast 0011). It runs the model bench at the four locked corners, all at
-zero average photocurrent, and writes build/sensitivity/table.rst. The last column is the
-earlier run on commit 4ad7b9e, with the earlier codes (slow 1001, typical 1010, fast 1011).
+We ran ``make sensitivity`` on commit d8caae5 (its uncommitted changes were documents only),
+with the noise-first trim codes (slow 1001, typical 1110, fast 1001), the dummy photodiode on
+the board and the capacitance-only extraction of the core. It runs the model bench at the four
+locked corners, all at zero average photocurrent, and writes build/sensitivity/table.rst. The
+last column is the earlier run on commit 5301010, with the widest-bandwidth codes of the
+earlier design (slow 0001, typical 0011, fast 0011) and the dummy on chip.
 
 .. list-table::
    :header-rows: 1
@@ -47,41 +49,42 @@ earlier run on commit 4ad7b9e, with the earlier codes (slow 1001, typical 1010, 
      - Input noise, whole band
      - Noise-free eye
      - Counted BER at the 10^-3 amplitude
-     - OMA at 10^-12, earlier codes
+     - OMA at 10^-12, earlier design
    * - tt
-     - 5.53 uA pp
-     - 8.94 uA pp
-     - 397.9 nA
-     - 90.5 %
+     - 4.78 uA pp
+     - 7.59 uA pp
+     - 337.8 nA
+     - 94.3 %
      - 0.98e-3
-     - 5.01 uA pp
+     - 5.53 uA pp
    * - ss_hot
+     - 4.93 uA pp
+     - 7.26 uA pp
+     - 350.5 nA
+     - 94.9 %
+     - 0.98e-3
      - 5.43 uA pp
-     - 8.16 uA pp
-     - 390.7 nA
-     - 90.1 %
-     - 1.00e-3
-     - 4.87 uA pp
    * - ff_cold
+     - 4.72 uA pp
+     - 8.19 uA pp
+     - 329.3 nA
+     - 92.7 %
+     - 1.00e-3
      - 5.70 uA pp
-     - 9.52 uA pp
-     - 406.1 nA
-     - 93.5 %
-     - 0.99e-3
-     - 5.20 uA pp
    * - ss_cold
+     - 4.24 uA pp
+     - 6.54 uA pp
+     - 303.0 nA
+     - 92.8 %
+     - 0.99e-3
      - 4.68 uA pp
-     - 7.41 uA pp
-     - 336.7 nA
-     - 89.3 %
-     - 1.01e-3
-     - 4.18 uA pp
 
 The noise-free eye is the smallest decision level over the mean level at the chosen phase.
-The searched codes widen the bandwidth by 200 MHz to 340 MHz and cost 10 % to 12 % of
-sensitivity, because Re at 286 Ohm lowers the equalizer's DC gain and the wider response
-carries more of the input capacitance's f^2 noise. The whole-band noise of the model agrees
-with the chain's own ``.noise`` within 8 % (same run):
+The noise-first codes give up bandwidth that 1.25 Gb/s does not need (1105 MHz to 1276 MHz
+in the model against 1365 MHz to 1590 MHz before) and gain 9 % to 17 % of sensitivity,
+because they take less equalizer boost and carry less of the input capacitance's f^2 noise.
+The whole-band noise of the model agrees with the chain's own ``.noise`` within 4 % (same
+run):
 
 .. list-table::
    :header-rows: 1
@@ -92,37 +95,37 @@ with the chain's own ``.noise`` within 8 % (same run):
      - Model, 1 MHz to 1 GHz
      - Chain, 1 MHz to 1 GHz
    * - tt
-     - 396.6 nA
-     - 416.1 nA
-     - 243.8 nA
-     - 246.0 nA
+     - 336.5 nA
+     - 348.1 nA
+     - 217.6 nA
+     - 220.9 nA
    * - ss_hot
-     - 389.4 nA
-     - 418.4 nA
-     - 258.4 nA
-     - 266.4 nA
+     - 349.5 nA
+     - 357.7 nA
+     - 233.8 nA
+     - 238.0 nA
    * - ff_cold
-     - 404.5 nA
-     - 389.0 nA
-     - 215.6 nA
-     - 212.1 nA
+     - 327.6 nA
+     - 334.5 nA
+     - 196.2 nA
+     - 196.4 nA
    * - ss_cold
-     - 335.5 nA
-     - 362.5 nA
-     - 213.7 nA
-     - 218.8 nA
+     - 301.9 nA
+     - 309.0 nA
+     - 193.9 nA
+     - 196.4 nA
 
 Observations
 ------------
 
-- The worst corner is ff_cold at 5.70 uA pp, where the resistors are low and the midband
-  transimpedance is lowest. ss_cold is best, because its noise is lowest.
+- The worst corner is ss_hot at 4.93 uA pp, where the noise is highest. ss_cold is best,
+  because its noise is lowest and its transimpedance highest.
 - About 60 % of the noise power at the decision point lies above 1 GHz. The f^2 term
   (the input capacitance against the amplifier's voltage noise) keeps rising there while the
   equalizer still lifts the response. The limiting post-amplifier's own bandwidth would cut
   some of it, and it is not in the estimate.
 - The integrator's offset (sigma 1.5 mV to 1.6 mV) stands at the output, and at three sigma it
-  costs about 50 % to 67 % more amplitude. The estimate assumes no offset correction after the
+  costs about 47 % to 74 % more amplitude. The estimate assumes no offset correction after the
   output.
 
 Limits of the estimate
@@ -135,5 +138,5 @@ Limits of the estimate
   ``.noise`` starts at 1 MHz. It adds about 30 nA in quadrature between 1 kHz and 1 MHz.
 - The record starts from a mixed PRBS31 state. In the first 10^6 bits after the all-ones
   state the share of ones over a few thousand bits falls to 28 %, and the offset loop turns
-  that into baseline wander. We ran that record once at ss_cold with the earlier codes, and it needed 4.69 uA pp
-  instead of 4.18 uA pp. That stretch weighs far less in a whole PRBS31 period.
+  that into baseline wander. We ran that record once at ss_cold with the codes of an earlier
+  design, and it needed 4.69 uA pp instead of 4.18 uA pp. That stretch weighs far less in a whole PRBS31 period.

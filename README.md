@@ -90,21 +90,23 @@ corner from its own simulations, all at zero average photocurrent:
 The core is drawn flat, so the equalizer is fitted in place inside the core. The fit can't
 tell the equalizer's two poles apart, and at every corner they come out as a complex pair, so
 both are given at their natural frequency. The TIA's poles are a complex pair where its Q
-exceeds 0.5. The figures below come from `make sensitivity` on commit 5301010, which runs
-`signoff sim signoff/coral_rx.toml model` at each locked corner with the searched trim codes.
+exceeds 0.5. The figures below come from `make sensitivity` on commit d8caae5 (its
+uncommitted changes were documents only), which runs `signoff sim signoff/coral_rx.toml
+model` at each locked corner with the searched trim codes, on the capacitance-only
+extraction of the core.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| -3 dB bandwidth, model / chain (MHz) | 1506.8 / 1482.1 | 1393.2 / 1364.6 | 1569.7 / 1560.1 | 1590.2 / 1561.6 |
-| Bandwidth error (row model_bandwidth, at most 10 %) | 1.66 % | 2.09 % | 0.62 % | 1.83 % |
-| Midband transimpedance, model / chain (dBOhm) | 68.97 / 68.96 | 70.45 / 70.34 | 68.11 / 68.20 | 70.48 / 70.40 |
-| TIA poles (MHz), Q, phase margin | 1002 and 1767, 0.48, 77.3 deg | 1163 pair, 0.53, 75.0 deg | 966 and 2745, 0.44, 79.3 deg | 1269 pair, 0.53, 74.9 deg |
-| Equalizer zero, pole pair (MHz), pole Q, gain | 710, 2001, 0.58, 4.97 dB | 718, 1798, 0.62, 5.49 dB | 910, 2610, 0.55, 4.90 dB | 721, 2002, 0.60, 5.55 dB |
+| -3 dB bandwidth, model / chain (MHz) | 1165.2 / 1180.7 | 1104.8 / 1115.3 | 1147.0 / 1167.5 | 1275.6 / 1278.9 |
+| Bandwidth error (row model_bandwidth, at most 10 %) | 1.31 % | 0.95 % | 1.75 % | 0.26 % |
+| Midband transimpedance, model / chain (dBOhm) | 70.71 / 70.69 | 71.84 / 71.82 | 69.19 / 69.19 | 71.93 / 71.92 |
+| TIA poles (MHz), Q, phase margin | 933 and 1910, 0.47, 77.8 deg | 1141 and 1186, 0.50, 76.3 deg | 1026 and 2650, 0.45, 78.8 deg | 1272 pair, 0.50, 76.1 deg |
+| Equalizer zero, pole pair (MHz), pole Q, gain | 959, 2036, 0.59, 6.66 dB | 947, 1876, 0.64, 6.71 dB | 1543, 3027, 0.59, 6.11 dB | 950, 2076, 0.61, 6.89 dB |
 | Buffer pole (MHz) | 8709 | 6972 | 11456 | 8477 |
-| High-pass corner (kHz) | 58.0 | 49.1 | 86.4 | 72.6 |
+| High-pass corner (kHz) | 70.7 | 58.5 | 96.4 | 86.6 |
 | Offset sigma (mV) | 1.62 | 1.55 | 1.63 | 1.53 |
-| Input noise 1 MHz to 1 GHz, model / chain (nA) | 243.8 / 246.0 | 258.4 / 266.4 | 215.6 / 212.1 | 213.7 / 218.8 |
-| Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %) | 9.49 % | 9.34 % | 9.21 % | 9.42 % |
+| Input noise 1 MHz to 1 GHz, model / chain (nA) | 217.6 / 220.9 | 233.8 / 238.0 | 196.2 / 196.4 | 193.9 / 196.4 |
+| Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %) | 20.74 % | 19.59 % | 19.84 % | 19.91 % |
 
 The sensitivity estimate and its figures are in the note Sensitivity estimate in doc/.
 
