@@ -85,7 +85,8 @@ The configuration includes the locked limits, so every locked row stands at the 
 corners and at the five crossings above, and it adds the crossing rows. Its cells and the
 core's layout key are those of the chain's configuration, so the core is simulated from its
 capacitance-only extraction and the other blocks as schematic. ``make crossings
-CORE=schematic`` takes the core as schematic too, which is how the present design was run.
+CORE=schematic`` takes the core as schematic too. The configuration also includes the board
+rows of the chain (ground and supply, with the board dummy exact and 3 % off).
 
 The TIA and equalizer tails and the buffer sinks are read through device probes, which the
 extraction renumbers. Their rows are added only where the core is schematic, and
@@ -180,56 +181,132 @@ histogram reads the sample runs in ``build/crossings/offset_300``.
 Present design
 --------------
 
-``make crossings CORE=schematic`` was run on commit e9b0d94, with every block as schematic.
-It takes under 5 minutes on two cores and ends SIGNOFF FAIL. Of the 49 rows of the crossing
-run, 20 are met, 17 are void, 1 is missed and 11 have no bench there. The 11, the missed
-row and the void locked peaking row are listed as pending.
+``make crossings`` ran on commit d8caae5, with the core from its capacitance-only extraction
+and the other blocks as schematic. The run's own stamp names 952b49a, the head when it ended;
+the commits between them change no circuit, bench or configuration of the run. It took 14
+minutes on two cores next to other jobs.
 
-- Every figure of the ac and offset benches is void at every corner. Their operating-point
-  include reads the core's tails by the names that the extraction gives them (xtia_tail,
-  xeq_sp), which the schematic core does not have, and the reserve's drain as an inner net of
-  the open chain (xopen.inn), which became the pin inn and has that name on neither netlist.
-- core_peaking is missed at ff_cold_rchigh, 2.04 dB at 50 uA against 2 dB (Design notes,
-  Trim search). The locked peaking row, on the void ac bench, is listed with it.
-- The three headroom rows of core_ac are met, least at ss_hot at zero light (a locked corner).
-  The equalizer tail keeps 0.074 V, the TIA tail 0.132 V and the buffer sinks 0.167 V.
+The run ended SIGNOFF FAIL for one reason only: the pending list still held the rows
+core_peaking and peaking of the earlier record, and signoff fails a pending row under which
+nothing fails. Both rows were then removed from the list. It was not run again. Every row that
+has a bench in the crossing run is met at all nine corners, and the 11 locked rows with no
+bench there are listed as pending.
 
-The other rows are met as follows (worst over all nine corners and both photocurrents).
+- The transimpedance is least at ff_hot_rclow, 67.37 dBOhm at 50 uA.
+- The bandwidth is least there too, 888 MHz at zero light. That meets the 800 MHz row but
+  misses the 1 GHz stretch row, which gates nothing. The fast code 1001 was searched for
+  1.1 GHz at ff_cold, and low resistors at 85 C and 1.71 V take 24 % of it away. The earlier
+  design, with the widest-bandwidth codes, kept 1137 MHz there.
+- Peaking stays under 0.014 dB and the TIA's own peaking under 0.014 dB at every crossing.
+- The offset loop keeps at least 77.6 degrees of phase margin (ff_cold_rchigh) and a cutoff of
+  at most 134 kHz (ff_cold). The offset stays within 6.11 mV (ff_cold_rchigh, 30 samples).
+- Ground bounce gives at most 18.08 nA/mV and supply ripple at most 8.07 nA/mV, both at
+  ss_cold_rclow with the board dummy 3 % off.
+- vc keeps 0.30 V above its low end and 0.18 V below its high end in every sample. The
+  sink's own bench, which adds 6 uA of offset current, reads 0.152 V at ss_cold.
+- The headroom run on the schematic core leaves the equalizer tail 0.074 V, the TIA tail
+  0.132 V and the buffer sinks 0.167 V, least at ss_hot at zero light.
 
-========================  =================  =====  ===================
-Row                       Limit              Worst  Where
-========================  =================  =====  ===================
-offset_loop_phase_margin  at least 55 deg    79.1   ss_cold, 50 uA
-core_transimpedance       at least 62 dBOhm  66.32  ff_hot_rclow, 50 uA
-core_bandwidth            at least 800 MHz   1366   ss_hot_rclow, 0 uA
-core_tia_transimpedance   at least 62 dBOhm  63.60  ff_hot_rclow, 50 uA
-core_tia_peaking          at most 1 dB       0      every corner
-int_reach_low_0p25        at most 0.3 V      0.077  ss_hot
-int_reach_high_0p25       at least 1.4 V     1.71   ss_hot
-int_reach_low_0p55        at most 0.3 V      0.041  ss_hot
-int_reach_high_0p55       at least 1.4 V     1.71   ff_hot_rclow
-int_tail_margin           at least 0 V       0.158  ff_cold
-int_pair_margin           at least 0 V       0.380  ss_hot
-int_phase_margin          at least 55 deg    72.4   ss_cold_rclow
-sink_vc_margin_low        at least 0.15 V    0.236  ff_hot_rclow
-sink_vc_margin_high       at least 0.15 V    0.152  ss_cold
-sink_margin               at least 0 V       0.947  ss_hot
-sink_reserve_margin       at least 0 V       0.439  ss_hot
-sink_margin_50ua          at least 0 V       0.519  ss_hot
-========================  =================  =====  ===================
+Made by ``signoff run benches/crossings/crossings.toml -D core=chain -j 2``:
+
+===============================================================================================================================  ======================  ========  =====  ===========================================  ========  ========  =================================
+Row                                                                                                                              Limit                   Worst     Unit   Where                                        Least     Greatest  Status
+===============================================================================================================================  ======================  ========  =====  ===========================================  ========  ========  =================================
+Midband differential transimpedance                                                                                              at least 62             67.365    dBOhm  ff_hot_rclow iavg=5e-05                      67.365    72.149    met on the schematic
+-3 dB bandwidth                                                                                                                  at least 800            887.89    MHz    ff_hot_rclow iavg=0                          887.89    1280.2    met on the schematic
+Peaking of the transimpedance above midband                                                                                      at most 2               0.01373   dB     ss_cold_rclow iavg=5e-05                     0.0013    0.01373   met on the schematic
+Integrated input-referred noise, 1 MHz to 1 GHz                                                                                  at most 400                       nA                                                                      not measured
+Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude                                                                  at least 70                       %                                                                       not measured
+Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                                                          at least -8, at most 8  -6.0582   mV     tt iavg=0, 3sigma of 30 samples              -6.0582   4.7886    met on the schematic
+Low-frequency cutoff set by the offset loop                                                                                      at most 300             134.06    kHz    ff_cold iavg=5e-05                           47.575    134.06    met on the schematic
+Phase margin of the offset loop                                                                                                  at least 55             77.556    deg    ff_cold_rchigh iavg=5e-05                    77.556    85.671    met on the schematic
+Power from the 1.8 V supply                                                                                                      at most 15                        mW                                                                      not measured
+Bit errors of the whole chain on PRBS7, typical corner                                                                           at most 0                                                                                                 not measured
+Bit errors of the whole chain on PRBS7                                                                                           at most 0                                                                                                 not measured
+Peaking of the TIA's own closed-loop transimpedance                                                                              at most 1               0.01393   dB     ss_cold_rclow iavg=5e-05                     0.0012    0.01393   met on the schematic
+Model against transistors, -3 dB bandwidth                                                                                       at most 10                        %                                                                       not measured
+Self-checking bench of the trim logic against its model                                                                          at most 0                                                                                                 not measured
+Outputs unknown after reset in Icarus                                                                                            at most 0                                                                                                 not measured
+Worst setup slack of the routed trim logic, slow and fast corners, 5% derate                                                     at least 0                        ns                                                                      not measured
+Worst hold slack of the routed trim logic, slow and fast corners, 5% derate                                                      at least 0                        ns                                                                      not measured
+Router DRC violations of the routed trim logic                                                                                   at most 0                                                                                                 not measured
+Integrated input-referred noise, stretch                                                                                         at most 300                       nA                                                                      not measured (stretch)
+-3 dB bandwidth, stretch                                                                                                         at least 1000           887.89    MHz    ff_hot_rclow iavg=0                          887.89    1280.2    missed on the schematic (stretch)
+Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off  at most 20              18.075    nA/mV  ss_cold_rclow dummy_error=-0.03 iavg=0       0.59129   18.075    met on the schematic
+Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off                         at most 10              8.0684    nA/mV  ss_cold_rclow dummy_error=0.03 iavg=5e-05    0.60903   8.0684    met on the schematic
+Core and buffer, midband transimpedance                                                                                          at least 62             67.377    dBOhm  ff_hot_rclow iavg=5e-05                      67.377    72.163    met on the schematic
+Core and buffer, -3 dB bandwidth                                                                                                 at least 800            899.68    MHz    ff_hot_rclow iavg=0                          899.68    1295.3    met on the schematic
+Core and buffer, peaking above midband                                                                                           at most 2               0.00083   dB     ss_cold iavg=5e-05                           0         0.00083   met on the schematic
+Core alone, midband transimpedance at tp and tn                                                                                  at least 62             63.615    dBOhm  ff_hot_rclow iavg=5e-05                      63.615    66.634    met on the schematic
+Core alone, the TIA's own peaking with the dummy photodiode on inn                                                               at most 1               1e-05     dB     ss_hot iavg=5e-05                            0         1e-05     met on the schematic
+Integrator output driven low, input common mode 0.25 V                                                                           at most 0.3             0.077396  V      ss_hot                                       0.02294   0.077396  met on the schematic
+Integrator output driven high, input common mode 0.25 V                                                                          at least 1.4            1.71      V      ss_hot                                       1.71      1.89      met on the schematic
+Integrator output driven low, input common mode 0.55 V                                                                           at most 0.3             0.041438  V      ss_hot                                       0.015597  0.041438  met on the schematic
+Integrator output driven high, input common mode 0.55 V                                                                          at least 1.4            1.71      V      ff_hot_rclow                                 1.71      1.89      met on the schematic
+Integrator alone, PMOS tail VDS above VDSAT                                                                                      at least 0              0.15951   V      ff_cold                                      0.15951   0.54452   met on the schematic
+Integrator alone, input pair VDS above VDSAT                                                                                     at least 0              0.38312   V      ss_hot                                       0.38312   0.94636   met on the schematic
+Integrator alone in a unity-feedback loop, phase margin                                                                          at least 55             72.44     deg    ss_cold_rclow                                72.44     75.895    met on the schematic
+Sink alone, balance gate above 0.3 V                                                                                             at least 0.15           0.23575   V      ff_hot_rclow                                 0.23575   0.37153   met on the schematic
+Sink alone, gate for 50 uA below 1.4 V                                                                                           at least 0.15           0.15219   V      ss_cold                                      0.15219   0.31744   met on the schematic
+Sink alone at zero light, iin sink VDS above VDSAT                                                                               at least 0              0.94693   V      ss_hot                                       0.94693   1.3202    met on the schematic
+Sink alone, reserve VDS above VDSAT                                                                                              at least 0              0.43927   V      ss_hot                                       0.43927   0.94726   met on the schematic
+Sink alone at 50 uA, iin sink VDS above VDSAT                                                                                    at least 0              0.51941   V      ss_hot                                       0.51941   1.0032    met on the schematic
+Whole chain, buffer sink VDS above VDSAT                                                                                         at least 0              0.17078   V      ss_hot iavg=0                                0.17078   0.57994   met on the schematic
+Whole chain, iin sink VDS above VDSAT                                                                                            at least 0              0.55735   V      ff_hot_rchigh iavg=5e-05                     0.55735   1.3287    met on the schematic
+Whole chain, reserve VDS above VDSAT                                                                                             at least 0              0.43083   V      ff_hot_rchigh iavg=0                         0.43083   0.96491   met on the schematic
+Whole chain, integrator tail VDS above VDSAT                                                                                     at least 0              0.15946   V      ff_cold iavg=0                               0.15946   0.54453   met on the schematic
+Untrimmed output offset, mean -/+ 3 sigma, at the crossings                                                                      at least -8, at most 8  -6.1119   mV     ff_cold_rchigh iavg=0, 3sigma of 30 samples  -6.1119   4.8167    met on the schematic
+Whole chain, buffer sink VDS above VDSAT, every mismatch sample                                                                  at least 0              0.17464   V      ss_cold iavg=0 sample 15                     0.17464   0.41421   met on the schematic
+Whole chain, iin sink VDS above VDSAT, every mismatch sample                                                                     at least 0              0.50077   V      ff_hot_rchigh iavg=5e-05 sample 15           0.50077   1.2395    met on the schematic
+Whole chain, reserve VDS above VDSAT, every mismatch sample                                                                      at least 0              0.35516   V      ff_hot_rchigh iavg=0 sample 15               0.35516   0.9149    met on the schematic
+Whole chain, integrator tail VDS above VDSAT, every mismatch sample                                                              at least 0              0.18606   V      ss_cold_rclow iavg=0 sample 6                0.18606   0.50297   met on the schematic
+Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample                                           at least 0.15           0.29551   V      ff_hot_rclow iavg=0 sample 12                0.29551   0.9218    met on the schematic
+Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample                                          at least 0.15           0.17821   V      ss_cold iavg=5e-05 sample 9                  0.17821   0.80449   met on the schematic
+===============================================================================================================================  ======================  ========  =====  ===========================================  ========  ========  =================================
+
+Made by ``signoff sim benches/crossings/crossings.toml core_ac -D core=schematic -j 2``:
+
+===============================================  ==========  ========  ====  =============  ========  ========  ====================
+Row                                              Limit       Worst     Unit  Where          Least     Greatest  Status
+===============================================  ==========  ========  ====  =============  ========  ========  ====================
+Core and buffer, TIA tail VDS above VDSAT        at least 0  0.13237   V     ss_hot iavg=0  0.13237   0.53704   met on the schematic
+Core and buffer, equalizer tail VDS above VDSAT  at least 0  0.074428  V     ss_hot iavg=0  0.074428  0.49641   met on the schematic
+Core and buffer, buffer sink VDS above VDSAT     at least 0  0.16716   V     ss_hot iavg=0  0.16716   0.58149   met on the schematic
+===============================================  ==========  ========  ====  =============  ========  ========  ====================
+
+``make offset-300`` ran on the same commit. Over 300 samples at tt the offset's mean is
++0.04 mV and its sigma 1.60 mV, so \|mean\|+3 sigma is 4.85 mV at both photocurrents, and
+every headroom and vc margin holds in all 600 runs.
+
+=============  ======================  =======  ====  ====================================  =======  ========  ====================
+Row                                                                                      Limit                   Worst    Unit  Where                                 Least    Greatest  Status
+=======================================================================================  ======================  =======  ====  ====================================  =======  ========  ====================
+Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                  at least -8, at most 8  4.8525   mV    tt iavg=5e-05, 3sigma of 300 samples  -4.7716  4.8525    met on the schematic
+Untrimmed output offset, mean -/+ 3 sigma, at the crossings                              at least -8, at most 8  4.8525   mV    tt iavg=5e-05, 3sigma of 300 samples  -4.7716  4.8525    met on the schematic
+Whole chain, buffer sink VDS above VDSAT, every mismatch sample                          at least 0              0.31449  V     tt iavg=0 sample 233                  0.31449  0.41005   met on the schematic
+Whole chain, iin sink VDS above VDSAT, every mismatch sample                             at least 0              0.73811  V     tt iavg=5e-05 sample 188              0.73811  1.2113    met on the schematic
+Whole chain, reserve VDS above VDSAT, every mismatch sample                              at least 0              0.60495  V     tt iavg=0 sample 88                   0.60495  0.78841   met on the schematic
+Whole chain, integrator tail VDS above VDSAT, every mismatch sample                      at least 0              0.3398   V     tt iavg=0 sample 6                    0.3398   0.41959   met on the schematic
+Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample   at least 0.15           0.33415  V     tt iavg=0 sample 213                  0.33415  0.852     met on the schematic
+Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample  at least 0.15           0.248    V     tt iavg=5e-05 sample 188              0.248    0.76585   met on the schematic
+=======================================================================================  ======================  =======  ====  ====================================  =======  ========  ====================
+
+=============  =======  =========  ==========  =================  =================
+Place          Samples  Mean (mV)  Sigma (mV)  Mean-3 sigma (mV)  Mean+3 sigma (mV)
+=============  =======  =========  ==========  =================  =================
+tt iavg=0      300      +0.038     1.603       -4.772             +4.848
+tt iavg=5e-05  300      +0.043     1.603       -4.767             +4.852
+=============  =======  =========  ==========  =================  =================
 
 What was not run
 ----------------
 
-- Nothing has been run on the redrawn core's extraction yet, nor ``make crossings`` with
-  ``CORE=chain`` on the present design. The layout that this commit draws still has the
-  dummy photodiode and no labels on the core's tails.
-- ``make offset-300`` was not run on the present design.
 - The noise, eye and power benches are not run at the crossings, and no crossing takes more
   than 30 mismatch samples.
 - The crossings were not repeated at 1.89 V on the present design.
 - The trim search and the start-up and overload transients were not run at the crossings.
   Each crossing uses the code of its process.
+- Nothing at the crossings ran on the extraction with wire resistance.
 
 Earlier design
 --------------

@@ -189,232 +189,64 @@ The noise target of 250 nA is missed only at 0.39 pF on the slow process (261.9 
 Performance
 -----------
 
-The figures below come from the CI run of commit e30abc2 (``bash .ci/run`` on a clean clone,
-with an empty HOME), read from ``build/signoff/coral_rx/spec/table.md`` and ``values.csv`` of
-``signoff run signoff/coral_rx.toml``, which ends SIGNOFF PASS. Every analog bench simulates
-coral_core from its capacitance-only extraction and the other four blocks (bias, outbuf,
-dcoc_int, dcoc_sink) as schematic with estimated wire loads. The sign-off table marks these
-rows "met on the schematic" because those four blocks are schematic. The source column says
-extracted for such rows, model for the Python model, and Icarus or flow for the trim register.
-The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V,
--40 C, passives low) and ss_cold (1.71 V, -40 C, passives high), each with its process's trim
-code, at 0 and 50 uA of average photocurrent.
+The figures below come from the CI run of commit @@COMMIT@@ (``bash .ci/run`` on a clean clone,
+with an empty HOME). The tables are signoff's own (``build/signoff/NAME/spec/table.md``),
+converted by ``python -m coralrx.crossings crossings``, and the per-corner tables come from its
+``values.csv`` through ``python -m coralrx.tables``. Every analog bench simulates coral_core from
+its extraction and the other four blocks (bias, outbuf, dcoc_int, dcoc_sink) as schematic with
+estimated wire loads. The sign-off table marks these rows "on the schematic" because those
+four blocks are schematic. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives
+high), ff_cold (1.89 V, -40 C, passives low) and ss_cold (1.71 V, -40 C, passives high), each
+with its process's trim code, at 0 and 50 uA of average photocurrent.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 13 13 17 15 12
+Every row, on the capacitance-only extraction of the core (signoff/coral_rx.toml, which ends
+@@RX_VERDICT@@):
 
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Range
-     - Source
-   * - Midband differential transimpedance (10 MHz)
-     - at least 62 dBOhm
-     - 68.19 dBOhm
-     - ff_cold, 50 uA
-     - 68.19 to 70.40
-     - extracted
-   * - -3 dB bandwidth
-     - at least 800 MHz
-     - 1365 MHz
-     - ss_hot, 0 uA
-     - 1365 to 1563
-     - extracted
-   * - Peaking above midband
-     - at most 2 dB
-     - 0.77 dB
-     - ss_cold, 50 uA
-     - 0 to 0.77
-     - extracted
-   * - Input-referred noise, 1 MHz to 1 GHz
-     - at most 400 nA
-     - 269.1 nA
-     - ss_hot, 50 uA
-     - 212.1 to 269.1
-     - extracted
-   * - Eye opening, PRBS7, 20 uA pp on 10 uA
-     - at least 70 %
-     - 98.65 %
-     - ff_cold
-     - 98.65 to 99.99
-     - extracted
-   * - Bit errors on PRBS7, tt and every corner
-     - 0
-     - 0
-     - every corner
-     -
-     - extracted
-   * - Output offset, mean -/+ 3 sigma of 30 samples
-     - within 8 mV
-     - 5.20 mV
-     - tt, 50 uA
-     - -4.71 to 5.20
-     - extracted, mismatch in the schematic blocks
-   * - Low-frequency cutoff
-     - at most 300 kHz
-     - 121.5 kHz
-     - ff_cold, 50 uA
-     - 45.6 to 121.5
-     - extracted
-   * - Offset-loop phase margin
-     - at least 55 deg
-     - 79.6 deg
-     - ss_cold, 50 uA
-     - 79.6 to 84.9
-     - extracted
-   * - TIA's own peaking
-     - at most 1 dB
-     - 0.052 dB
-     - ss_hot, 50 uA
-     - 0 to 0.052
-     - extracted
-   * - Power at 1.8 V and 27 C
-     - at most 15 mW
-     - 12.27 mW
-     - tt
-     -
-     - extracted
-   * - Model against transistors, -3 dB bandwidth
-     - within 10 %
-     - 2.09 %
-     - ss_hot
-     - 0.62 to 2.09
-     - model and extracted
-   * - Trim register testbench failures
-     - 0
-     - 0
-     -
-     -
-     - Icarus
-   * - Unknown outputs after reset
-     - 0
-     - 0
-     -
-     -
-     - Icarus
-   * - Worst setup slack, slow and fast, 5 % derate
-     - at least 0 ns
-     - 13.09 ns
-     - 50 MHz sclk
-     -
-     - flow, routed
-   * - Worst hold slack, slow and fast, 5 % derate
-     - at least 0 ns
-     - 0.11 ns
-     - 50 MHz sclk
-     -
-     - flow, routed
-   * - Router DRC violations
-     - 0
-     - 0
-     -
-     -
-     - flow, routed
-   * - Noise, stretch
-     - at most 300 nA
-     - 269.1 nA
-     - ss_hot, 50 uA
-     -
-     - extracted, met
-   * - Bandwidth, stretch
-     - at least 1000 MHz
-     - 1365 MHz
-     - ss_hot, 0 uA
-     -
-     - extracted, met
+@@RX_RST@@
 
-The project adds its own rows, judged in the same run:
+The small-signal and board rows on the extraction with wire resistance
+(signoff/coral_rx_rc.toml, which ends @@RC_VERDICT@@ because its eye, power, model, offset and
+logic rows have no bench there and are judged above):
 
-.. list-table::
-   :header-rows: 1
-   :widths: 42 15 15 28
+@@RC_RST@@
 
-   * - Row
-     - Limit
-     - Worst
-     - Where
-   * - Offset at every corner, 30 samples each
-     - within 8 mV
-     - 5.21 mV
-     - ff_cold, 50 uA (range -4.75 to 5.21)
-   * - vc above the low end of its 0.3 V to 1.4 V range, every sample
-     - at least 0.15 V
-     - 0.351 V
-     - ss_hot, 0 uA
-   * - vc below the high end of that range, every sample
-     - at least 0.15 V
-     - 0.182 V
-     - ss_cold, 50 uA
-   * - Each Ce code step lowers the fitted equalizer zero
-     - at least 5 %
-     - 9.21 %
-     - ff_cold (model)
-   * - Committed trim code meets the search's bounds
-     - 1
-     - 1
-     - every corner
+Board
+~~~~~
+
+The board places a dummy photodiode on inn: unlit, of the photodiode's type and returned to
+the same bias, within 3 % of the photodiode in capacitance and in shunt resistance, package
+and board path counted. The benches ground and supply feed the photodiode model at exactly
+0.3 pF and 2 kOhm and the dummy exact, 3 % low or 3 % high in both parts. ground gives the
+chip a vss of its own, joined to the board's ground (photodiode, dummy and their returns)
+through an AC source, with vdd on the chip's vss. supply puts an AC source on vdd. Each
+figure is the output per mV over the transimpedance at the same frequency, the worst from
+1 MHz to 1 GHz. 10 mV of bounce then injects at most 0.2 uA, and 10 mV of ripple at most
+0.1 uA.
+
+@@BOARD_RST@@
+
+With the dummy exact, the mismatch that is left is the chip's own. A dummy 4 % to 5 % off
+misses both limits at some corners (design review, DR25).
 
 Per corner
 ~~~~~~~~~~
 
-Each cell gives the figure at 0 uA and at 50 uA where the two differ (same CI run).
+Each cell gives the range over 0 and 50 uA (and, for the board rows, over the dummy's three
+cases) at that corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 32 17 17 17 17
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-     - ss_cold
-   * - Transimpedance (dBOhm)
-     - 68.96, 68.95
-     - 70.34, 70.34
-     - 68.20, 68.19
-     - 70.40, 70.39
-   * - Bandwidth (MHz)
-     - 1482, 1483
-     - 1365, 1366
-     - 1561, 1563
-     - 1562, 1563
-   * - Peaking (dB)
-     - 0.27, 0.28
-     - 0.64, 0.65
-     - 0, 0
-     - 0.77, 0.77
-   * - Noise (nA)
-     - 246.0, 248.7
-     - 266.4, 269.1
-     - 212.1, 215.0
-     - 218.8, 221.0
-   * - Eye (%), 10 uA
-     - 99.99
-     - 99.90
-     - 98.65
-     - 99.91
-   * - Low-frequency cutoff (kHz)
-     - 53.5, 83.0
-     - 45.6, 70.6
-     - 78.0, 121.5
-     - 65.7, 96.9
-   * - Offset, \|mean\|+3 sigma (mV)
-     - 5.20, 5.20
-     - 5.04, 5.04
-     - 5.21, 5.21
-     - 5.02, 5.03
+@@CORNER_RST@@
 
 Stability
 ~~~~~~~~~
 
 The TIA is a shunt-feedback amplifier with no point where its loop can be opened without a
 probe inside the drawn core. Its stability is read two ways. The chain's ac bench measures the
-peaking of the TIA's own closed-loop transimpedance at tp and tn. The model fits the TIA's
-closed-loop response with two poles and gives the phase margin of an equivalent two-pole loop
-from the fitted Q, PM = acos(sqrt(1+1/(4Q^4)) - 1/(2Q^2)). The offset loop is opened by double
-injection at the sink gates (dcoc_loop bench). All from the same CI run.
+peaking of the TIA's own closed-loop transimpedance at tp and tn (row tia_peaking, per-corner
+table above). The model fits the TIA's closed-loop response with two poles and gives the phase
+margin of an equivalent two-pole loop from the fitted Q, PM = acos(sqrt(1+1/(4Q^4)) -
+1/(2Q^2)), below from ``make sensitivity`` on commit d8caae5 at 0 uA. The offset loop is
+opened by double injection at the sink gates (dcoc_loop bench, row
+offset_loop_phase_margin).
 
 .. list-table::
    :header-rows: 1
@@ -426,25 +258,15 @@ injection at the sink gates (dcoc_loop bench). All from the same CI run.
      - ff_cold
      - ss_cold
    * - TIA closed-loop Q (model, 0 uA)
-     - 0.48
-     - 0.53
-     - 0.44
-     - 0.53
+     - 0.47
+     - 0.50
+     - 0.45
+     - 0.50
    * - TIA phase margin (model, 0 uA)
-     - 77.3 deg
-     - 75.0 deg
-     - 79.3 deg
-     - 74.9 deg
-   * - TIA's own peaking (extracted, 0 and 50 uA)
-     - 0.006, 0.010 dB
-     - 0.048, 0.052 dB
-     - 0, 0 dB
-     - 0.042, 0.046 dB
-   * - Offset-loop phase margin (extracted, 0 and 50 uA)
-     - 84.9, 81.7 deg
-     - 84.7, 81.5 deg
-     - 83.9, 80.0 deg
-     - 83.2, 79.6 deg
+     - 77.8 deg
+     - 76.3 deg
+     - 78.8 deg
+     - 76.1 deg
 
 No block has a self-biased start-up state. Every mirror takes its current from ibias, and the
 TIA's DC point is set through RF. The start-up row (bench startup, at most 100 us at every

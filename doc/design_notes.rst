@@ -768,9 +768,10 @@ benches/include/trim.sp alone.
   search under the noise rule, on the schematic core at the four locked corners, picks 1001
   (Re 222 Ohm, Ce 0.5 pF) for every process, with a worst noise of 236.5 nA (slow, ss_hot),
   217.0 nA (typical) and 197.9 nA (fast), against 256.7 nA, 263.2 nA and 228.6 nA for the
-  committed codes. benches/include/trim.sp is not rewritten from the schematic. The search on
-  the extracted core must be run once the core is redrawn without the dummy photodiode, and
-  until then the row stays missed at tt.
+  committed codes. benches/include/trim.sp was not rewritten from the schematic. The search on
+  the redrawn core's capacitance-only extraction (``make trim`` on commit a6460f8, and again
+  on the balanced core at d8caae5 with the same result) picks slow 1001, typical 1110 (Re
+  200 Ohm, Ce 0.75 pF) and fast 1001, and the row is met at every corner.
 - **No noise from the first search deck** (trim bench at tt, schematic core). The deck kept
   its ``.save`` list from the AC-only search, and ngspice then refused every ``.noise`` run
   with "no data saved for Noise analysis". The deck now saves every vector, which costs

@@ -198,8 +198,8 @@ coral_core (the TIA and the equalizer) is drawn by layout/coral_core.tcl with Ma
 generators for sky130A and wired by hand. The build writes build/layout/coral_core.gds, which
 is never committed. Every bench of signoff/coral_rx.toml simulates the core from its
 capacitance-only extraction, with the other blocks as schematic. The core's own configuration
-uses the extraction with wire resistance (parasitics "rc"), which is too slow for the chain's
-transients.
+and signoff/coral_rx_rc.toml use the extraction with wire resistance (parasitics "rc"), which
+is too slow for the chain's transients.
 
 ![coral_core](doc/coral_core_layout.png)
 
@@ -210,35 +210,35 @@ transients.
   resistance. The schematic sizes follow the strips (RL 5.70 um by 6.78 um, RF 1.38 um by
   10.94 um), which keeps 450 Ohm and 2.8 kOhm.
 - iin and inn run as parallel tracks from the pair to the left edge. The dummy photodiode is
-  on the board at pin inn, not in the core. The outer RF strips feed inn, which evens out the
-  longer iin track. The extraction gives 6.4 fF to vss on iin and 5.6 fF on inn.
+  on the board at pin inn, not in the core. The outer RF strips feed inn, metal 1 shields run
+  between the TIA's input units, and the inn track starts further left, so that both inputs
+  carry 7.17 fF to vss and 2.6 fF to tp and tn. Each Ce and Re switch has three fingers with
+  equal junctions on its two sides, and metal plates on the n-side bank nodes match the
+  bottom plates of the p side. Without this balance, supply ripple reached 11.7 nA/mV with the
+  board dummy 3 % low.
 - tp, tn, sp and sn are 1 um to 1.4 um metal 3 tracks next to the devices that they join.
 - Every path that carries milliamperes is held to half of the DC current limits in the
   technology LEF of sky130_fd_sc_hd. The tails reach their pairs through metal 4 straps with
   10 via 3 cuts at each end, and the vdd and vss bars are 1.84 um of metal 1 to 3 and 2 um of
-  metal 3. doc/design_notes.rst has the rule and the sized paths.
+  metal 3. The design notes (Layout) give the rule and the sized paths.
 
 `signoff run signoff/coral_core.toml` checks DRC (KLayout deck and Magic's full rules), LVS and
 the rows below on the extracted netlist with wire resistance. Its bench, benches/blocks/core_alone.sp,
 feeds the core from the bias block and loads it with the output buffer (both schematic), and
 stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0 and 50 uA.
 
-| Row | Limit | Worst | Where | Range | Source |
-|---|---|---|---|---|---|
-| TIA's own peaking | at most 1 dB | 0.00001 dB | ss_hot, 50 uA | 0 to 0.00001 | extracted |
-| Transimpedance at tp and tn, 10 MHz | at least 62 dBOhm | 64.07 dBOhm | ff_cold, 50 uA | 64.07 to 66.58 | extracted |
-| -3 dB bandwidth at the buffer outputs | at least 800 MHz | 1271 MHz | ss_hot, 0 uA | 1271 to 1715 | extracted |
+@@CORE_TABLE@@
 
-These figures come from `signoff run signoff/coral_core.toml -j 2` of commit 78874ad, run
-outside CI, which ends SIGNOFF PASS after 119 s. The area is 14736 um2, and the extracted
-wiring adds 958 fF over all nets.
+These figures come from `signoff run signoff/coral_core.toml` in the same CI run of commit
+@@COMMIT@@, which ends @@CORE_VERDICT@@. The area is @@AREA@@ um2, and the extracted
+wiring adds @@WIRING@@ fF over all nets.
 
 ## Trim register
 
 The trim pins are driven by coral_rx_ctrl, a 4-bit serial shift register followed by a 4-bit
 output register, both clocked by sclk. A word is shifted in with load low and moved to the
 outputs by a load strobe, so re and ce never change while a word is shifted. Both registers
-are reset asynchronously to the typical code (re = 00, ce = 11), which is held in the
+are reset asynchronously to the typical code (re = 11, ce = 10), which is held in the
 parameter RESET_CODE.
 
 | Port | Direction | Description |
@@ -291,15 +291,15 @@ We verify the register with two Icarus testbenches and the stock sky130hd flow:
 |---|---|---|---|
 | Self-checking testbench, failures | 0 | 0 | Icarus |
 | Reset test, unknown outputs | 0 | 0 | Icarus |
-| Worst setup slack | at least 0 ns | 13.089 ns | slow corner |
-| Worst hold slack | at least 0 ns | 0.110 ns | fast corner |
+| Worst setup slack | at least 0 ns | @@SETUP@@ ns | slow corner |
+| Worst hold slack | at least 0 ns | @@HOLD@@ ns | fast corner |
 | Router DRC violations | 0 | 0 | routed design |
 
-These figures come from the benches logic and flow in the CI run of commit e30abc2. The
+These figures come from the benches logic and flow in the CI run of commit @@COMMIT@@. The
 routed register holds 30 cells (8 flip-flops, 8 multiplexers, 10 buffers from port and hold
 repair and 4 clock buffers) on a 60 um by 60 um die, and the flow takes about two minutes.
-The detailed router's seed is fixed (OR_SEED = 1). The planted fault ctrl_reset_re0 sets re0
-in the reset code, and the self-checking testbench then reports 72 failures.
+The detailed router's seed is fixed (OR_SEED = 1). The planted fault ctrl_reset_re0 clears
+re0 in the reset code, and the self-checking testbench then reports 72 failures.
 
 ## Layout of the repository
 
