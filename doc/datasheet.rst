@@ -189,7 +189,7 @@ The noise target of 250 nA is missed only at 0.39 pF on the slow process (261.9 
 Performance
 -----------
 
-The figures below come from the CI run of commit @@COMMIT@@ (``bash .ci/run`` on a clean clone,
+The figures below come from the CI run of commit b396c53 (``bash .ci/run`` on a clean clone,
 with an empty HOME). The tables are signoff's own (``build/signoff/NAME/spec/table.md``),
 converted by ``python -m coralrx.crossings crossings``, and the per-corner tables come from its
 ``values.csv`` through ``python -m coralrx.tables``. Every analog bench simulates coral_core from
@@ -200,15 +200,71 @@ high), ff_cold (1.89 V, -40 C, passives low) and ss_cold (1.71 V, -40 C, passive
 with its process's trim code, at 0 and 50 uA of average photocurrent.
 
 Every row, on the capacitance-only extraction of the core (signoff/coral_rx.toml, which ends
-@@RX_VERDICT@@):
+SIGNOFF PASS):
 
-@@RX_RST@@
+=========================================================================================================================================  ======================  =======  =====  ====================================  =======  ========  ==============================
+Row                                                                                                                                        Limit                   Worst    Unit   Where                                 Least    Greatest  Status
+=========================================================================================================================================  ======================  =======  =====  ====================================  =======  ========  ==============================
+Midband differential transimpedance                                                                                                        at least 62             69.176   dBOhm  ff_cold iavg=5e-05                    69.176   71.919    met on the schematic
+-3 dB bandwidth                                                                                                                            at least 800            1115.5   MHz    ss_hot iavg=0                         1115.5   1280.2    met on the schematic
+Peaking of the transimpedance above midband                                                                                                at most 2               0.01329  dB     ff_cold iavg=5e-05                    0.00363  0.01329   met on the schematic
+Integrated input-referred noise, 1 MHz to 1 GHz                                                                                            at most 400             240.47   nA     ss_hot iavg=5e-05                     196.36   240.47    met on the schematic
+Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude                                                                            at least 70             98.365   %      ff_cold iavg=1e-05 ipp=2e-05          98.365   99.996    met on the schematic
+Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                                                                    at least -8, at most 8  -6.0582  mV     tt iavg=0, 3sigma of 30 samples       -6.0582  4.7886    met on the schematic
+Low-frequency cutoff set by the offset loop                                                                                                at most 300             134.06   kHz    ff_cold iavg=5e-05                    53.024   134.06    met on the schematic
+Phase margin of the offset loop                                                                                                            at least 55             77.568   deg    ss_cold iavg=5e-05                    77.568   83.752    met on the schematic
+Power from the 1.8 V supply                                                                                                                at most 15              12.273   mW     tt                                    12.273   12.273    met on the schematic
+Bit errors of the whole chain on PRBS7, typical corner                                                                                     at most 0               0               tt iavg=1e-05 ipp=2e-05               0        0         met on the schematic
+Bit errors of the whole chain on PRBS7                                                                                                     at most 0               0               tt iavg=1e-05 ipp=2e-05               0        0         met on the schematic
+Peaking of the TIA's own closed-loop transimpedance                                                                                        at most 1               0.01352  dB     ff_cold iavg=5e-05                    0.00249  0.01352   met on the schematic
+Model against transistors, -3 dB bandwidth                                                                                                 at most 10              1.755    %      ff_cold                               0.25937  1.755     met on the schematic
+Self-checking bench of the trim logic against its model                                                                                    at most 0               0               tt                                    0        0         met
+Outputs unknown after reset in Icarus                                                                                                      at most 0               0               tt                                    0        0         met
+Worst setup slack of the routed trim logic, slow and fast corners, 5% derate                                                               at least 0              11.885   ns     tt                                    11.885   11.885    met
+Worst hold slack of the routed trim logic, slow and fast corners, 5% derate                                                                at least 0              0.112    ns     tt                                    0.112    0.112     met
+Router DRC violations of the routed trim logic                                                                                             at most 0               0               tt                                    0        0         met
+Integrated input-referred noise, stretch                                                                                                   at most 300             240.47   nA     ss_hot iavg=5e-05                     196.36   240.47    met on the schematic (stretch)
+-3 dB bandwidth, stretch                                                                                                                   at least 1000           1115.5   MHz    ss_hot iavg=0                         1115.5   1280.2    met on the schematic (stretch)
+Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off            at most 20              17.757   nA/mV  ff_cold dummy_error=-0.03 iavg=0      0.59555  17.757    met on the schematic
+Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off                                   at most 10              7.8551   nA/mV  ff_cold dummy_error=0.03 iavg=0       0.65206  7.8551    met on the schematic
+Untrimmed output offset, mean -/+ 3 sigma, at every locked corner                                                                          at least -8, at most 8  -6.0975  mV     ff_cold iavg=0, 3sigma of 30 samples  -6.0975  4.8028    met on the schematic
+Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample                                                     at least 0.15           0.34947  V      ss_hot iavg=0 sample 12               0.34947  0.9218    met on the schematic
+Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample                                                    at least 0.15           0.17821  V      ss_cold iavg=5e-05 sample 9           0.17821  0.75053   met on the schematic
+Each Ce code step lowers the fitted equalizer zero by at least 5 %                                                                         at least 5              19.587   %      ss_hot                                19.587   20.739    met on the schematic
+Committed trim code of the corner's process, at least 1.1 GHz, peaking under 1 dB and transimpedance of 62.5 dBOhm or more at 0 and 50 uA  at least 1              1               tt                                    1        1         met on the schematic
+Time from vdd at 90 % until the output offset stays within 8 mV, every board part in place                                                 at most 100             2.4367   us     ss_cold                               0.25202  2.4367    met on the schematic
+=========================================================================================================================================  ======================  =======  =====  ====================================  =======  ========  ==============================
 
 The small-signal and board rows on the extraction with wire resistance
-(signoff/coral_rx_rc.toml, which ends @@RC_VERDICT@@ because its eye, power, model, offset and
+(signoff/coral_rx_rc.toml, which ends SIGNOFF OPEN because its eye, power, model, offset and
 logic rows have no bench there and are judged above):
 
-@@RC_RST@@
+===================================================================================================================  ======================  =======  =====  ==================  =======  ========  ==============================
+Row                                                                                                                  Limit                   Worst    Unit   Where               Least    Greatest  Status
+===================================================================================================================  ======================  =======  =====  ==================  =======  ========  ==============================
+Midband differential transimpedance                                                                                  at least 62             68.668   dBOhm  ff_cold iavg=5e-05  68.668   71.482    met on the schematic
+-3 dB bandwidth                                                                                                      at least 800            1087.3   MHz    ss_hot iavg=0       1087.3   1239.3    met on the schematic
+Peaking of the transimpedance above midband                                                                          at most 2               0.04957  dB     ss_cold iavg=5e-05  0.00613  0.04957   met on the schematic
+Integrated input-referred noise, 1 MHz to 1 GHz                                                                      at most 400             255.4    nA     ss_hot iavg=5e-05   210.3    255.4     met on the schematic
+Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude                                                      at least 70                      %                                             not measured
+Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                                              at least -8, at most 8           mV                                            not measured
+Low-frequency cutoff set by the offset loop                                                                          at most 300             127.64   kHz    ff_cold iavg=5e-05  51.362   127.64    met on the schematic
+Phase margin of the offset loop                                                                                      at least 55             78.159   deg    ss_cold iavg=5e-05  78.159   84.004    met on the schematic
+Power from the 1.8 V supply                                                                                          at most 15                       mW                                            not measured
+Bit errors of the whole chain on PRBS7, typical corner                                                               at most 0                                                                      not measured
+Bit errors of the whole chain on PRBS7                                                                               at most 0                                                                      not measured
+Peaking of the TIA's own closed-loop transimpedance                                                                  at most 1               0.01261  dB     ff_cold iavg=5e-05  0.0023   0.01261   met on the schematic
+Model against transistors, -3 dB bandwidth                                                                           at most 10                       %                                             not measured
+Self-checking bench of the trim logic against its model                                                              at most 0                                                                      not measured
+Outputs unknown after reset in Icarus                                                                                at most 0                                                                      not measured
+Worst setup slack of the routed trim logic, slow and fast corners, 5% derate                                         at least 0                       ns                                            not measured
+Worst hold slack of the routed trim logic, slow and fast corners, 5% derate                                          at least 0                       ns                                            not measured
+Router DRC violations of the routed trim logic                                                                       at most 0                                                                      not measured
+Integrated input-referred noise, stretch                                                                             at most 300             255.4    nA     ss_hot iavg=5e-05   210.3    255.4     met on the schematic (stretch)
+-3 dB bandwidth, stretch                                                                                             at least 1000           1087.3   MHz    ss_hot iavg=0       1087.3   1239.3    met on the schematic (stretch)
+Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact  at most 20              0.84281  nA/mV  ff_cold iavg=5e-05  0.30243  0.84281   met on the schematic
+Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact                         at most 10              2.0002   nA/mV  ff_cold iavg=5e-05  0.43462  2.0002    met on the schematic
+===================================================================================================================  ======================  =======  =====  ==================  =======  ========  ==============================
 
 Board
 ~~~~~
@@ -223,7 +279,23 @@ figure is the output per mV over the transimpedance at the same frequency, the w
 1 MHz to 1 GHz. 10 mV of bounce then injects at most 0.2 uA, and 10 mV of ripple at most
 0.1 uA.
 
-@@BOARD_RST@@
+Capacitance-only extraction (signoff/coral_rx.toml), board dummy exact and 3 % off, nA/mV:
+
+================  ===============  ===============  ===============  ===============
+Row               tt               ss_hot           ff_cold          ss_cold
+================  ===============  ===============  ===============  ===============
+ground_rejection  0.7653 to 17.3   0.6751 to 17.41  0.6403 to 17.76  0.5955 to 17.48
+supply_rejection  0.8494 to 6.942  0.6521 to 5.936  1.081 to 7.855   0.8243 to 6.258
+================  ===============  ===============  ===============  ===============
+
+Extraction with wire resistance (signoff/coral_rx_rc.toml), board dummy exact, nA/mV:
+
+================  ================  ================  ================  ================
+Row               tt                ss_hot            ff_cold           ss_cold
+================  ================  ================  ================  ================
+ground_rejection  0.5342 to 0.6904  0.3024 to 0.8219  0.5196 to 0.8428  0.3101 to 0.7092
+supply_rejection  0.8225 to 1.559   0.4346 to 1.068   1.128 to 2        0.7659 to 1.44
+================  ================  ================  ================  ================
 
 With the dummy exact, the mismatch that is left is the chip's own. A dummy 4 % to 5 % off
 misses both limits at some corners (design review, DR25).
@@ -234,7 +306,38 @@ Per corner
 Each cell gives the range over 0 and 50 uA (and, for the board rows, over the dummy's three
 cases) at that corner.
 
-@@CORNER_RST@@
+Capacitance-only extraction (signoff/coral_rx.toml):
+
+========================  ==================  ==================  ==================  ==================
+Row                       tt                  ss_hot              ff_cold             ss_cold
+========================  ==================  ==================  ==================  ==================
+transimpedance            70.68 to 70.69      71.81 to 71.82      69.18 to 69.19      71.91 to 71.92
+bandwidth                 1181 to 1182        1116 to 1116        1168 to 1170        1279 to 1280
+peaking                   0.0051 to 0.01014   0.00363 to 0.00743  0.00643 to 0.01329  0.00652 to 0.01128
+noise                     220.9 to 223.6      238 to 240.5        196.4 to 199.4      196.4 to 198.4
+eye                       99.99               100                 98.36               100
+lf_cutoff                 64.1 to 98.75       53.02 to 81.68      86.65 to 134.1      76.64 to 112.2
+offset_loop_phase_margin  79.89 to 83.75      79.91 to 83.75      78.82 to 83.16      77.57 to 81.94
+tia_peaking               0.00391 to 0.00807  0.00249 to 0.00542  0.00693 to 0.01352  0.00439 to 0.00817
+offset_every_corner       -6.058 to 4.789     -5.82 to 4.637      -6.098 to 4.803     -5.822 to 4.619
+startup                   0.9922              1.955               0.252               2.437
+========================  ==================  ==================  ==================  ==================
+
+Extraction with wire resistance (signoff/coral_rx_rc.toml):
+
+========================  ==================  =================  ==================  ==================
+Row                       tt                  ss_hot             ff_cold             ss_cold
+========================  ==================  =================  ==================  ==================
+transimpedance            70.24 to 70.25      71.44 to 71.45     68.67 to 68.68      71.47 to 71.48
+bandwidth                 1140 to 1141        1087 to 1088       1176 to 1178        1239 to 1239
+peaking                   0.00613 to 0.01132  0.00731 to 0.0114  0.00613 to 0.01256  0.04476 to 0.04957
+noise                     235.8 to 238.3      253.1 to 255.4     210.5 to 213.3      210.3 to 212.3
+lf_cutoff                 61.72 to 94.52      51.36 to 78.7      83.01 to 127.6      73.76 to 107.6
+offset_loop_phase_margin  80.38 to 84         80.32 to 83.97     79.44 to 83.47      78.16 to 82.28
+tia_peaking               0.00367 to 0.00753  0.0023 to 0.00504  0.00653 to 0.01261  0.00412 to 0.00765
+========================  ==================  =================  ==================  ==================
+
+Units as in the sign-off tables: dBOhm, MHz, dB, nA, %, kHz, deg, dB, mV and us. The offset is the mean -/+ 3 sigma pair of 30 samples.
 
 Stability
 ~~~~~~~~~
@@ -437,25 +540,25 @@ After the overload vc ends 3.2 mV to 9.1 mV from its level before it, because th
 Mismatch and crossings
 ~~~~~~~~~~~~~~~~~~~~~~
 
-- ``make offset-300`` on commit 5e799e4 runs the offset bench at tt with 300 samples: mean
-  +0.02 mV, sigma 1.47 mV, \|mean\|+3 sigma 4.44 mV at both photocurrents. Every printed
+- ``make offset-300`` on commit d8caae5 runs the offset bench at tt with 300 samples: mean
+  +0.04 mV, sigma 1.60 mV, \|mean\|+3 sigma 4.85 mV at both photocurrents. Every printed
   margin stays positive in all 600 runs.
-- ``make crossings`` on commit aa92c32 runs the block benches and the chain's ac, dcoc_loop
-  and offset benches at five crossings of process against passives at 1.71 V, and at ss_cold.
-  All 384 figures are met. The least transimpedance is 66.46 dBOhm and the least bandwidth
-  1137 MHz (ff_hot_rclow), and the largest peaking 1.19 dB (ff_cold_rchigh, fast code on high
-  capacitors). The note Crossing corners in doc/ has every figure.
-
-Both runs use the circuits and codes of the CI run.
+- ``make crossings`` on commit d8caae5 runs ``signoff run`` on the crossing configuration:
+  the locked rows, the board rows and the blocks' own rows at the four locked corners and at
+  five crossings of process against passives at 1.71 V. Every row that has a bench there is
+  met. The least transimpedance is 67.37 dBOhm and the least bandwidth 888 MHz
+  (ff_hot_rclow), which misses the 1 GHz stretch row there. The note Crossing corners in doc/
+  has every figure and says why that run ended SIGNOFF FAIL (two stale pending rows, since
+  removed).
 
 Area and power
 ~~~~~~~~~~~~~~
 
-- coral_core (TIA and equalizer) is drawn: 12703 um2, with 839 fF of extracted wiring
+- coral_core (TIA and equalizer) is drawn: 14419 um2, with 974 fF of extracted wiring
   (``signoff run signoff/coral_core.toml`` in the same CI run, which ends SIGNOFF PASS with
   DRC, LVS and the planted layout fault caught). The other blocks are not drawn.
 - Power is 12.27 mW from 1.8 V at tt and 27 C (power bench, same CI run).
-- The routed trim register is 60 um by 60 um with 30 logic cells (flow bench).
+- The routed trim register is 60 um by 60 um (flow bench).
 
 Plots
 ~~~~~
@@ -491,6 +594,15 @@ Not covered
 - The bias, buffer and offset-loop blocks are not drawn, so their figures are schematic with
   estimated wire loads.
 - Noise, eye and power were not run at the crossings, nor the crossings at 1.89 V.
+- The eye, bit-error, power, model and trim benches run on the capacitance-only extraction of
+  the core. signoff's extraction with wire resistance gives the core 17,371 resistors, and
+  the eye transient on it did not finish in 20 minutes, so only the small-signal and board
+  rows are judged with resistance. With resistance the bandwidth falls by up to 3.5 % and the
+  noise rises by up to 7 % (255.4 nA at ss_hot, over the 250 nA target).
+- The board rows assume a dummy photodiode within 3 % of the photodiode. A plain capacitor
+  and resistor on inn would not follow the photodiode's own spread.
+- The trim search runs on the capacitance-only extraction, and its 1.1 GHz bound is not held
+  with resistance.
 - The extraction overstates Ce by about 5 % (Magic's MIM top-plate capacitance), and every
   row is met with it.
 - The trim register has no LVS run, because the stock flow's LVS step fails as installed.

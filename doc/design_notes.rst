@@ -785,8 +785,18 @@ benches/include/trim.sp alone.
   been run on the new bank. The same code gives 1.21 dB at tt and 0.59 dB at ff_cold, so most
   of the excess comes from the crossing's high capacitors and low supply. The chain's ac bench read 2.01 dB
   at the same corner in a run whose operating-point include read the probes by their
-  schematic names. The fix is a new trim search on the present bank, then the crossing run
-  again. Until then the crossing run lists core_peaking and the locked peaking row as pending.
+  schematic names. The fix was a new trim search on the present bank, then the crossing run
+  again. The crossing run of d8caae5, with the searched codes, gives at most 0.014 dB of
+  peaking at every crossing, and both rows left the pending list.
+
+- **Chain noise target missed with wire resistance at ss_hot (open, not a row).** The chain
+  meets its own 250 nA target on the capacitance-only extraction (240.5 nA at ss_hot, 50 uA,
+  CI run of b396c53), but the extraction with resistance gives 253.1 nA and 255.4 nA there
+  (coral_rx_rc in the same run), about 6 % to 7 % more at every corner. The same run puts the
+  least bandwidth at 1087 MHz, under the trim search's 1.1 GHz bound, which the search holds
+  only on the capacitance-only extraction. The search can't run with resistance in useful
+  time (signoff's extraction gives the core 17,371 resistors). No attempt was made on it in
+  this round. The noise row (400 nA) and the stretch row (300 nA) are met with resistance.
 
 Model
 -----

@@ -30,7 +30,7 @@ current. Every bias current is mirrored from ibias.
 ## Results
 
 Figures from the CI run (`bash .ci/run` on a clean clone, with an empty HOME) of commit
-@@COMMIT@@, copied from the tables that `signoff run` writes to
+b396c53, copied from the tables that `signoff run` writes to
 `build/signoff/NAME/spec/table.md`. Every analog bench simulates coral_core from its
 extraction and the other four blocks (bias, outbuf, dcoc_int, dcoc_sink) as schematic, with
 estimated wire loads. The tool's table marks these rows "on the schematic" because those four
@@ -39,14 +39,66 @@ its process's trim code, at 0 and 50 uA of average photocurrent. The offset rows
 fixed-seed mismatch samples. The datasheet in doc/ gives every figure per corner, with the
 model, the transients, the crossings and the plots.
 
-signoff/coral_rx.toml, core from its capacitance-only extraction, ends @@RX_VERDICT@@:
+signoff/coral_rx.toml, core from its capacitance-only extraction, ends SIGNOFF PASS:
 
-@@RX_TABLE@@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Midband differential transimpedance | at least 62 | 69.176 | dBOhm | ff_cold iavg=5e-05 | 69.176 | 71.919 | met on the schematic |
+| -3 dB bandwidth | at least 800 | 1115.5 | MHz | ss_hot iavg=0 | 1115.5 | 1280.2 | met on the schematic |
+| Peaking of the transimpedance above midband | at most 2 | 0.01329 | dB | ff_cold iavg=5e-05 | 0.00363 | 0.01329 | met on the schematic |
+| Integrated input-referred noise, 1 MHz to 1 GHz | at most 400 | 240.47 | nA | ss_hot iavg=5e-05 | 196.36 | 240.47 | met on the schematic |
+| Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude | at least 70 | 98.365 | % | ff_cold iavg=1e-05 ipp=2e-05 | 98.365 | 99.996 | met on the schematic |
+| Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma | at least -8, at most 8 | -6.0582 | mV | tt iavg=0, 3sigma of 30 samples | -6.0582 | 4.7886 | met on the schematic |
+| Low-frequency cutoff set by the offset loop | at most 300 | 134.06 | kHz | ff_cold iavg=5e-05 | 53.024 | 134.06 | met on the schematic |
+| Phase margin of the offset loop | at least 55 | 77.568 | deg | ss_cold iavg=5e-05 | 77.568 | 83.752 | met on the schematic |
+| Power from the 1.8 V supply | at most 15 | 12.273 | mW | tt | 12.273 | 12.273 | met on the schematic |
+| Bit errors of the whole chain on PRBS7, typical corner | at most 0 | 0 |  | tt iavg=1e-05 ipp=2e-05 | 0 | 0 | met on the schematic |
+| Bit errors of the whole chain on PRBS7 | at most 0 | 0 |  | tt iavg=1e-05 ipp=2e-05 | 0 | 0 | met on the schematic |
+| Peaking of the TIA's own closed-loop transimpedance | at most 1 | 0.01352 | dB | ff_cold iavg=5e-05 | 0.00249 | 0.01352 | met on the schematic |
+| Model against transistors, -3 dB bandwidth | at most 10 | 1.755 | % | ff_cold | 0.25937 | 1.755 | met on the schematic |
+| Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 11.885 | ns | tt | 11.885 | 11.885 | met |
+| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 0.112 | ns | tt | 0.112 | 0.112 | met |
+| Router DRC violations of the routed trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Integrated input-referred noise, stretch | at most 300 | 240.47 | nA | ss_hot iavg=5e-05 | 196.36 | 240.47 | met on the schematic (stretch) |
+| -3 dB bandwidth, stretch | at least 1000 | 1115.5 | MHz | ss_hot iavg=0 | 1115.5 | 1280.2 | met on the schematic (stretch) |
+| Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off | at most 20 | 17.757 | nA/mV | ff_cold dummy_error=-0.03 iavg=0 | 0.59555 | 17.757 | met on the schematic |
+| Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off | at most 10 | 7.8551 | nA/mV | ff_cold dummy_error=0.03 iavg=0 | 0.65206 | 7.8551 | met on the schematic |
+| Untrimmed output offset, mean -/+ 3 sigma, at every locked corner | at least -8, at most 8 | -6.0975 | mV | ff_cold iavg=0, 3sigma of 30 samples | -6.0975 | 4.8028 | met on the schematic |
+| Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample | at least 0.15 | 0.34947 | V | ss_hot iavg=0 sample 12 | 0.34947 | 0.9218 | met on the schematic |
+| Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample | at least 0.15 | 0.17821 | V | ss_cold iavg=5e-05 sample 9 | 0.17821 | 0.75053 | met on the schematic |
+| Each Ce code step lowers the fitted equalizer zero by at least 5 % | at least 5 | 19.587 | % | ss_hot | 19.587 | 20.739 | met on the schematic |
+| Committed trim code of the corner's process, at least 1.1 GHz, peaking under 1 dB and transimpedance of 62.5 dBOhm or more at 0 and 50 uA | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Time from vdd at 90 % until the output offset stays within 8 mV, every board part in place | at most 100 | 2.4367 | us | ss_cold | 0.25202 | 2.4367 | met on the schematic |
 
-signoff/coral_rx_rc.toml, core from its extraction with wire resistance, ends @@RC_VERDICT@@
+signoff/coral_rx_rc.toml, core from its extraction with wire resistance, ends SIGNOFF OPEN
 because its eye, power, model, offset and logic rows are judged in coral_rx.toml (see Sign-off):
 
-@@RC_TABLE@@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Midband differential transimpedance | at least 62 | 68.668 | dBOhm | ff_cold iavg=5e-05 | 68.668 | 71.482 | met on the schematic |
+| -3 dB bandwidth | at least 800 | 1087.3 | MHz | ss_hot iavg=0 | 1087.3 | 1239.3 | met on the schematic |
+| Peaking of the transimpedance above midband | at most 2 | 0.04957 | dB | ss_cold iavg=5e-05 | 0.00613 | 0.04957 | met on the schematic |
+| Integrated input-referred noise, 1 MHz to 1 GHz | at most 400 | 255.4 | nA | ss_hot iavg=5e-05 | 210.3 | 255.4 | met on the schematic |
+| Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude | at least 70 |  | % |  |  |  | not measured |
+| Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma | at least -8, at most 8 |  | mV |  |  |  | not measured |
+| Low-frequency cutoff set by the offset loop | at most 300 | 127.64 | kHz | ff_cold iavg=5e-05 | 51.362 | 127.64 | met on the schematic |
+| Phase margin of the offset loop | at least 55 | 78.159 | deg | ss_cold iavg=5e-05 | 78.159 | 84.004 | met on the schematic |
+| Power from the 1.8 V supply | at most 15 |  | mW |  |  |  | not measured |
+| Bit errors of the whole chain on PRBS7, typical corner | at most 0 |  |  |  |  |  | not measured |
+| Bit errors of the whole chain on PRBS7 | at most 0 |  |  |  |  |  | not measured |
+| Peaking of the TIA's own closed-loop transimpedance | at most 1 | 0.01261 | dB | ff_cold iavg=5e-05 | 0.0023 | 0.01261 | met on the schematic |
+| Model against transistors, -3 dB bandwidth | at most 10 |  | % |  |  |  | not measured |
+| Self-checking bench of the trim logic against its model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Router DRC violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured |
+| Integrated input-referred noise, stretch | at most 300 | 255.4 | nA | ss_hot iavg=5e-05 | 210.3 | 255.4 | met on the schematic (stretch) |
+| -3 dB bandwidth, stretch | at least 1000 | 1087.3 | MHz | ss_hot iavg=0 | 1087.3 | 1239.3 | met on the schematic (stretch) |
+| Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact | at most 20 | 0.84281 | nA/mV | ff_cold iavg=5e-05 | 0.30243 | 0.84281 | met on the schematic |
+| Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact | at most 10 | 2.0002 | nA/mV | ff_cold iavg=5e-05 | 0.43462 | 2.0002 | met on the schematic |
 
 The four planted faults are caught in the same run: the offset sink's inputs swapped (offset
 row), the Ce bank's ce1 switch on the ce0 bit (Ce-step row), the trim register's reset code
@@ -56,18 +108,16 @@ coral_core).
 ### Design targets
 
 These targets are tighter than the rows and gate nothing. Both are read from the noise
-bench's split by block in the same CI run, where the sink group holds the iin sink, the
-reserve and their gate filters.
+bench's split by block in the same CI run (signoff/coral_rx.toml), where the sink group holds
+the iin sink, the reserve, their off copies and their gate filters.
 
 | Target | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 68.6 nA | ss_hot, 50 uA | met |
-| Whole chain, input-referred, worst corner | at most 250 nA | 269.1 nA | ss_hot, 50 uA | missed at ss_hot (266.4 nA and 269.1 nA), met at the other corners |
+| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 61.7 nA | ss_hot, 50 uA | met |
+| Whole chain, input-referred, worst corner | at most 250 nA | 240.5 nA | ss_hot, 50 uA | met on the capacitance-only extraction; missed with wire resistance at ss_hot (253.1 nA at 0 uA and 255.4 nA at 50 uA), met at the other corners |
 
-The chain met its 250 nA target (245.8 nA at ss_hot) with the earlier trim codes. The trim
-search picks the code with the widest bandwidth, which lowers the equalizer's DC gain and
-carries more noise, so the target is now missed at ss_hot. The design notes (Trim search)
-record the trade.
+The noise-first trim codes bring the chain back under its 250 nA target, which the
+widest-bandwidth codes of the earlier design missed at ss_hot (269.1 nA).
 
 ## Model
 
@@ -227,11 +277,15 @@ the rows below on the extracted netlist with wire resistance. Its bench, benches
 feeds the core from the bias block and loads it with the output buffer (both schematic), and
 stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0 and 50 uA.
 
-@@CORE_TABLE@@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Peaking of the TIA's own closed-loop transimpedance, extracted core | at most 1 | 2e-05 | dB | ss_hot iavg=5e-05 | 0 | 2e-05 | met |
+| Midband transimpedance at tp and tn, extracted core | at least 62 | 64.071 | dBOhm | ff_cold iavg=5e-05 | 64.071 | 66.58 | met |
+| -3 dB bandwidth at the buffer outputs, extracted core without the offset loop | at least 800 | 1100.1 | MHz | ss_hot iavg=0 | 1100.1 | 1189.1 | met |
 
 These figures come from `signoff run signoff/coral_core.toml` in the same CI run of commit
-@@COMMIT@@, which ends @@CORE_VERDICT@@. The area is @@AREA@@ um2, and the extracted
-wiring adds @@WIRING@@ fF over all nets.
+b396c53, which ends SIGNOFF PASS. The area is 14419 um2, and the extracted
+wiring adds 974 fF over all nets.
 
 ## Trim register
 
@@ -291,11 +345,11 @@ We verify the register with two Icarus testbenches and the stock sky130hd flow:
 |---|---|---|---|
 | Self-checking testbench, failures | 0 | 0 | Icarus |
 | Reset test, unknown outputs | 0 | 0 | Icarus |
-| Worst setup slack | at least 0 ns | @@SETUP@@ ns | slow corner |
-| Worst hold slack | at least 0 ns | @@HOLD@@ ns | fast corner |
+| Worst setup slack | at least 0 ns | 11.885 ns | slow corner |
+| Worst hold slack | at least 0 ns | 0.112 ns | fast corner |
 | Router DRC violations | 0 | 0 | routed design |
 
-These figures come from the benches logic and flow in the CI run of commit @@COMMIT@@. The
+These figures come from the benches logic and flow in the CI run of commit b396c53. The
 routed register holds 30 cells (8 flip-flops, 8 multiplexers, 10 buffers from port and hold
 repair and 4 clock buffers) on a 60 um by 60 um die, and the flow takes about two minutes.
 The detailed router's seed is fixed (OR_SEED = 1). The planted fault ctrl_reset_re0 clears
