@@ -564,8 +564,9 @@ Plots
 ~~~~~
 
 The plots are drawn by ``make plots`` (coralrx/plots.py) from ``signoff sim`` runs of the ac,
-noise and eye benches at the four locked corners on commit 5301010, and from the runs of
-``make offset-300``. The layout is drawn by ``make plot`` from the built GDS.
+noise and eye benches at the four locked corners on commit cf6de6a (its uncommitted changes
+were documents only), with the core from its capacitance-only extraction, and from the runs of
+``make offset-300`` on commit d8caae5. The layout is drawn by ``make plot`` from the built GDS.
 
 .. image:: transimpedance.png
 
