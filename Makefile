@@ -161,7 +161,9 @@ pending:
 
 signoff: venv layout
 	@for config in $(CONFIGS); do \
+		start=$$(date +%s); \
 		$(SIGNOFF) run $$config || exit 1; \
+		echo "time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
 test: venv

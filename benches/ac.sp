@@ -2,8 +2,8 @@ coral-rx whole chain, transimpedance and low-frequency cutoff
 .include benches/include/chain.sp
 .include benches/include/operating_point.sp
 
-xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx
-ipd 0 iin dc {iavg} ac 1
+xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx
+ipd pdb iin dc {iavg} ac 1
 
 .control
 set num_threads=1

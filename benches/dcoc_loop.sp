@@ -1,8 +1,8 @@
 coral-rx offset loop gain by Middlebrook double injection
 .include benches/include/chain.sp
 
-xdut iin outp outn ibias inn re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
-ipd 0 iin dc {iavg}
+xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
+ipd pdb iin dc {iavg}
 
 * PROBE
 * The loop is closed at DC through vinject. The integrator drives vc_int and the

@@ -2,8 +2,8 @@ coral-rx whole chain, eye of 1.25 Gb/s PRBS7
 .include benches/include/chain.sp
 .include tests/cases/prbs7.inc
 
-xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx
-xsource 0 iin prbs7_photocurrent
+xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx
+xsource pdb iin prbs7_photocurrent
 
 .control
 set num_threads=1

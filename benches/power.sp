@@ -3,8 +3,8 @@ coral-rx whole chain, supply power on PRBS7 data
 .include tests/cases/prbs7.inc
 .param iavg=10u ipp=20u
 
-xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx
-xsource 0 iin prbs7_photocurrent
+xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx
+xsource pdb iin prbs7_photocurrent
 
 .control
 set num_threads=1

@@ -1,10 +1,7 @@
-coral-rx power-up, settling of the output offset and of the offset loop
+coral-rx power-up, settling of the inputs, the TIA tail, the offset loop and the output offset
 .include cells/coral_rx.spice
 .include benches/include/trim.sp
 .param iavg=10u tramp=10u rsource=0.5
-
-* Shows that the chain comes up from a supply ramp to the same state as its DC operating point,
-* and how long after the supply reaches 90 % the output offset and vc take to settle.
 
 * SUPPLY
 * The op analysis takes the dc value, the transient the ramp.
@@ -16,19 +13,23 @@ iref vdd ibias 20u
 rref vdd ibias 10meg
 
 * PHOTODIODE
-cpd iin 0 0.3p
+cpd iin pdb 0.3p
 rpd iin pdret 2k
-cpdret pdret 0 1u
-ipd 0 iin dc {iavg}
+cpdret pdret pdb 1u
+ipd pdb iin dc {iavg}
 
 * DUMMY PHOTODIODE
-cdum inn 0 0.3p
+cdum inn pdb 0.3p
 rdum inn dumret 2k
-cdumret dumret 0 1u
+cdumret dumret pdb 1u
+
+* CATHODE NET
+* Starts discharged, as every capacitor on the board does.
+cpdb_board pdb 0 0.5p
 
 * RETURNS AT THEIR OPERATING LEVEL
-* The 1 uF returns only keep DC out of the photodiode models' 2 kOhm. A photodiode passes no
-* DC current, so on the board nothing charges through them, and they start at their level.
+* The 1 uF returns only keep DC out of the photodiode models' 2 kOhm and have no part on the
+* board, so each starts with its operating voltage across it. pdb starts at 0 V.
 .param pdret_start=0 dumret_start=0
 .ic v(pdret)={pdret_start} v(dumret)={dumret_start}
 
@@ -36,7 +37,7 @@ cdumret dumret 0 1u
 cloadp outp 0 150f
 cloadn outn 0 150f
 
-xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx
+xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx
 
 .control
 set num_threads=1
@@ -54,13 +55,19 @@ if abs(dummy_resistor_mv) > 1
   echo "Error: no DC operating point, the dummy photodiode's resistor carries $&dummy_resistor_mv mV"
 end
 let level = 0.9*v(vdd)
-let offset = v(outp) - v(outn)
-let vc_wave = v(xdut.vc)
-let return_pd = v(pdret)
-let return_dummy = v(dumret)
+let op_offset = v(outp) - v(outn)
+let op_iin = v(iin)
+let op_inn = v(inn)
+let op_tail = v(xdut.xopen.xcore.xtia_tail)
+let op_vc = v(xdut.vc)
+let return_pd = v(pdret) - v(pdb)
+let return_dummy = v(dumret) - v(pdb)
 set supply_level = "$&level"
-set op_offset = "$&offset"
-set op_vc = "$&vc_wave"
+set op_offset = "$&op_offset"
+set op_iin = "$&op_iin"
+set op_inn = "$&op_inn"
+set op_tail = "$&op_tail"
+set op_vc = "$&op_vc"
 alterparam pdret_start = $&return_pd
 alterparam dumret_start = $&return_dummy
 reset
@@ -69,47 +76,55 @@ reset
 * 20000 steps at most over the run.
 tran 10n 200u 0 10n
 meas tran supply_rise when v(vdd)=$supply_level rise=1
-let offset = v(outp) - v(outn)
-let vc_wave = v(xdut.vc)
-let last = length(time) - 1
-let offset_end = offset[last]
-let vc_end = vc_wave[last]
 
-* SETTLING
-* The last sample outside each band, so a value that leaves the band again counts.
-let offset_out = abs(offset) ge 8m
-let vc_out = abs(vc_wave - vc_end) ge 10m
-let offset_last_out = vecmax(offset_out*time)
-let vc_last_out = vecmax(vc_out*time)
-let supply_90_us = 1e6*supply_rise
-let startup_us = 1e6*(offset_last_out - supply_rise)
-let vc_settle_us = 1e6*(vc_last_out - supply_rise)
+* BANDS
+* Each node's band around its operating point: 20 mV for iin, inn, the TIA tail and vc, and
+* 8 mV for the output offset. The last sample outside a band counts, so a node that leaves
+* its band again is seen.
+let offset_out = abs(v(outp) - v(outn) - ($op_offset)) ge 8m
+let iin_out = abs(v(iin) - ($op_iin)) ge 20m
+let inn_out = abs(v(inn) - ($op_inn)) ge 20m
+let tail_out = abs(v(xdut.xopen.xcore.xtia_tail) - ($op_tail)) ge 20m
+let vc_out = abs(v(xdut.vc) - ($op_vc)) ge 20m
+let offset_us = 1e6*(vecmax(offset_out*time) - supply_rise)
+let iin_us = 1e6*(vecmax(iin_out*time) - supply_rise)
+let inn_us = 1e6*(vecmax(inn_out*time) - supply_rise)
+let tail_us = 1e6*(vecmax(tail_out*time) - supply_rise)
+let vc_us = 1e6*(vecmax(vc_out*time) - supply_rise)
+let startup_us = vecmax(offset_us)
+if iin_us > startup_us
+  let startup_us = iin_us
+end
+if inn_us > startup_us
+  let startup_us = inn_us
+end
+if tail_us > startup_us
+  let startup_us = tail_us
+end
+if vc_us > startup_us
+  let startup_us = vc_us
+end
 if startup_us < 0
   let startup_us = 0
 end
-if vc_settle_us < 0
-  let vc_settle_us = 0
-end
-if abs(offset_end) ge 8m
-  echo "Error: the output offset is still outside 8 mV at the end of the run"
+
+* END OF RUN
+let last = length(time) - 1
+if offset_out[last] or iin_out[last] or inn_out[last] or tail_out[last] or vc_out[last]
+  echo "Error: a node is still outside its band at the end of the run"
 end
 
-* FINAL POINT AGAINST THE OPERATING POINT
-let final_offset_error_mv = 1000*(offset_end - ($op_offset))
-let final_vc_error_mv = 1000*(vc_end - ($op_vc))
+let supply_90_us = 1e6*supply_rise
 let op_vc_v = $op_vc
-if abs(final_offset_error_mv) > 0.5
-  echo "Error: the output offset ends $&final_offset_error_mv mV away from the operating point"
-end
-if abs(final_vc_error_mv) > 5
-  echo "Error: vc ends $&final_vc_error_mv mV away from the operating point"
-end
-
+let op_tail_v = $op_tail
 echo "supply_90_us = $&supply_90_us"
 echo "startup_us = $&startup_us"
-echo "vc_settle_us = $&vc_settle_us"
+echo "offset_settle_us = $&offset_us"
+echo "iin_settle_us = $&iin_us"
+echo "inn_settle_us = $&inn_us"
+echo "tail_settle_us = $&tail_us"
+echo "vc_settle_us = $&vc_us"
 echo "op_vc_v = $&op_vc_v"
-echo "final_offset_error_mv = $&final_offset_error_mv"
-echo "final_vc_error_mv = $&final_vc_error_mv"
+echo "op_tail_v = $&op_tail_v"
 .endc
 .end

@@ -15,11 +15,14 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 FIGURES = {
     "startup": [
         ("supply_90_us", "us", "Supply at 90 % of its settled value, from the start of the ramp"),
-        ("startup_us", "us", "Output offset inside 8 mV for good, after the supply reaches 90 %"),
-        ("vc_settle_us", "us", "vc within 10 mV of its final value for good, after the supply reaches 90 %"),
+        ("startup_us", "us", "Every node below inside its band for good, after the supply reaches 90 %"),
+        ("iin_settle_us", "us", "iin within 20 mV of its operating point for good"),
+        ("inn_settle_us", "us", "inn within 20 mV of its operating point for good"),
+        ("tail_settle_us", "us", "TIA tail within 20 mV of its operating point for good"),
+        ("vc_settle_us", "us", "vc within 20 mV of its operating point for good"),
+        ("offset_settle_us", "us", "Output offset within 8 mV of its operating point for good"),
         ("op_vc_v", "V", "vc at the DC operating point"),
-        ("final_offset_error_mv", "mV", "Output offset at the end of the run less that of the operating point"),
-        ("final_vc_error_mv", "mV", "vc at the end of the run less that of the operating point"),
+        ("op_tail_v", "V", "TIA tail at the DC operating point"),
     ],
     "overload": [
         ("vc_overload_min_v", "V", "Lowest vc during the 300 uA overload"),

@@ -7,7 +7,7 @@ from coralrx import MeasurementError, command
 
 GROUPS = [
     ("photodiode", r"^rpd$"),
-    ("dummy", r"^xdut\.xopen\.xcore\.xtia\.xrdum\."),
+    ("dummy", r"^rdum$"),
     ("feedback", r"^xdut\.xopen\.xcore\.xtia\.xrf[np]\."),
     ("tia_pair", r"^xdut\.xopen\.xcore\.xtia\.xmi[np]\."),
     ("tia_other", r"^xdut\.xopen\.xcore\.xtia\."),
@@ -17,6 +17,7 @@ GROUPS = [
     ("integrator", r"^xdut\.xopen\.xint\."),
     ("sink", r"^xdut\.xopen\.xsnk\."),
     ("bias", r"^xdut\.xopen\.xbias\."),
+    ("pd_bias", r"^xdut\.xopen\.xpdb\."),
     ("bench_other", r""),
 ]
 # A device's total, never one of its parts (a plain resistor's _thermal or _1overf,

@@ -151,8 +151,8 @@ def search_deck(header, netlist, cpd_pf=None):
         # The deck has no .save, because ngspice then runs no .noise at all.
         ".option sparse",
         "",
-        "xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx",
-        "ipd 0 iin dc {iavg} ac 1",
+        "xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx",
+        "ipd pdb iin dc {iavg} ac 1",
         "",
         ".control",
         "set num_threads=1",

@@ -36,12 +36,13 @@ vsupply vdd 0 {vdd}
 iref vdd ibias 20u
 rref vdd ibias 10meg
 
-cpd iin 0 0.3p
+cpd iin pdb 0.3p
 rpd iin pdret 2k
-cpdret pdret 0 1u
-cdum inn 0 0.3p
+cpdret pdret pdb 1u
+cdum inn pdb 0.3p
 rdum inn dumret 2k
-cdumret dumret 0 1u
+cdumret dumret pdb 1u
+cpdb_board pdb 0 0.5p
 
 cloadp outp 0 150f
 cloadn outn 0 150f
@@ -68,8 +69,8 @@ CHAIN_DECK = """model bench, whole chain with the offset loop, response and nois
 .include @ROOT@/benches/include/trim.sp
 .param iavg = 0
 @SUPPLY_AND_PHOTODIODE@
-xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx
-ipd 0 iin dc {iavg} ac 1
+xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx
+ipd pdb iin dc {iavg} ac 1
 
 .control
 set num_threads=1
@@ -118,8 +119,8 @@ LOOP_DECK = """model bench, offset loop gain by double injection
 .include @ROOT@/benches/include/trim.sp
 .param iavg = 0
 @SUPPLY_AND_PHOTODIODE@
-xdut iin outp outn ibias inn re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
-ipd 0 iin dc {iavg}
+xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
+ipd pdb iin dc {iavg}
 
 * PROBE
 vinject vc_snk vc_int dc 0 ac 1
@@ -161,7 +162,8 @@ xbias ibias ib_tia ib_eq ib_buf ib_snk ib_int vdd 0 bias
 xintload ib_int ib_int vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=1 nf=2 ad=4.93 as=4.93 pd=35.16 ps=35.16
 xcore iin inn tp tn ep en re1 re0 ce1 ce0 ib_tia ib_eq vdd 0 coral_core
 xbuf ep en outp outn ib_buf vdd 0 outbuf
-ipd 0 iin dc {iavg} ac 1
+xpdb pdb vdd 0 pd_bias
+ipd pdb iin dc {iavg} ac 1
 
 * OFFSET SINKS
 * The sink gate is held where the whole chain's loop settles, so that both sinks carry the

@@ -9,8 +9,9 @@ TRANSIMPEDANCE = 3000.0
 # Input-referred noise of each device in nA, with the block it belongs to.
 DEVICES = {
     "v(onoise_total_rpd)": ("photodiode", 90.0),
-    "v(onoise_total_r.xdut.xopen.xcore.xtia.xrdum.rbody)": ("dummy", 80.0),
-    "v(onoise_total_r.xdut.xopen.xcore.xtia.xrdum.rhead)": ("dummy", 60.0),
+    "v(onoise_total_rdum)": ("dummy", 80.0),
+    "v(onoise_total_r.xdut.xopen.xpdb.xrf.rbody)": ("pd_bias", 6.0),
+    "v(onoise_total_r.xdut.xopen.xpdb.xrf.rhead)": ("pd_bias", 8.0),
     "v(onoise_total_r.xdut.xopen.xcore.xtia.xrfn.rbody)": ("feedback", 70.0),
     "v(onoise_total.m.xdut.xopen.xcore.xtia.xmin.msky130_fd_pr__nfet_01v8)": ("tia_pair", 50.0),
     "v(onoise_total.m.xdut.xopen.xcore.xtia.xmtail.msky130_fd_pr__nfet_01v8)": ("tia_other", 5.0),
@@ -23,7 +24,7 @@ DEVICES = {
 # Parts of devices above, which must never be counted again.
 PARTS = {
     "v(onoise_total_rpd_thermal)": 90.0,
-    "v(onoise_total_r.xdut.xopen.xcore.xtia.xrdum.rbody_thermal)": 80.0,
+    "v(onoise_total_rdum_thermal)": 80.0,
     "v(onoise_total_r.xdut.xopen.xcore.rw552_thermal)": 20.0,
     "v(onoise_total.m.xdut.xopen.xsnk.xmsp.msky130_fd_pr__nfet_01v8.id)": 110.0,
 }
@@ -60,7 +61,7 @@ def test_groups_add_in_power_and_skip_parts(tmp_path):
     for group, value in expected().items():
         assert result[group] * 1e9 == pytest.approx(value, rel=1e-6), group
     assert "buffer" not in result
-    assert result["dummy"] * 1e9 == pytest.approx(100.0, rel=1e-6)
+    assert result["pd_bias"] * 1e9 == pytest.approx(10.0, rel=1e-6)
 
 
 def test_command_prints_each_block(tmp_path, capsys):

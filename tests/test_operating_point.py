@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAF_CELLS = ["bias", "coral_core", "outbuf", "dcoc_int", "dcoc_sink"]
+LEAF_CELLS = ["bias", "coral_core", "outbuf", "dcoc_int", "dcoc_sink", "pd_bias"]
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") \
     / "libs.tech/combined/sky130.lib.spice"
 

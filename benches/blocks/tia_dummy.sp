@@ -1,5 +1,6 @@
 tia dummy: TIA transimpedance with and without the dummy shunt on inn
 .include cells/coral_rx.spice
+.include cells/pd_bias.spice
 .include benches/include/trim.sp
 .param iavg = 0
 
@@ -20,13 +21,15 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * PHOTODIODE
-iph 0 iin dc {iavg} ac 1
-cpd iin 0 0.3p
+xpdb pdb vdd 0 pd_bias
+cpdb_board pdb 0 0.5p
+iph pdb iin dc {iavg} ac 1
+cpd iin pdb 0.3p
 rpd iin pdret 2k
-cpdret pdret 0 1u
-cdum inn 0 0.3p
+cpdret pdret pdb 1u
+cdum inn pdb 0.3p
 rdum inn dumret 2k
-cdumret dumret 0 1u
+cdumret dumret pdb 1u
 
 * OFFSET SINK FIXTURE
 isinkp vdd sinkp {8.5u + iavg}

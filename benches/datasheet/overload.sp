@@ -5,11 +5,11 @@ coral-rx overload recovery, 300 uA of average photocurrent for 50 us
 * Shows how far vc runs while the average photocurrent is well beyond the offset loop's range, and
 * how long the output offset takes to return inside 8 mV once the light falls back to 10 uA.
 
-xdut iin outp outn ibias inn re1 re0 ce1 ce0 vdd 0 coral_rx
+xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx
 
 * PHOTOCURRENT
 * Up at 5 us and back at 55 us with 1 ns edges. The measures below use the same times.
-ipd 0 iin dc {iavg} pwl(0 {iavg} 5u {iavg} 5.001u {ioverload} 55u {ioverload} 55.001u {iavg})
+ipd pdb iin dc {iavg} pwl(0 {iavg} 5u {iavg} 5.001u {ioverload} 55u {ioverload} 55.001u {iavg})
 
 .control
 set num_threads=1

@@ -2,24 +2,32 @@
 .include benches/include/trim.sp
 
 * SUPPLY
-vsupply vdd 0 {vdd}
+* The regulator sits on the board. vboard joins the board's ground to the chip's vss (node 0).
+vboard board 0 dc 0 ac 0
+vsupply vdd board dc {vdd} ac 0
 
 * REFERENCE CURRENT
 iref vdd ibias 20u
 rref vdd ibias 10meg
 
 * PHOTODIODE
+* Cathode on pdb. The 1 uF only keeps DC out of the model's 2 kOhm.
 .param cpd=0.3p
-cpd iin 0 {cpd}
+cpd iin pdb {cpd}
 rpd iin pdret 2k
-cpdret pdret 0 1u
+cpdret pdret pdb 1u
 
 * DUMMY PHOTODIODE
-* dummy_error is its relative mismatch to the photodiode in both parts.
-.param dummy_error=0
-cdum inn 0 {cpd*(1+dummy_error)}
-rdum inn dumret {2k*(1+dummy_error)}
-cdumret dumret 0 1u
+* dummy_c and dummy_r are its relative errors against the photodiode.
+.param dummy_c=0 dummy_r=0
+cdum inn pdb {cpd*(1+dummy_c)}
+rdum inn dumret {2k*(1+dummy_r)}
+cdumret dumret pdb 1u
+
+* CATHODE NET
+* Pad, bond and board trace of the photodiode cathodes, to the board's ground.
+.param cpdb_board=0.5p
+cpdb_board pdb board {cpdb_board}
 
 * NEXT STAGE
 cloadp outp 0 150f

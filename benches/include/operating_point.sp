@@ -28,6 +28,12 @@ echo "eq_out_v = $&eq_out_v"
 echo "buf_out_v = $&buf_out_v"
 echo "vc_v = $&vc_v"
 
+* PHOTODIODE BIAS
+let pdb_v = v(pdb)
+let reverse_bias_v = v(pdb) - v(iin)
+echo "pdb_v = $&pdb_v"
+echo "reverse_bias_v = $&reverse_bias_v"
+
 * CORE TAILS
 * The core is simulated from its extraction, where devices are renumbered, so its tails
 * are read from their labelled nets. Their VDSAT comes from the core's block bench.
