@@ -14,7 +14,7 @@ GDS := build/layout/coral_core.gds
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 logic flow sensitivity trim trim-spread transients clean
+.PHONY: all sim check signoff pending test venv gmid prbs blocks layout plot plots crossings offset-300 logic flow sensitivity trim trim-spread transients extract clean
 
 all: sim
 
@@ -57,6 +57,28 @@ $(GDS): layout/coral_core.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/coral_core.tcl < /dev/null > magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no GDS written"; exit 1; }
 	@grep -A20 '^Magic DRC errors' build/layout/magic.log
+
+# EXTRACTION WITH WIRE RESISTANCE
+# Magic writes the full resistor network. Nodes that lie within the tolerance of each other
+# along a wire are then merged, and nodes that hold no terminal are removed exactly. Each
+# merged group drops at most 0.05 Ohm (0.12 mV at the 2.4 mA of the TIA tail), and via
+# arrays and metal fragments collapse. vss is merged whole, because its tap rings hold
+# thousands of contacts that no smaller tolerance removes and they made the eye bench run
+# ten times as long. The vss bars lose their 2 Ohm with them.
+EXTRACT_TOLERANCE := 0.05
+EXTRACT_VSS_TOLERANCE := 1e6
+EXTRACTED := build/extract/coral_core.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) layout/extract_rc.tcl coralrx/extract.py cells/coral_core.spice cells/tia.spice cells/eq.spice | venv
+	mkdir -p build/extract
+	rm -f $@ build/extract/coral_core_c.spice build/extract/coral_core_r.spice
+	cd build/extract && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract_rc.tcl < /dev/null > magic.log 2>&1
+	@test -s build/extract/coral_core_r.spice || { tail -20 build/extract/magic.log; echo "no netlist written"; exit 1; }
+	python -m coralrx.extract --capacitance build/extract/coral_core_c.spice --resistance build/extract/coral_core_r.spice \
+		--schematic cells/coral_core.spice --cell coral_core \
+		--tolerance $(EXTRACT_TOLERANCE) --ground-tolerance $(EXTRACT_VSS_TOLERANCE) --out $@
 
 plot: doc/coral_core_layout.png
 
