@@ -1,14 +1,11 @@
 .subckt pd_bias pdb vdd vss
 
 * FILTER
-* The TIA inputs follow vdd through RL and RF and fall behind it above a few hundred MHz,
-* where their own capacitance to vss takes over. pdb follows vdd through the same kind of
-* low pass, about 0.35 ns, so that the photodiode and its dummy see little ripple across
-* them and a capacitance mismatch between the two turns little of it into input current.
-* A large capacitor (20 pF) holds pdb still instead and gives three times the ripple across
-* the photodiodes.
+* The pole sits near 450 MHz, where the TIA inputs' common mode starts to fall behind vdd, so
+* pdb ripples with the inputs and little ripple is left across the photodiode and its dummy.
+* A large capacitor would hold pdb still and leave two to three times as much.
 xrf vdd pdb vss sky130_fd_pr__res_high_po w=5.73 l=4.4 $ 250 Ohm, 25 mV drop at 100 uA of photocurrent
-xcf pdb vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF
+xcf pdb vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF, 0.35 ns with the resistor
 
 * WIRE LOADS
 cwire_pdb pdb vss 5f
