@@ -441,7 +441,7 @@ voltage between the two sets of fingers per ampere.
 - **Noise split refused the rc record** (noise, ss_hot, 50 uA, chain on "rc"). The wire
   resistors of the extraction (Rw and a number) matched no device pattern of
   coralrx.noise_split, and they carry 9.8 % of the output noise power, most of it from the
-  gate poly of the equalizer pair. The split now counts them as core.
+  gate poly of the input pairs. The split now counts them as core.
 - **Chain too slow on the rc extraction** (eye, tt). The extraction holds 17371 resistors,
   15825 of them in the vss mesh of taps, rings and substrate, against 379 capacitors. The
   first 31 ns of the eye's 310 ns transient took 1138 s, where the whole run on the
@@ -701,6 +701,102 @@ The LVS fault is caught in that run, and the Ce switch fault still misses eq_zer
 (-241.8 %, model bench at tt). The eye, offset, trim, start-up and crossing runs and the
 model bench of the design itself were not repeated for this change.
 
+Gate contacts of the input pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The units of both input pairs have fingers of 5 um by 0.15 um, nine in a TIA unit and eight
+in an equalizer unit. Magic's generator contacts a finger this short at one end only and
+alternates the ends, because two poly pads at the 0.48 um finger pitch would break the poly
+spacing rule. Its top and bottom contact options do not change this. Each end of every unit
+now has a poly bar that ties the free finger ends together, with a licon and an mcon on every
+finger that the generator left open, under local interconnect and metal 1 bars that join the
+generator's pads. The drop from each unit's gate frame to its track has two cuts each of via 1
+and via 2 instead of one. The devices and the schematic are unchanged, and LVS still matches
+33 devices.
+
+- **Wire noise sat on the TIA inputs more than on the equalizer** (noise, ss_hot, 50 uA,
+  chain on "rc"). Summed by net, the extraction's wire resistors carried 9.6 % of the output
+  noise power, 6.8 % of it on iin and inn and 1.5 % on tp and tn. Nearly all of it was in
+  resistors of about 1 kOhm between each finger's gate and its single licon, which counts
+  152 Ohm in Magic's extraction rules. Both pairs therefore have contacts at both ends.
+- **Poly bars alone took off 29 % of the wire noise power.** With the free finger ends tied to
+  the neighbouring pads through poly only, the chain gave 251.3 nA. A licon and an mcon on
+  every finger end brought it to 250.1 nA, and the two-cut gate drops to 249.8 nA.
+- **Metal 1 enclosure errors at the ends of the contact rows** (Magic DRC, 32 errors of
+  met1.4). The generator's gate bar stops at its own last pad, and the new mcon on the last
+  finger beyond it had 0.03 um of metal 1 at its end where 0.06 um is needed. A metal 1 bar
+  now runs along the whole of each contact row.
+
+The extraction joins each finger's gate terminal to the two contact rows through two lumped
+resistors of about 1.1 kOhm. A distributed gate of 1.6 kOhm (48.2 Ohm per square over 33
+squares) acts as a third of that when contacted at one end and a twelfth at both, so the gate
+noise left in the figures below is likely on the high side.
+
+.. list-table:: Chain on "rc" (signoff/coral_rx_rc.toml), at 0 and 50 uA
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot before
+     - ss_hot after
+     - tt before
+     - tt after
+   * - irn_na (noise)
+     - 253.05, 255.40
+     - 247.40, 249.77
+     - 235.81, 238.33
+     - 230.31, 232.87
+   * - Wire resistors, share of output noise power (%)
+     - 9.74, 9.58
+     - 6.01, 5.90
+     - 10.37, 10.17
+     - 6.45, 6.33
+   * - Of it on iin and inn, 50 uA (%)
+     - 6.81
+     - 3.67
+     - 6.88
+     - 3.73
+   * - Of it on tp and tn, 50 uA (%)
+     - 1.48
+     - 0.88
+     - 1.87
+     - 1.11
+   * - bw_mhz (ac)
+     - 1087.3, 1087.9
+     - 1085.8, 1086.4
+     - 1139.7, 1140.6
+     - 1138.5, 1139.5
+   * - zt_dbohm (ac)
+     - 71.451, 71.443
+     - 71.451, 71.443
+     - 70.248, 70.239
+     - 70.248, 70.239
+   * - peaking_db (ac)
+     - 0.0073, 0.0114
+     - 0.0041, 0.0081
+     - 0.0061, 0.0113
+     - 0.0056, 0.0107
+
+The bars add 1.33 fF to vss on each input (8.50 fF on iin and 8.49 fF on inn) and about
+1 fF on tp and on tn. Total wiring capacitance went from 974 fF to 981 fF and the resistors
+of the rc extraction from 15580 to 16011, and the area is unchanged. The capacitance-only
+extraction has no gate resistance to gain back, so there the chain only pays for the extra
+capacitance. Its least bandwidth fell from 1115.5 MHz to 1103.2 MHz at ss_hot and from
+1180.9 MHz to 1168.5 MHz at tt (0 uA), and its noise fell by 0.4 nA. The trim bench at ss_hot
+keeps code 9, which meets the search's 1.1 GHz bound with 3.2 MHz to spare. In core_alone
+the least bandwidth at the buffer outputs went from 1100.1 MHz to 1098.7 MHz (ss_hot, 0 uA).
+
+With the board dummy exact, the rc extraction at ff_cold gives 1.04 nA/mV and 1.19 nA/mV of
+ground bounce at 0 and 50 uA against 0.52 nA/mV and 0.84 nA/mV before, nearly all of the
+rise near 1 GHz, and the same supply figures as before (1.13 nA/mV and 2.00 nA/mV). Both are
+far inside their rows.
+
+``signoff run signoff/coral_core.toml -j 3`` ends SIGNOFF PASS with DRC in KLayout and Magic,
+LVS, the core_alone rows and the LVS fault caught. Both layout fault patches still apply to
+the script and were left as they are. The Ce switch fault still misses eq_zero_ce_steps
+(-243.5 % at tt, model bench at the four locked corners). The other corners on "rc", the
+eye, offset, start-up and crossing runs, and the trim search at the other corners were not
+repeated for this change.
+
 Benches
 -------
 
@@ -797,6 +893,8 @@ benches/include/trim.sp alone.
   only on the capacitance-only extraction. The search can't run with resistance in useful
   time (signoff's extraction gives the core 17,371 resistors). No attempt was made on it in
   this round. The noise row (400 nA) and the stretch row (300 nA) are met with resistance.
+  With the gate contacts of the input pairs (section Layout), the extraction with resistance
+  gives 247.4 nA and 249.8 nA at ss_hot, and 1085.8 MHz, so the bandwidth part stays open.
 
 Model
 -----

@@ -32,11 +32,11 @@ proc vwire {layer x y1 y2 width} {
 	rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# Metal 2 drop from y1 to the centre of a metal 3 track at y2
-proc drop {x y1 y2 {width 0.26}} {
+# Metal 2 drop from y1 to the centre of a metal 3 track at y2, via 2 reaching up and down by reach
+proc drop {x y1 y2 {width 0.26} {reach 0.14}} {
 	set up [expr {$y2 > $y1 ? 1 : -1}]
-	vwire m2 $x $y1 [expr {$y2 + $up * 0.19}] $width
-	cut via2 [expr {$x - 0.14}] [expr {$y2 - 0.14}] [expr {$x + 0.14}] [expr {$y2 + 0.14}] 0 0.05 0.05 0.05
+	vwire m2 $x $y1 [expr {$y2 + $up * ($reach + 0.05)}] $width
+	cut via2 [expr {$x - 0.14}] [expr {$y2 - $reach}] [expr {$x + 0.14}] [expr {$y2 + $reach}] 0 0.05 0.05 0.05
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -122,6 +122,25 @@ proc gate_frame {cx cy w l nf {side left}} {
 	return [expr {($left + $right) / 2.0}]
 }
 
+# Gate contacts at both ends of every finger of a short-channel unit. The generator contacts each
+# finger at one end only, so a poly bar along each end takes a licon and an mcon on every finger
+# that lacks them. This quarters the gate resistance of a finger and its thermal noise.
+proc gate_ties {cx cy w l nf} {
+	set left [expr {[gate_x $cx $l $nf 0] - 0.165}]
+	set right [expr {[gate_x $cx $l $nf [expr {$nf - 1}]] + 0.165}]
+	foreach side {-1 1} {
+		set y [expr {$cy + $side * ($w / 2.0 + 0.275)}]
+		rect poly $left [expr {$y - 0.165}] $right [expr {$y + 0.165}]
+		rect li $left [expr {$y - 0.085}] $right [expr {$y + 0.085}]
+		rect m1 [expr {$left + 0.02}] [expr {$y - 0.115}] [expr {$right - 0.02}] [expr {$y + 0.115}]
+		for {set i [expr {$side < 0 ? 1 : 0}]} {$i < $nf} {incr i 2} {
+			set x [gate_x $cx $l $nf $i]
+			rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+			rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+		}
+	}
+}
+
 # Dummy with gate, source and drain on metal 1 down to the ring (a single finger has its gate pad on top)
 proc dummy {cell name cx cy w ring} {
 	place $cell $name $cx $cy
@@ -159,8 +178,10 @@ proc pair {prefix x y w nf pitch margin unit dummy_cell a b {shield 0}} {
 		strips $cx $y $w $l $nf 1 $drain
 		strips $cx $y $w $l $nf 0 $source
 		set gx [gate_frame $cx $y $w $l $nf]
-		cut via1 [expr {$gx - 0.13}] [expr {$y - $w / 2.0 - 0.36}] [expr {$gx + 0.13}] [expr {$y - $w / 2.0 - 0.1}] 0 0.03 0 0.05
-		drop $gx [expr {$y - $w / 2.0 - 0.36}] $gate
+		gate_ties $cx $y $w $l $nf
+		# Two cuts each of via 1 and via 2, because the drop is in series with the unit's gates
+		cut via1 [expr {$gx - 0.13}] [expr {$y - $w / 2.0 - 0.36}] [expr {$gx + 0.13}] [expr {$y - $w / 2.0 + 0.24}] 0 0.03 0 0.05
+		drop $gx [expr {$y - $w / 2.0 - 0.36}] $gate 0.26 0.34
 	}
 	if {$shield} {
 		foreach cx [lrange $xs 0 2] {
