@@ -37,7 +37,7 @@ prbs: venv
 	python -m coralrx.prbs --out tests/cases/prbs7.inc
 
 # MAIN JOB
-sim: venv layout
+sim: venv layout extract
 	@for bench in ac noise eye; do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -89,7 +89,7 @@ doc/coral_core_layout.png: $(GDS) layout/plot.py
 # Outside CI. The offset histogram reads the runs of make offset-300.
 ALL_CORNERS := tt,ss_hot,ff_cold,ss_cold
 
-plots: venv layout plot
+plots: venv layout extract plot
 	python -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	$(SIGNOFF) sim $(CONFIG) ac noise --corner $(ALL_CORNERS) --at iavg=0 -j 4 --out build/plots/small_signal > build/plots.log
 	$(SIGNOFF) sim $(CONFIG) eye --corner $(ALL_CORNERS) -j 4 --out build/plots/eye >> build/plots.log
@@ -111,7 +111,7 @@ flow:
 CROSSINGS := benches/crossings/crossings.toml
 CORE ?= chain
 
-crossings: venv layout
+crossings: venv layout extract
 	@status=0; \
 	$(SIGNOFF) sim $(CROSSINGS) core_ac -D core=schematic -j 2 --out build/crossings/core_ac || status=1; \
 	python -m coralrx.crossings crossings build/crossings/core_ac --out build/crossings/core_ac.rst \
@@ -121,7 +121,7 @@ crossings: venv layout
 		--command "signoff run $(CROSSINGS) -D core=$(CORE) -j 2" || status=1; \
 	exit $$status
 
-offset-300: venv layout
+offset-300: venv layout extract
 	@status=0; \
 	$(SIGNOFF) sim $(CROSSINGS) offset -D core=$(CORE) --corner tt --samples 300 -j 2 --out build/crossings/offset_300 || status=1; \
 	python -m coralrx.crossings offset build/crossings/offset_300 --out build/crossings/offset_300.rst \
@@ -130,7 +130,7 @@ offset-300: venv layout
 
 # Outside CI. The model bench at each locked corner, then the model's sensitivity from its
 # parameters, written to build/sensitivity/table.rst.
-sensitivity: venv layout
+sensitivity: venv layout extract
 	@for corner in $(LOCKED_CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sensitivity/$$corner || exit 1; \
 	done
@@ -139,7 +139,7 @@ sensitivity: venv layout
 # TRIM SEARCH
 # Outside CI. Searches the 16 codes at each locked corner and rewrites benches/include/trim.sp
 # with the code of each process.
-trim: venv layout
+trim: venv layout extract
 	@for corner in $(LOCKED_CORNERS); do \
 		rm -rf build/trim/$$corner; \
 		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner; \
@@ -155,7 +155,7 @@ TRIM_CPD_PF := 0.21 0.39
 TRIM_SIM_FLAGS ?=
 TRIM_OUT ?= build
 
-trim-spread: venv layout
+trim-spread: venv layout extract
 	@for cpd in $(TRIM_CPD_PF); do \
 		for corner in $(LOCKED_CORNERS); do \
 			rm -rf $(TRIM_OUT)/trim_cpd_$${cpd}p/$$corner; \
@@ -170,7 +170,7 @@ trim-spread: venv layout
 
 # DATASHEET TRANSIENTS
 # Outside CI. Start-up and overload recovery at each locked corner, tabled in build/transients.
-transients: venv layout
+transients: venv layout extract
 	SIGNOFF=$(SIGNOFF) python -m coralrx.datasheet
 
 # SIGN-OFF AND TESTS
@@ -181,7 +181,7 @@ pending:
 	@test -f signoff/pending
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || echo "(none)"
 
-signoff: venv layout
+signoff: venv layout extract
 	@for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		$(SIGNOFF) run $$config || exit 1; \
