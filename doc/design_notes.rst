@@ -54,6 +54,51 @@ input-referred current per mV, worst from 1 MHz to 1 GHz.
   the reserve units on iin. Ground bounce then gives 0.3 nA/mV to 1.1 nA/mV and supply ripple
   0.65 nA/mV to 2.0 nA/mV at the four corners.
 
+Photodiode bias
+---------------
+
+The photodiode's and the dummy's cathodes return to pin pdb, which pd_bias makes from vdd
+through 250 Ohm and decouples to the chip's vss with 1.4 pF. The figures below are the
+input-referred current per mV of supply ripple, worst from 100 kHz to 1 GHz, from the board
+bench (``signoff sim signoff/coral_rx.toml board``) on the capacitance-only extraction of the
+core, while the filter was being chosen. A dummy of 0.309 pF against a 0.3 pF photodiode
+stands for a 3 % twin, and a fixed 0.3 pF dummy against a 0.39 pF photodiode for a dummy
+that does not follow the photodiode.
+
+- **A 20 pF decoupler on pdb gave 6.2 nA/mV (tt) and 7.4 nA/mV (ff_cold) with a 3 % twin, and
+  53 nA/mV to 61 nA/mV with the fixed dummy.** With pdb held still, the whole common-mode
+  ripple of the inputs lies across both photodiodes. The inputs follow vdd through RL and RF
+  up to a few hundred MHz, so that ripple is large and any difference of capacitance turns it
+  into input current.
+- **The filter's pole was moved up to where the inputs fall behind vdd.** With 250 Ohm and
+  0.8 pF to 1.25 pF the 3 % twin gave 2.2 nA/mV to 3.5 nA/mV at the four corners, and the
+  fixed dummy against 0.39 pF still 18 nA/mV to 26 nA/mV. At 100 MHz pdb follows vdd while the
+  inputs already lag by about 18 %, and no first-order filter follows that lag at both ends of
+  the band. So a fixed dummy can't serve the type's spread, and the board fits the unlit twin
+  element of the photodiode die (1.4 pF was kept, about 0.35 ns).
+- **A capacitance bank on inn was not built.** Its MIM moves by about 11.6 % with the chip's
+  cap corner while the photodiode does not, 35 fF at 0.3 pF, which is the fixed dummy's case
+  above. It would need a code per chip from a calibration as well as per photodiode.
+- **The twin's tolerance.** On the project's extraction with resistance, at the four corners,
+  0 and 50 uA and 0.21, 0.30 and 0.39 pF, a twin whose C and R each lie 3 % off (both ends,
+  same and opposite directions) gives at most 5.08 nA/mV of ripple and 5.10 nA/mV of bounce,
+  and 4 % gives 6.08 nA/mV and 6.06 nA/mV (ff_cold, 0.39 pF, 50 uA in both). The datasheet
+  names 4 %, which keeps about 40 % of margin on the supply row. Wider tolerances were not run.
+- **Capacitor of pd_bias returned to vdd, caught only at 4 %.** pdb then follows vdd at every
+  frequency. With a 3 % twin that gave 9.55 nA/mV (ss_hot, 0.39 pF, capacitance-only
+  extraction), inside the 10 nA/mV row, and so did pd_bias's resistor returned to vss
+  (7.67 nA/mV at tt and ff_cold) and the subcircuit's supply ports exchanged (9.79 nA/mV).
+  With a 4 % twin the first gives 13.4 nA/mV on the extraction with resistance, and it is the
+  planted fault of pd_bias.
+- **Board capacitance on pdb.** The benches carry 0.5 pF from pdb to the board's ground for the
+  cathode's pad, bond and trace. With 0, 1, 2, 5 and 20 pF there instead, ripple reads 5.19,
+  5.12, 5.51, 6.77 and 7.78 nA/mV and bounce 5.19, 5.16, 6.17, 9.45 and 12.0 nA/mV (ff_cold,
+  0.39 pF, 3 % twin, 50 uA, capacitance-only extraction). A decoupler on pdb is therefore not
+  needed and does no harm within 20 pF.
+- **Ground bounce now reads nearly as supply ripple.** The photodiode and its dummy sit between
+  two pins of the chip, so the board reaches the chip only through the regulator and the
+  reference current, and moving the chip's vss against the board moves vdd - vss.
+
 Output buffer
 -------------
 
@@ -732,7 +777,7 @@ resistors of about 1.1 kOhm. A distributed gate of 1.6 kOhm (48.2 Ohm per square
 squares) acts as a third of that when contacted at one end and a twelfth at both, so the gate
 noise left in the figures below is likely on the high side.
 
-.. list-table:: Chain on "rc" (signoff/coral_rx_rc.toml), at 0 and 50 uA
+.. list-table:: Chain on signoff's "rc" extraction (configuration coral_rx_rc, since removed), at 0 and 50 uA
    :header-rows: 1
 
    * - Figure
@@ -796,6 +841,75 @@ the script and were left as they are. The Ce switch fault still misses eq_zero_c
 (-243.5 % at tt, model bench at the four locked corners). The other corners on "rc", the
 eye, offset, start-up and crossing runs, and the trim search at the other corners were not
 repeated for this change.
+
+Extraction with resistance
+--------------------------
+
+Every chain bench simulates the core from the project's own extraction with resistance
+(``make extract``). Magic's extresist writes the full resistor network at threshold 0, and
+``python -m coralrx.extract`` merges it: nodes that lie within 0.05 Ohm of each other along a
+wire become one, nodes with no device terminal or port are removed exactly, and vss is merged
+whole. The capacitors come from Magic's plain extraction. Both tolerances are set once in the
+Makefile. On the layout with gate contacts at both ends the result holds 2208 resistors and
+981 fF of wiring, against 16,011 resistors in signoff's own extraction with resistance.
+
+- **Magic's merge could not reduce this layout.** extresist's tolerance only selects which
+  nets it writes. Its threshold simplifier leaves every net that a device drives untouched,
+  joins parallel contacts as if they were in series, and moves the substrate capacitors from
+  vss to node 0. The full network is therefore written and merged in Python.
+- **extresist's capacitors counted coupling twice.** One copy went to the substrate, and tp
+  came out with 61 fF to ground against 13.7 fF. The plain extraction's capacitors are kept,
+  each net's ground capacitance is spread over its pieces as extresist spreads it, and each
+  coupling capacitor sits at the heaviest piece of each net.
+- **vss is merged whole, so the vss bars lose their 2 Ohm.** With vss kept at 0.05 Ohm, a
+  short eye run took 14 times as long as on the capacitance-only extraction, because the tap
+  rings hold thousands of contacts. Device bodies are tied to the vss port, because Magic
+  attaches them to arbitrary pieces of the tap rings and models no substrate resistance.
+  Merging vss moved the small-signal figures by at most 0.1 %. The vss mesh with its
+  resistance is still judged in signoff/coral_core.toml, on signoff's own extraction.
+- **Merging along a long chain loses more than the tolerance.** Each merged group drops at
+  most 0.05 Ohm, so a chain of 0.02 Ohm steps keeps about a third of its resistance
+  (tests/test_extract.py). Magic numbers the pieces differently on each run, so piece names
+  change between runs while the values do not.
+
+The two extractions agree within 0.25 % on the chain's ac and noise benches (``signoff sim``
+of signoff/coral_rx.toml and of a copy without the extracted key, commit 72f0ae6, slow code
+1001 at ss_hot and typical code 1110 at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, photocurrent
+     - Bandwidth (MHz), signoff's / own
+     - Transimpedance (dBOhm), signoff's / own
+     - Noise (nA), signoff's / own
+   * - tt, 0 uA
+     - 1138.5 / 1140.2
+     - 70.248 / 70.267
+     - 230.31 / 230.40
+   * - tt, 50 uA
+     - 1139.4 / 1141.1
+     - 70.239 / 70.259
+     - 232.85 / 232.95
+   * - ss_hot, 0 uA
+     - 1085.7 / 1087.6
+     - 71.451 / 71.462
+     - 247.39 / 247.44
+   * - ss_hot, 50 uA
+     - 1086.3 / 1088.2
+     - 71.444 / 71.454
+     - 249.75 / 249.80
+
+The ac and noise runs took 170 s on signoff's extraction and 14 s on the project's, both on
+two cores. The eye bench at tt took 302 s on the project's extraction (before the gate
+contacts) against 144 s on the capacitance-only one.
+
+- **Trim code of the slow process out of bounds with resistance** (trim bench at the four
+  locked corners, commit 72f0ae6). Code 1001 gives 1087.6 MHz at ss_hot, under the search's
+  1.1 GHz bound, which the capacitance-only extraction had met with 3 MHz to spare. The search
+  on the extraction with resistance keeps 1110 for the slow process as for the typical one,
+  at 255.3 nA of worst noise (ss_hot) against 249.8 nA for 1001. The fast code stays 1001 and
+  the typical code, the register's reset value, stays 1110.
 
 Benches
 -------
