@@ -110,22 +110,23 @@ flow:
 # a missed row or a void figure and table their runs in build/crossings.
 CROSSINGS := benches/crossings/crossings.toml
 CORE ?= chain
+JOBS ?= 2
 
 crossings: venv layout extract
 	@status=0; \
-	$(SIGNOFF) sim $(CROSSINGS) core_ac -D core=schematic -j 2 --out build/crossings/core_ac || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) core_ac -D core=schematic -j $(JOBS) --out build/crossings/core_ac || status=1; \
 	python -m coralrx.crossings crossings build/crossings/core_ac --out build/crossings/core_ac.rst \
-		--command "signoff sim $(CROSSINGS) core_ac -D core=schematic -j 2" || status=1; \
-	$(SIGNOFF) run $(CROSSINGS) -D core=$(CORE) -j 2 --out build/crossings/run || status=1; \
+		--command "signoff sim $(CROSSINGS) core_ac -D core=schematic -j $(JOBS)" || status=1; \
+	$(SIGNOFF) run $(CROSSINGS) -D core=$(CORE) -j $(JOBS) --out build/crossings/run || status=1; \
 	python -m coralrx.crossings crossings build/crossings/run --out build/crossings/table.rst \
-		--command "signoff run $(CROSSINGS) -D core=$(CORE) -j 2" || status=1; \
+		--command "signoff run $(CROSSINGS) -D core=$(CORE) -j $(JOBS)" || status=1; \
 	exit $$status
 
 offset-300: venv layout extract
 	@status=0; \
-	$(SIGNOFF) sim $(CROSSINGS) offset -D core=$(CORE) --corner tt --samples 300 -j 2 --out build/crossings/offset_300 || status=1; \
+	$(SIGNOFF) sim $(CROSSINGS) offset -D core=$(CORE) --corner tt --samples 300 -j $(JOBS) --out build/crossings/offset_300 || status=1; \
 	python -m coralrx.crossings offset build/crossings/offset_300 --out build/crossings/offset_300.rst \
-		--command "signoff sim $(CROSSINGS) offset -D core=$(CORE) --corner tt --samples 300 -j 2" || status=1; \
+		--command "signoff sim $(CROSSINGS) offset -D core=$(CORE) --corner tt --samples 300 -j $(JOBS)" || status=1; \
 	exit $$status
 
 # Outside CI. The model bench at each locked corner, then the model's sensitivity from its

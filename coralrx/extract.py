@@ -155,9 +155,21 @@ def schematic_names(drawn, wanted, ports):
         if not more:
             break
         names.update(more)
+    # INTERCHANGEABLE NETS
+    # Nets that the devices join alike (the two plates of equal branches, say) can't be told
+    # apart without sizes. They keep Magic's names, which no bench probes, as long as the
+    # drawn cell holds as many such nets as the schematic.
     left = sorted({net for nets, _ in wanted for net in nets} - set(names.values()))
+    found = signatures(drawn, names)
+    target = signatures(wanted, {name: name for name in names.values()})
+    unnamed = [net for net in found if net not in names]
+    unmatched = [net for net in left
+                 if sum(found[other] == target[net] for other in unnamed)
+                 != sum(target[other] == target[net] for other in left)]
+    if unmatched:
+        raise ExtractError(f"no drawn net matches the schematic's {' '.join(unmatched)}")
     if left:
-        raise ExtractError(f"no drawn net matches the schematic's {' '.join(left)}")
+        print(f"note: nets joined alike keep Magic's names: {' '.join(left)}", file=sys.stderr)
     return {net: name for net, name in names.items() if net != name}
 
 

@@ -99,3 +99,19 @@ def test_unmatched_net_is_an_error(tmp_path):
     (tmp_path / "r.spice").write_text(RESISTANCE)
     with pytest.raises(extract.ExtractError, match="mid"):
         extract.extract(tmp_path / "c.spice", tmp_path / "r.spice", tmp_path / "pair.spice", "pair", 0.05, 1e6)
+
+
+RES = "sky130_fd_pr__res_high_po_0p35"
+CAP = "sky130_fd_pr__cap_mim_m3_1"
+TWINS = [(["a", "p1", "vss"], RES), (["a", "p2", "vss"], RES), (["p1", "b"], CAP), (["p2", "b"], CAP)]
+
+
+def test_interchangeable_nets_keep_magic_names():
+    drawn = [([{"p1": "m7", "p2": "m9"}.get(net, net) for net in nets], model) for nets, model in TWINS]
+    assert extract.schematic_names(drawn, TWINS, ["a", "b", "vss"]) == {}
+
+
+def test_interchangeable_nets_must_match_in_number():
+    drawn = [(["a", "m7", "vss"], RES), (["a", "m9", "vss"], RES), (["m7", "b"], CAP), (["m9", "a"], CAP)]
+    with pytest.raises(extract.ExtractError, match="p1 p2"):
+        extract.schematic_names(drawn, TWINS, ["a", "b", "vss"])

@@ -11,13 +11,17 @@ bandwidth is bought back with an inductor-less equalizer.
               |  sink on iin, reserve on inn    (degenerated)    (Miller)    |
               v                                                              |
  PD --> iin -[ tia ]- tp/tn -[ eq ]- ep/en -[ outbuf ]- outp/outn --> 150 fF -+
- dummy PD --> inn -+                re[1:0] ce[1:0]
+ twin PD --> inn -+                 re[1:0] ce[1:0]
+ vdd --[ pd_bias ]--> pdb (cathodes of the photodiode and its twin)
  ibias --> [ bias ] --> one branch current for every block
 ```
 
 The TIA is a resistively loaded NMOS pair with a tail source and res_high_po feedback
-resistors. Its second input, pin inn, takes a dummy photodiode on the board, so both inputs
-see the same source impedance and both return to the board in the same way. Each input also
+resistors. Its second input, pin inn, takes the unlit twin element of the photodiode die, so
+both inputs see the same source impedance. Both cathodes return to pin pdb, which pd_bias
+makes from vdd through a 250 Ohm and 1.4 pF low pass whose pole sits where the TIA inputs
+start to fall behind vdd, so little supply ripple or ground bounce appears across the
+photodiodes and the twin's mismatch turns little of it into input current. Each input also
 carries the other's offset-loop devices switched off, so ground bounce and supply ripple
 reach the two inputs alike. The equalizer is an RC source-degenerated pair whose
 zero is trimmed against the TIA input pole, with 2-bit trims of Re and Ce. Source followers drive the
@@ -167,7 +171,8 @@ The sensitivity estimate and its figures are in the note Sensitivity estimate in
 | iin | input | photodiode anode, photocurrent flows into the pin |
 | outp, outn | output | differential output, outp rises with photocurrent, 150 fF per side |
 | ibias | input | 20 uA reference current into the pin |
-| inn | input | second TIA input, for a dummy photodiode on the board that matches the photodiode within 3 % (unlit, same type, same bias return) |
+| inn | input | second TIA input, for the unlit twin element of the photodiode die, within 4 % of the photodiode in capacitance and in shunt resistance |
+| pdb | output | photodiode bias, vdd through a 250 Ohm and 1.4 pF low pass on the chip's vss, for the cathodes of the photodiode and its twin |
 | re1, re0, ce1, ce0 | input | static trim code for Re and Ce, CMOS levels, held during operation |
 | vdd, vss | supply | 1.8 V (1.71 V to 1.89 V), ground |
 
@@ -233,28 +238,34 @@ are pending the run ends `SIGNOFF OPEN`.
 
 | Configuration | Core | Rows |
 |---|---|---|
-| signoff/coral_rx.toml | capacitance-only extraction | every locked row, the board rejection rows with the dummy exact and 3 % off, start-up, and the project's offset, Ce-step and trim rows |
-| signoff/coral_rx_rc.toml | extraction with wire resistance | the small-signal rows (transimpedance, bandwidth, peaking, noise, cutoff, loop phase margin, TIA peaking) and the board rejection rows with the dummy exact |
-| signoff/coral_core.toml | extraction with wire resistance | DRC, LVS and the core's own rows |
+| signoff/coral_rx.toml | the project's extraction with wire resistance (`make extract`) | every locked row, the board rejection rows over the photodiode's spread with the twin 4 % off, start-up, and the project's offset, Ce-step and trim rows |
+| signoff/coral_core.toml | signoff's own extraction with wire resistance | DRC, LVS and the core's own rows |
 
-The eye, power and model rows can't run on the extraction with resistance within CI's time
-(signoff's extraction gives the core 17,371 resistors, and the eye transient did not finish
-in 20 minutes), so signoff/pending lists them for coral_rx_rc with reasons that start with
-'tool:'. coral_rx_rc therefore ends SIGNOFF OPEN.
+`make extract` has Magic write the core's full resistor network and merges nodes that lie
+within 0.05 Ohm of each other along a wire, with vss merged whole (`python -m
+coralrx.extract`). signoff takes it through the cell's extracted key, checks that it matches
+the schematic and holds at least half of Magic's capacitance, and simulates it in every
+bench, the eye, model and trim search included. It has about 2,200 resistors where signoff's
+own has about 16,000, and the two agree within 0.25 % on bandwidth, transimpedance and
+noise at tt and ss_hot (design notes, Extraction with resistance). The vss mesh keeps its
+resistance in signoff/coral_core.toml.
 
 ## Layout
 
 coral_core (the TIA and the equalizer) is drawn by layout/coral_core.tcl with Magic's device
 generators for sky130A and wired by hand. The build writes build/layout/coral_core.gds, which
-is never committed. Every bench of signoff/coral_rx.toml simulates the core from its
-capacitance-only extraction, with the other blocks as schematic. The core's own configuration
-and signoff/coral_rx_rc.toml use the extraction with wire resistance (parasitics "rc"), which
-is too slow for the chain's transients.
+is never committed. Every bench of signoff/coral_rx.toml simulates the core from the
+project's extraction with wire resistance, with the other blocks as schematic. The core's own
+configuration uses signoff's extraction with wire resistance.
 
 ![coral_core](doc/coral_core_layout.png)
 
 - Both input pairs are split into two unit devices per side, placed ABBA with a dummy at each
   end (tied to vss), inside their own p-tap guard ring.
+- Every finger of both input pairs is contacted at both ends, through a poly bar with a licon
+  and an mcon on each finger end, because the generator contacts a 5 um finger at one end
+  only. The gate poly then carries about 6 % of the chain's output noise power instead of
+  about 10 %.
 - RL and RF are placed ABBA with their twins. Each is drawn as two strips in parallel, because
   the kit's poly resistor comes in fixed widths and a split in series would add a second head
   resistance. The schematic sizes follow the strips (RL 5.70 um by 6.78 um, RF 1.38 um by
