@@ -17,14 +17,17 @@ Block diagram
                  |  sink on iin, reserve on inn    (degenerated)    (Miller)    |
                  v                                                              |
     PD --> iin -[ tia ]- tp/tn -[ eq ]- ep/en -[ outbuf ]- outp/outn --> 150 fF -+
-    dummy PD --> inn -+                re[1:0] ce[1:0]
+    twin PD --> inn -+                 re[1:0] ce[1:0]
+    vdd --[ pd_bias ]--> pdb (cathodes of the photodiode and its twin)
     ibias --> [ bias ] --> one branch current for every block
 
     sclk, rst_n, sdi, load --> [ coral_rx_ctrl ] --> re[1:0], ce[1:0], sdo
 
 The TIA is a resistively loaded NMOS pair with a tail source and 2.8 kOhm res_high_po
-feedback resistors. Its second input, pin inn, takes a dummy photodiode on the board, so both
-inputs see the same source impedance and return to the board in the same way. The equalizer is
+feedback resistors. Its second input, pin inn, takes the unlit twin element of the photodiode
+die, so both inputs see the same source impedance. Both cathodes return to pin pdb, a low
+pass of vdd whose pole sits where the TIA inputs start to fall behind vdd, so supply ripple and
+ground bounce leave little voltage across the two photodiodes. The equalizer is
 an NMOS pair with a separate tail on each side and Re and Ce between the sources, so that
 EQ(s) = GmRL/(1+GmRe/2) x (1+s/wz)/((1+s/wp1)(1+s/wp2)) with wz = 1/(ReCe). Its zero is
 trimmed near the TIA's input pole. The offset loop senses the buffer outputs, integrates their
@@ -52,7 +55,10 @@ Pins
      - 20 uA reference current into the pin
    * - inn
      - input
-     - second TIA input, for the dummy photodiode on the board
+     - second TIA input, for the unlit twin element of the photodiode die
+   * - pdb
+     - output
+     - photodiode bias, the cathodes of the photodiode and of its twin
    * - re1, re0, ce1, ce0
      - input
      - static trim code, CMOS levels, driven by coral_rx_ctrl and held during operation
@@ -111,13 +117,17 @@ Operating conditions
    * - Reference current into ibias
      - 20 uA
      - from a bench source in every run
-   * - Photodiode
-     - 0.3 pF in parallel with 2 kOhm
+   * - Photodiode, iin to pdb
+     - 0.3 pF in parallel with 2 kOhm, 0.21 pF to 0.39 pF over the type's spread
      - the benches return the 2 kOhm through 1 uF, which keeps DC out of the model
-   * - Dummy photodiode on inn
-     - the photodiode's model
-     - unlit, of the same type, returned to the same bias, within 3 % of the photodiode in
-       capacitance and shunt resistance with package and board path counted
+   * - Twin on inn, inn to pdb
+     - the photodiode's own model
+     - the unlit twin element of the same die, within 4 % of the photodiode in capacitance and
+       in shunt resistance, package and board path counted
+   * - Capacitance from pdb to the board's ground
+     - 0.5 pF in the benches
+     - pad, bond and trace of the cathode net; no decoupler is needed, and up to 20 pF keeps
+       both board rows met (design notes, Photodiode bias)
    * - Average photocurrent
      - 0 to 50 uA
      - every small-signal row holds at both ends
@@ -128,216 +138,210 @@ Operating conditions
      - 1.25 Gb/s NRZ
      -
 
+Application circuit
+-------------------
+
+::
+
+               pdb o----+-------------+
+                        |             |
+                   PD  _|_ 0.21 to   _|_  twin PD, unlit,
+       light -->       /_\ 0.39 pF   /_\  same die, within 4 %
+                        |             |
+               iin o----+      inn o--+
+                        |             |
+              20 uA --> ibias       coral_rx: outp, outn --> post-amplifier (150 fF a side)
+
+The photodiode's anode goes to iin and its cathode to pdb. The unlit twin element of the same
+die goes from pdb to inn, so that both inputs see the same capacitance and shunt resistance,
+package and bond wires included. The board adds no capacitor on pdb. Its pad, bond and trace
+(0.5 pF to the board's ground in the benches) can grow to 20 pF without losing either board
+row, so a decoupler placed there by habit does no harm. vdd comes from the board's regulator
+and ibias from a 20 uA reference current. The trim pins come from coral_rx_ctrl on the same
+chip.
+
+pd_bias makes pdb from vdd through a res_high_po of about 320 Ohm (270 Ohm at ff_cold to
+375 Ohm at ss_hot) and decouples it to the chip's vss with a 1.4 pF MIM. The pole near
+350 MHz lets pdb ripple with the TIA inputs, which follow vdd through RL and RF, so little
+ripple lies across the photodiodes and the twin's mismatch turns little of it into input
+current. The photocurrent flows through the resistor, 16 mV to 19 mV at 50 uA. The reverse
+bias across the photodiode (pdb minus iin), from the board bench's operating point in the
+CI run of @CI_COMMIT@:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Photocurrent
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+   * - 0 uA
+     - 0.560 V
+     - 0.628 V
+     - 0.483 V
+     - 0.573 V
+   * - 50 uA
+     - 0.544 V
+     - 0.609 V
+     - 0.470 V
+     - 0.555 V
+
 Trim codes
 ----------
 
 The code is chosen per process and held over supply and temperature. The trim search (bench
 trim, ``make trim``) runs the whole chain's ``.ac`` and ``.noise`` for each of the 16 codes at
-each locked corner and at 0 and 50 uA, with the core from its capacitance-only extraction. For
-each process it keeps the code with the least input-referred noise at the process's worst
-corner and photocurrent, among the codes whose bandwidth is at least 1.1 GHz, whose peaking
-stays under 1 dB and whose transimpedance stays at 62.5 dBOhm or more at every corner of the
-process. A wider bandwidth buys nothing at 1.25 Gb/s and costs noise, because it takes more
-equalizer boost. The search writes benches/include/trim.sp, which every bench reads, and the
-typical code is the trim register's reset value.
+each locked corner and at 0 and 50 uA, with the core from the project's extraction with wire
+resistance. For each process it keeps the code with the least input-referred noise at the
+process's worst corner and photocurrent, among the codes whose bandwidth is at least
+1.1 GHz, whose peaking stays under 1 dB and whose transimpedance stays at 62.5 dBOhm or more
+at every corner of the process. A wider bandwidth buys nothing at 1.25 Gb/s and costs noise,
+because it takes more equalizer boost. The search writes benches/include/trim.sp, which every
+bench reads, and the typical code is the trim register's reset value.
 
 Re is 286 Ohm with both Re bits low, and 222 Ohm, 250 Ohm or 200 Ohm with re1, re0 or both
 set. Ce is 0.25 pF, plus 0.25 pF for ce0 and 0.5 pF for ce1. The tables below come from
-``make trim`` (0.3 pF) and ``make trim-spread`` (0.21 pF and 0.39 pF, the photodiode and its
-dummy 30 % either side) on commit d8caae5, on the capacitance-only extraction of the core.
-Noise is the worst over the process's corners and both photocurrents, and bandwidth, peaking
-and transimpedance are the least or most over the same.
+``make trim`` on commit 72f0ae6 (0.3 pF) and from the runs of ``make trim-spread`` on commit
+3543c72 (0.21 pF and 0.39 pF, the photodiode and its twin 30 % either side), with the same
+layout and extraction. Noise is the worst over the process's corners and both photocurrents,
+and bandwidth, peaking and transimpedance are the least or most over the same.
 
-Photodiode and dummy of 0.3 pF, the committed codes:
-
-=======  ===============  ====  ========  =======  ================  ==============  =================  ================
-Process  Corners          Code  Re (Ohm)  Ce (pF)  Worst noise (nA)  Least bw (MHz)  Most peaking (dB)  Least Zt (dBOhm)
-=======  ===============  ====  ========  =======  ================  ==============  =================  ================
-slow     ss_hot, ss_cold  1001  222       0.50     240.5             1116            0.01               71.81
-typical  tt               1110  200       0.75     223.6             1181            0.01               70.68
-fast     ff_cold          1001  222       0.50     199.4             1168            0.01               69.18
-=======  ===============  ====  ========  =======  ================  ==============  =================  ================
-
-Photodiode and dummy of 0.21 pF:
+Photodiode and twin of 0.3 pF, the committed codes:
 
 =======  ===============  ====  ========  =======  ================  ==============  =================  ================
 Process  Corners          Code  Re (Ohm)  Ce (pF)  Worst noise (nA)  Least bw (MHz)  Most peaking (dB)  Least Zt (dBOhm)
 =======  ===============  ====  ========  =======  ================  ==============  =================  ================
-slow     ss_hot, ss_cold  0100  250       0.25     232.9             1179            0.01               71.24
-typical  tt               1101  200       0.50     215.4             1238            0.01               70.68
-fast     ff_cold          1100  200       0.25     192.4             1127            0.01               69.66
+slow     ss_hot, ss_cold  1110  200       0.75     255.3             1103            0.39               71.95
+typical  tt               1110  200       0.75     232.9             1140            0.01               70.26
+fast     ff_cold          1001  222       0.50     208.6             1168            0.01               68.69
 =======  ===============  ====  ========  =======  ================  ==============  =================  ================
 
-Photodiode and dummy of 0.39 pF:
+Photodiode and twin of 0.21 pF:
 
 =======  ===============  ====  ========  =======  ================  ==============  =================  ================
 Process  Corners          Code  Re (Ohm)  Ce (pF)  Worst noise (nA)  Least bw (MHz)  Most peaking (dB)  Least Zt (dBOhm)
 =======  ===============  ====  ========  =======  ================  ==============  =================  ================
-slow     ss_hot, ss_cold  0001  286       0.50     261.9             1140            0.13               70.58
-typical  tt               1111  200       1.00     230.5             1103            0.01               70.70
-fast     ff_cold          1111  200       1.00     205.2             1201            0.02               69.70
+slow     ss_hot, ss_cold  0100  250       0.25     241.0             1166            0.01               70.89
+typical  tt               1101  200       0.50     223.3             1215            0.01               70.26
+fast     ff_cold          1100  200       0.25     199.2             1110            0.01               69.17
 =======  ===============  ====  ========  =======  ================  ==============  =================  ================
 
-At 0.3 pF every code sits inside the Ce bank with a step to spare on each side, and the
-typical code takes the lowest Re. At 0.21 pF the slow and fast codes reach the bottom of the
-Ce bank, and at 0.39 pF the typical and fast codes take the top of the Ce bank and the lowest
-Re, so a photodiode outside 0.21 pF to 0.39 pF leaves no code in reserve. At each of the
-three capacitances the searched codes meet the bandwidth, peaking and transimpedance rows at
-every locked corner and both photocurrents, because the search's own bounds are tighter.
-The noise target of 250 nA is missed only at 0.39 pF on the slow process (261.9 nA).
+Photodiode and twin of 0.39 pF:
+
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+Process  Corners          Code  Re (Ohm)  Ce (pF)  Worst noise (nA)  Least bw (MHz)  Most peaking (dB)  Least Zt (dBOhm)
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+slow     ss_hot, ss_cold  0001  286       0.50     273.7             1103            0.26               70.19
+typical  tt               0001  286       0.50     248.1             1104            0.01               68.55
+fast     ff_cold          1111  200       1.00     216.0             1169            0.01               69.22
+=======  ===============  ====  ========  =======  ================  ==============  =================  ================
+
+At 0.3 pF the slow and typical processes share the lowest Re with a step of Ce to spare on
+each side. At 0.21 pF the slow and fast codes reach the bottom of the Ce bank, and at
+0.39 pF the fast code takes the top of the Ce bank, so a photodiode outside 0.21 pF to
+0.39 pF leaves no code in reserve. At each of the three capacitances the searched codes meet
+the bandwidth, peaking and transimpedance rows at every locked corner and both photocurrents,
+because the search's own bounds are tighter. The noise target of 250 nA is missed on the
+slow process at 0.3 pF (255.3 nA) and at 0.39 pF (273.7 nA).
 
 Performance
 -----------
 
-The figures below come from the CI run of commit b396c53 (``bash .ci/run`` on a clean clone,
+The figures below come from the CI run of commit @CI_COMMIT@ (``bash .ci/run`` on a clean clone,
 with an empty HOME). The tables are signoff's own (``build/signoff/NAME/spec/table.md``),
-converted by ``python -m coralrx.crossings crossings``, and the per-corner tables come from its
-``values.csv`` through ``python -m coralrx.tables``. Every analog bench simulates coral_core from
-its extraction and the other four blocks (bias, outbuf, dcoc_int, dcoc_sink) as schematic with
-estimated wire loads. The sign-off table marks these rows "on the schematic" because those
-four blocks are schematic. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives
-high), ff_cold (1.89 V, -40 C, passives low) and ss_cold (1.71 V, -40 C, passives high), each
-with its process's trim code, at 0 and 50 uA of average photocurrent.
+converted to RST, and the per-corner tables come from its ``values.csv`` through ``python -m
+coralrx.tables``. Every analog bench simulates coral_core from the project's extraction with
+wire resistance (``make extract``) and the other five blocks (bias, outbuf, dcoc_int,
+dcoc_sink, pd_bias) as schematic with estimated wire loads. The sign-off table marks these
+rows "on the schematic" because those five blocks are schematic. The corners are tt (1.8 V,
+27 C), ss_hot (1.71 V, 85 C, passives high), ff_cold (1.89 V, -40 C, passives low) and
+ss_cold (1.71 V, -40 C, passives high), each with its process's trim code, at 0 and 50 uA of
+average photocurrent.
 
-Every row, on the capacitance-only extraction of the core (signoff/coral_rx.toml, which ends
-SIGNOFF PASS):
+Every row (signoff/coral_rx.toml, which ends SIGNOFF PASS):
 
-=========================================================================================================================================  ======================  =======  =====  ====================================  =======  ========  ==============================
-Row                                                                                                                                        Limit                   Worst    Unit   Where                                 Least    Greatest  Status
-=========================================================================================================================================  ======================  =======  =====  ====================================  =======  ========  ==============================
-Midband differential transimpedance                                                                                                        at least 62             69.176   dBOhm  ff_cold iavg=5e-05                    69.176   71.919    met on the schematic
--3 dB bandwidth                                                                                                                            at least 800            1115.5   MHz    ss_hot iavg=0                         1115.5   1280.2    met on the schematic
-Peaking of the transimpedance above midband                                                                                                at most 2               0.01329  dB     ff_cold iavg=5e-05                    0.00363  0.01329   met on the schematic
-Integrated input-referred noise, 1 MHz to 1 GHz                                                                                            at most 400             240.47   nA     ss_hot iavg=5e-05                     196.36   240.47    met on the schematic
-Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude                                                                            at least 70             98.365   %      ff_cold iavg=1e-05 ipp=2e-05          98.365   99.996    met on the schematic
-Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                                                                    at least -8, at most 8  -6.0582  mV     tt iavg=0, 3sigma of 30 samples       -6.0582  4.7886    met on the schematic
-Low-frequency cutoff set by the offset loop                                                                                                at most 300             134.06   kHz    ff_cold iavg=5e-05                    53.024   134.06    met on the schematic
-Phase margin of the offset loop                                                                                                            at least 55             77.568   deg    ss_cold iavg=5e-05                    77.568   83.752    met on the schematic
-Power from the 1.8 V supply                                                                                                                at most 15              12.273   mW     tt                                    12.273   12.273    met on the schematic
-Bit errors of the whole chain on PRBS7, typical corner                                                                                     at most 0               0               tt iavg=1e-05 ipp=2e-05               0        0         met on the schematic
-Bit errors of the whole chain on PRBS7                                                                                                     at most 0               0               tt iavg=1e-05 ipp=2e-05               0        0         met on the schematic
-Peaking of the TIA's own closed-loop transimpedance                                                                                        at most 1               0.01352  dB     ff_cold iavg=5e-05                    0.00249  0.01352   met on the schematic
-Model against transistors, -3 dB bandwidth                                                                                                 at most 10              1.755    %      ff_cold                               0.25937  1.755     met on the schematic
-Self-checking bench of the trim logic against its model                                                                                    at most 0               0               tt                                    0        0         met
-Outputs unknown after reset in Icarus                                                                                                      at most 0               0               tt                                    0        0         met
-Worst setup slack of the routed trim logic, slow and fast corners, 5% derate                                                               at least 0              11.885   ns     tt                                    11.885   11.885    met
-Worst hold slack of the routed trim logic, slow and fast corners, 5% derate                                                                at least 0              0.112    ns     tt                                    0.112    0.112     met
-Router DRC violations of the routed trim logic                                                                                             at most 0               0               tt                                    0        0         met
-Integrated input-referred noise, stretch                                                                                                   at most 300             240.47   nA     ss_hot iavg=5e-05                     196.36   240.47    met on the schematic (stretch)
--3 dB bandwidth, stretch                                                                                                                   at least 1000           1115.5   MHz    ss_hot iavg=0                         1115.5   1280.2    met on the schematic (stretch)
-Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off            at most 20              17.757   nA/mV  ff_cold dummy_error=-0.03 iavg=0      0.59555  17.757    met on the schematic
-Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off                                   at most 10              7.8551   nA/mV  ff_cold dummy_error=0.03 iavg=0       0.65206  7.8551    met on the schematic
-Untrimmed output offset, mean -/+ 3 sigma, at every locked corner                                                                          at least -8, at most 8  -6.0975  mV     ff_cold iavg=0, 3sigma of 30 samples  -6.0975  4.8028    met on the schematic
-Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample                                                     at least 0.15           0.34947  V      ss_hot iavg=0 sample 12               0.34947  0.9218    met on the schematic
-Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample                                                    at least 0.15           0.17821  V      ss_cold iavg=5e-05 sample 9           0.17821  0.75053   met on the schematic
-Each Ce code step lowers the fitted equalizer zero by at least 5 %                                                                         at least 5              19.587   %      ss_hot                                19.587   20.739    met on the schematic
-Committed trim code of the corner's process, at least 1.1 GHz, peaking under 1 dB and transimpedance of 62.5 dBOhm or more at 0 and 50 uA  at least 1              1               tt                                    1        1         met on the schematic
-Time from vdd at 90 % until the output offset stays within 8 mV, every board part in place                                                 at most 100             2.4367   us     ss_cold                               0.25202  2.4367    met on the schematic
-=========================================================================================================================================  ======================  =======  =====  ====================================  =======  ========  ==============================
-
-The small-signal and board rows on the extraction with wire resistance
-(signoff/coral_rx_rc.toml, which ends SIGNOFF OPEN because its eye, power, model, offset and
-logic rows have no bench there and are judged above):
-
-===================================================================================================================  ======================  =======  =====  ==================  =======  ========  ==============================
-Row                                                                                                                  Limit                   Worst    Unit   Where               Least    Greatest  Status
-===================================================================================================================  ======================  =======  =====  ==================  =======  ========  ==============================
-Midband differential transimpedance                                                                                  at least 62             68.668   dBOhm  ff_cold iavg=5e-05  68.668   71.482    met on the schematic
--3 dB bandwidth                                                                                                      at least 800            1087.3   MHz    ss_hot iavg=0       1087.3   1239.3    met on the schematic
-Peaking of the transimpedance above midband                                                                          at most 2               0.04957  dB     ss_cold iavg=5e-05  0.00613  0.04957   met on the schematic
-Integrated input-referred noise, 1 MHz to 1 GHz                                                                      at most 400             255.4    nA     ss_hot iavg=5e-05   210.3    255.4     met on the schematic
-Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude                                                      at least 70                      %                                             not measured
-Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                                              at least -8, at most 8           mV                                            not measured
-Low-frequency cutoff set by the offset loop                                                                          at most 300             127.64   kHz    ff_cold iavg=5e-05  51.362   127.64    met on the schematic
-Phase margin of the offset loop                                                                                      at least 55             78.159   deg    ss_cold iavg=5e-05  78.159   84.004    met on the schematic
-Power from the 1.8 V supply                                                                                          at most 15                       mW                                            not measured
-Bit errors of the whole chain on PRBS7, typical corner                                                               at most 0                                                                      not measured
-Bit errors of the whole chain on PRBS7                                                                               at most 0                                                                      not measured
-Peaking of the TIA's own closed-loop transimpedance                                                                  at most 1               0.01261  dB     ff_cold iavg=5e-05  0.0023   0.01261   met on the schematic
-Model against transistors, -3 dB bandwidth                                                                           at most 10                       %                                             not measured
-Self-checking bench of the trim logic against its model                                                              at most 0                                                                      not measured
-Outputs unknown after reset in Icarus                                                                                at most 0                                                                      not measured
-Worst setup slack of the routed trim logic, slow and fast corners, 5% derate                                         at least 0                       ns                                            not measured
-Worst hold slack of the routed trim logic, slow and fast corners, 5% derate                                          at least 0                       ns                                            not measured
-Router DRC violations of the routed trim logic                                                                       at most 0                                                                      not measured
-Integrated input-referred noise, stretch                                                                             at most 300             255.4    nA     ss_hot iavg=5e-05   210.3    255.4     met on the schematic (stretch)
--3 dB bandwidth, stretch                                                                                             at least 1000           1087.3   MHz    ss_hot iavg=0       1087.3   1239.3    met on the schematic (stretch)
-Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact  at most 20              0.84281  nA/mV  ff_cold iavg=5e-05  0.30243  0.84281   met on the schematic
-Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact                         at most 10              2.0002   nA/mV  ff_cold iavg=5e-05  0.43462  2.0002    met on the schematic
-===================================================================================================================  ======================  =======  =====  ==================  =======  ========  ==============================
-
+====================================================================================================================================================================  ======================  =======  =====  ========================================================  =======  ========  ==============================
+Row                                                                                                                                                                   Limit                   Worst    Unit   Where                                                     Least    Greatest  Status
+====================================================================================================================================================================  ======================  =======  =====  ========================================================  =======  ========  ==============================
+Midband differential transimpedance                                                                                                                                   at least 62             68.687   dBOhm  ff_cold iavg=5e-05                                        68.687   72.042    met on the schematic
+-3 dB bandwidth                                                                                                                                                       at least 800            1102.6   MHz    ss_hot iavg=0                                             1102.6   1261      met on the schematic
+Peaking of the transimpedance above midband                                                                                                                           at most 2               0.39208  dB     ss_cold iavg=5e-05                                        0.00576  0.39208   met on the schematic
+Integrated input-referred noise, 1 MHz to 1 GHz                                                                                                                       at most 400             255.25   nA     ss_hot iavg=5e-05                                         205.78   255.25    met on the schematic
+Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude                                                                                                       at least 70             98.718   %      ff_cold iavg=1e-05 ipp=2e-05                              98.718   99.999    met on the schematic
+Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                                                                                               at least -8, at most 8  -6.058   mV     tt iavg=0, 3sigma of 30 samples                           -6.058   4.7885    met on the schematic
+Low-frequency cutoff set by the offset loop                                                                                                                           at most 300             127.88   kHz    ff_cold iavg=5e-05                                        54.113   127.88    met on the schematic
+Phase margin of the offset loop                                                                                                                                       at least 55             77.389   deg    ss_cold iavg=5e-05                                        77.389   83.996    met on the schematic
+Power from the 1.8 V supply                                                                                                                                           at most 15              12.274   mW     tt                                                        12.274   12.274    met on the schematic
+Bit errors of the whole chain on PRBS7, typical corner                                                                                                                at most 0               0               tt iavg=1e-05 ipp=2e-05                                   0        0         met on the schematic
+Bit errors of the whole chain on PRBS7                                                                                                                                at most 0               0               tt iavg=1e-05 ipp=2e-05                                   0        0         met on the schematic
+Peaking of the TIA's own closed-loop transimpedance                                                                                                                   at most 1               0.01253  dB     ff_cold iavg=5e-05                                        0.00256  0.01253   met on the schematic
+Model against transistors, -3 dB bandwidth                                                                                                                            at most 10              3.0733   %      ff_cold                                                   0.27358  3.0733    met on the schematic
+Self-checking bench of the trim logic against its model                                                                                                               at most 0               0               tt                                                        0        0         met
+Outputs unknown after reset in Icarus                                                                                                                                 at most 0               0               tt                                                        0        0         met
+Worst setup slack of the routed trim logic, slow and fast corners, 5% derate                                                                                          at least 0              11.885   ns     tt                                                        11.885   11.885    met
+Worst hold slack of the routed trim logic, slow and fast corners, 5% derate                                                                                           at least 0              0.112    ns     tt                                                        0.112    0.112     met
+Router DRC violations of the routed trim logic                                                                                                                        at most 0               0               tt                                                        0        0         met
+Integrated input-referred noise, stretch                                                                                                                              at most 300             255.25   nA     ss_hot iavg=5e-05                                         205.78   255.25    met on the schematic (stretch)
+-3 dB bandwidth, stretch                                                                                                                                              at least 1000           1102.6   MHz    ss_hot iavg=0                                             1102.6   1261      met on the schematic (stretch)
+Input-referred current per mV of chip ground moving against the board, worst from 100 kHz to 1 GHz, photodiode 0.21 to 0.39 pF, twin dummy 4 % off in C and R         at most 20              6.0651   nA/mV  ff_cold cpd=0.39p dummy_c=-0.04 dummy_r=-0.04 iavg=5e-05  2.2426   6.0651    met on the schematic
+Input-referred current per mV of ripple on vdd, worst from 100 kHz to 1 GHz, photodiode 0.21 to 0.39 pF, twin dummy 4 % off in C and R                                at most 10              6.0398   nA/mV  ff_cold cpd=0.39p dummy_c=-0.04 dummy_r=-0.04 iavg=5e-05  3.2764   6.0398    met on the schematic
+Untrimmed output offset, mean -/+ 3 sigma, at every locked corner                                                                                                     at least -8, at most 8  -6.0966  mV     ff_cold iavg=0, 3sigma of 30 samples                      -6.0966  4.8022    met on the schematic
+Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample                                                                                at least 0.15           0.35123  V      ss_hot iavg=0 sample 12                                   0.35123  0.92238   met on the schematic
+Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample                                                                               at least 0.15           0.17762  V      ss_cold iavg=5e-05 sample 9                               0.17762  0.74877   met on the schematic
+Each Ce code step lowers the fitted equalizer zero by at least 5 %                                                                                                    at least 5              19.874   %      ff_cold                                                   19.874   21.083    met on the schematic
+Committed trim code of the corner's process, at least 1.1 GHz, peaking under 1 dB and transimpedance of 62.5 dBOhm or more at 0 and 50 uA                             at least 1              1               tt                                                        1        1         met on the schematic
+Time from vdd at 90 % until iin, inn, the TIA tail and vc stay within 20 mV of their operating points and the output offset within 8 mV, board capacitors discharged  at most 100             2.4268   us     ss_cold                                                   0.85984  2.4268    met on the schematic
+====================================================================================================================================================================  ======================  =======  =====  ========================================================  =======  ========  ==============================
 Board
 ~~~~~
 
-The board places a dummy photodiode on inn: unlit, of the photodiode's type and returned to
-the same bias, within 3 % of the photodiode in capacitance and in shunt resistance, package
-and board path counted. The benches ground and supply feed the photodiode model at exactly
-0.3 pF and 2 kOhm and the dummy exact, 3 % low or 3 % high in both parts. ground gives the
-chip a vss of its own, joined to the board's ground (photodiode, dummy and their returns)
-through an AC source, with vdd on the chip's vss. supply puts an AC source on vdd. Each
-figure is the output per mV over the transimpedance at the same frequency, the worst from
-1 MHz to 1 GHz. 10 mV of bounce then injects at most 0.2 uA, and 10 mV of ripple at most
-0.1 uA.
+The board bench feeds the photodiode model between pdb and iin and the twin between pdb and
+inn, with the photocurrent source beside the photodiode. Node 0 is the chip's vss, and the
+board's ground joins it through an AC source. The regulator (vdd) and the reference current
+sit on the board, and pdb carries 0.5 pF to the board's ground. One AC source ripples vdd,
+the other moves the board's ground against the chip's vss, and each figure is the output per
+mV over the transimpedance at the same frequency, the worst from 100 kHz to 1 GHz. The
+photodiode takes 0.21, 0.30 and 0.39 pF, and the twin lies 4 % off in capacitance and in
+resistance, both high, both low and apart in opposite directions. 10 mV of bounce then
+injects at most 61 nA, and 10 mV of ripple at most 61 nA.
 
-Capacitance-only extraction (signoff/coral_rx.toml), board dummy exact and 3 % off, nA/mV:
+Photodiode 0.21 pF to 0.39 pF against its twin 4 % off, nA/mV:
 
-================  ===============  ===============  ===============  ===============
-Row               tt               ss_hot           ff_cold          ss_cold
-================  ===============  ===============  ===============  ===============
-ground_rejection  0.7653 to 17.3   0.6751 to 17.41  0.6403 to 17.76  0.5955 to 17.48
-supply_rejection  0.8494 to 6.942  0.6521 to 5.936  1.081 to 7.855   0.8243 to 6.258
-================  ===============  ===============  ===============  ===============
+================  ==============  ==============  ==============  =============
+Row               tt              ss_hot          ff_cold         ss_cold
+================  ==============  ==============  ==============  =============
+ground_rejection  2.243 to 5.333  2.434 to 5.169  2.482 to 6.065  2.581 to 5.25
+supply_rejection  3.848 to 5.317  3.276 to 5.162  4.006 to 6.04   3.51 to 5.237
+================  ==============  ==============  ==============  =============
 
-Extraction with wire resistance (signoff/coral_rx_rc.toml), board dummy exact, nA/mV:
-
-================  ================  ================  ================  ================
-Row               tt                ss_hot            ff_cold           ss_cold
-================  ================  ================  ================  ================
-ground_rejection  0.5342 to 0.6904  0.3024 to 0.8219  0.5196 to 0.8428  0.3101 to 0.7092
-supply_rejection  0.8225 to 1.559   0.4346 to 1.068   1.128 to 2        0.7659 to 1.44
-================  ================  ================  ================  ================
-
-With the dummy exact, the mismatch that is left is the chip's own. A dummy 4 % to 5 % off
-misses both limits at some corners (design review, DR25).
+A fixed dummy of 0.30 pF against a 0.39 pF photodiode would give 18 nA/mV to 26 nA/mV of
+ripple with a filter like the present one, which is why the board fits the twin (design notes,
+Photodiode bias).
 
 Per corner
 ~~~~~~~~~~
 
-Each cell gives the range over 0 and 50 uA (and, for the board rows, over the dummy's three
-cases) at that corner.
+Each cell gives the range over 0 and 50 uA at that corner.
 
-Capacitance-only extraction (signoff/coral_rx.toml):
-
-========================  ==================  ==================  ==================  ==================
+========================  ==================  ==================  ==================  =================
 Row                       tt                  ss_hot              ff_cold             ss_cold
-========================  ==================  ==================  ==================  ==================
-transimpedance            70.68 to 70.69      71.81 to 71.82      69.18 to 69.19      71.91 to 71.92
-bandwidth                 1181 to 1182        1116 to 1116        1168 to 1170        1279 to 1280
-peaking                   0.0051 to 0.01014   0.00363 to 0.00743  0.00643 to 0.01329  0.00652 to 0.01128
-noise                     220.9 to 223.6      238 to 240.5        196.4 to 199.4      196.4 to 198.4
-eye                       99.99               100                 98.36               100
-lf_cutoff                 64.1 to 98.75       53.02 to 81.68      86.65 to 134.1      76.64 to 112.2
-offset_loop_phase_margin  79.89 to 83.75      79.91 to 83.75      78.82 to 83.16      77.57 to 81.94
-tia_peaking               0.00391 to 0.00807  0.00249 to 0.00542  0.00693 to 0.01352  0.00439 to 0.00817
-offset_every_corner       -6.058 to 4.789     -5.82 to 4.637      -6.098 to 4.803     -5.822 to 4.619
-startup                   0.9922              1.955               0.252               2.437
-========================  ==================  ==================  ==================  ==================
+========================  ==================  ==================  ==================  =================
+transimpedance            70.26 to 70.27      71.95 to 71.96      68.69 to 68.7       72.03 to 72.04
+bandwidth                 1140 to 1141        1103 to 1103        1168 to 1170        1260 to 1261
+peaking                   0.00576 to 0.01084  0.2455 to 0.2498    0.00607 to 0.01249  0.3871 to 0.3921
+noise                     230.4 to 232.9      252.8 to 255.3      205.8 to 208.6      210.6 to 212.7
+eye                       99.99               100                 98.72               100
+lf_cutoff                 61.79 to 94.7       54.11 to 82.79      83.07 to 127.9      78.02 to 113.6
+offset_loop_phase_margin  80.36 to 84         79.74 to 83.61      79.42 to 83.47      77.39 to 81.78
+tia_peaking               0.00362 to 0.0075   0.00256 to 0.00553  0.00644 to 0.01253  0.0045 to 0.00831
+offset_every_corner       -6.058 to 4.789     -5.819 to 4.638     -6.097 to 4.802     -5.822 to 4.619
+startup                   1.334               2.175               0.8598              2.427
+========================  ==================  ==================  ==================  =================
 
-Extraction with wire resistance (signoff/coral_rx_rc.toml):
-
-========================  ==================  =================  ==================  ==================
-Row                       tt                  ss_hot             ff_cold             ss_cold
-========================  ==================  =================  ==================  ==================
-transimpedance            70.24 to 70.25      71.44 to 71.45     68.67 to 68.68      71.47 to 71.48
-bandwidth                 1140 to 1141        1087 to 1088       1176 to 1178        1239 to 1239
-peaking                   0.00613 to 0.01132  0.00731 to 0.0114  0.00613 to 0.01256  0.04476 to 0.04957
-noise                     235.8 to 238.3      253.1 to 255.4     210.5 to 213.3      210.3 to 212.3
-lf_cutoff                 61.72 to 94.52      51.36 to 78.7      83.01 to 127.6      73.76 to 107.6
-offset_loop_phase_margin  80.38 to 84         80.32 to 83.97     79.44 to 83.47      78.16 to 82.28
-tia_peaking               0.00367 to 0.00753  0.0023 to 0.00504  0.00653 to 0.01261  0.00412 to 0.00765
-========================  ==================  =================  ==================  ==================
-
-Units as in the sign-off tables: dBOhm, MHz, dB, nA, %, kHz, deg, dB, mV and us. The offset is the mean -/+ 3 sigma pair of 30 samples.
+Units as in the sign-off tables: dBOhm, MHz, dB, nA, %, kHz, deg, dB, mV and us. The offset is
+the mean -/+ 3 sigma pair of 30 samples.
 
 Stability
 ~~~~~~~~~
@@ -373,19 +377,22 @@ offset_loop_phase_margin).
 
 No block has a self-biased start-up state. Every mirror takes its current from ibias, and the
 TIA's DC point is set through RF. The start-up row (bench startup, at most 100 us at every
-corner) ramps the supply and times the output offset into 8 mV for good. No off-chip
-capacitor of the product charges at power-up. The photodiode and its dummy pass no DC
-current, so the benches' 1 uF returns, which only keep DC out of the models' 2 kOhm, start at
-their operating level, as the bench states.
+corner) ramps the supply from 0 V with every capacitor that the board holds discharged, pdb's
+0.5 pF included, and ends when iin, inn, the TIA tail and vc stay within 20 mV of their
+operating points and the output offset within 8 mV. A chain that did not come up would stay
+outside those bands, although a dead chain is balanced. Only the benches' 1 uF returns of the
+photodiode models, which keep DC out of their 2 kOhm and have no part on the board, start with
+their operating voltage across them, as the bench states.
 
 Model
 ~~~~~
 
 The Python model (model/coral_rx.py) is the product of the TIA's two poles, the equalizer's
 transfer function, the buffer pole and the offset loop's high pass. The model bench fits it at
-each corner to its own block simulations on the capacitance-only extraction of the core, and
-compares its -3 dB bandwidth with the transistor chain's at 0 uA. The figures come from
-``make sensitivity`` on commit d8caae5 (its uncommitted changes were documents only).
+each corner to its own block simulations on the project's extraction of the core with wire
+resistance, and compares its -3 dB bandwidth with the transistor chain's at 0 uA. The figures
+come from ``make sensitivity`` on commit 3543c72 (its uncommitted changes were comments and
+documents only).
 
 .. list-table::
    :header-rows: 1
@@ -397,60 +404,60 @@ compares its -3 dB bandwidth with the transistor chain's at 0 uA. The figures co
      - ff_cold
      - ss_cold
    * - -3 dB bandwidth, model / chain (MHz)
-     - 1165.2 / 1180.7
-     - 1104.8 / 1115.3
-     - 1147.0 / 1167.5
-     - 1275.6 / 1278.9
+     - 1136.7 / 1139.8
+     - 1127.2 / 1102.2
+     - 1131.4 / 1167.3
+     - 1289.8 / 1260.3
    * - Bandwidth error (row model_bandwidth, at most 10 %)
-     - 1.31 %
-     - 0.95 %
-     - 1.75 %
-     - 0.26 %
+     - 0.27 %
+     - 2.27 %
+     - 3.07 %
+     - 2.34 %
    * - Midband transimpedance, model / chain (dBOhm)
-     - 70.71 / 70.69
-     - 71.84 / 71.82
-     - 69.19 / 69.19
-     - 71.93 / 71.92
+     - 70.34 / 70.27
+     - 72.06 / 71.96
+     - 68.73 / 68.70
+     - 72.13 / 72.04
    * - TIA poles (MHz), Q, phase margin
-     - 933 and 1910, 0.47, 77.8 deg
-     - 1141 and 1186, 0.50, 76.3 deg
-     - 1026 and 2650, 0.45, 78.8 deg
-     - 1272 pair, 0.50, 76.1 deg
+     - 917 and 1762, 0.47, 77.6 deg
+     - 1007 and 1226, 0.50, 76.5 deg
+     - 1014 and 2326, 0.46, 78.3 deg
+     - 1207 pair, 0.50, 76.2 deg
    * - Equalizer zero, pole pair (MHz), pole Q, gain
-     - 959, 2036, 0.59, 6.66 dB
-     - 947, 1876, 0.64, 6.71 dB
-     - 1543, 3027, 0.59, 6.11 dB
-     - 950, 2076, 0.61, 6.89 dB
+     - 938, 1840, 0.63, 6.32 dB
+     - 739, 1503, 0.64, 6.95 dB
+     - 1536, 2683, 0.65, 5.69 dB
+     - 731, 1624, 0.62, 7.11 dB
    * - Buffer pole (MHz)
-     - 8709
-     - 6972
-     - 11456
-     - 8477
+     - 8692
+     - 6933
+     - 11445
+     - 8437
    * - High-pass corner (kHz)
-     - 70.7
-     - 58.5
-     - 96.4
-     - 86.6
+     - 67.9
+     - 59.8
+     - 92.0
+     - 88.4
    * - Offset sigma (mV)
      - 1.62
      - 1.55
      - 1.63
      - 1.53
    * - Input noise 1 MHz to 1 GHz, model / chain (nA)
-     - 217.6 / 220.9
-     - 233.8 / 238.0
-     - 196.2 / 196.4
-     - 193.9 / 196.4
+     - 225.6 / 230.4
+     - 246.0 / 252.8
+     - 204.4 / 205.8
+     - 205.3 / 210.6
    * - Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %)
-     - 20.74 %
-     - 19.59 %
-     - 19.84 %
-     - 19.91 %
+     - 21.08 %
+     - 20.33 %
+     - 19.87 %
+     - 20.38 %
 
 The equalizer's two poles come out as a complex pair at every corner, so they are given at
 their natural frequency. With the noise-first codes the zero sits close to the TIA's input
-pole at tt and on the slow process, and above it on the fast process, where the code takes
-less boost.
+pole at tt and below it on the slow process, whose code now takes the lowest Re, and above it
+on the fast process, where the code takes less boost.
 
 Sensitivity
 ~~~~~~~~~~~
@@ -458,7 +465,7 @@ Sensitivity
 The sensitivity is a model figure: a PRBS31 record of 2^20 bits carried through the fitted
 model, with Gaussian statistics over its ISI-included levels for a bit error rate of 10^-12.
 The note Sensitivity estimate in doc/ gives the method. ``make sensitivity`` on commit
-d8caae5 gives, as peak-to-peak photocurrent:
+3543c72 gives, as peak-to-peak photocurrent:
 
 .. list-table::
    :header-rows: 1
@@ -470,19 +477,18 @@ d8caae5 gives, as peak-to-peak photocurrent:
      - ff_cold
      - ss_cold
    * - OMA at 10^-12
-     - 4.78 uA
-     - 4.93 uA
-     - 4.72 uA
-     - 4.24 uA
+     - 4.81 uA
+     - 4.87 uA
+     - 4.86 uA
+     - 4.23 uA
    * - With the decision threshold 3 sigma off by the offset
-     - 7.59 uA
-     - 7.26 uA
-     - 8.19 uA
-     - 6.54 uA
+     - 7.74 uA
+     - 7.14 uA
+     - 8.52 uA
+     - 6.49 uA
 
-With the widest-bandwidth codes of the earlier design the same estimate gave 4.68 uA to
-5.70 uA. The noise-first codes give up bandwidth that 1.25 Gb/s does not need and gain 9 % to
-17 % of sensitivity.
+On the capacitance-only extraction, with the photodiodes returned to ground and the earlier
+slow code, the same estimate gave 4.24 uA to 4.93 uA (commit d8caae5).
 
 Transients
 ~~~~~~~~~~
@@ -554,10 +560,12 @@ Mismatch and crossings
 Area and power
 ~~~~~~~~~~~~~~
 
-- coral_core (TIA and equalizer) is drawn: 14419 um2, with 974 fF of extracted wiring
-  (``signoff run signoff/coral_core.toml`` in the same CI run, which ends SIGNOFF PASS with
-  DRC, LVS and the planted layout fault caught). The other blocks are not drawn.
-- Power is 12.27 mW from 1.8 V at tt and 27 C (power bench, same CI run).
+- coral_core (TIA and equalizer) is drawn: 14419 um2, with 981 fF of extracted wiring
+  (``signoff run signoff/coral_core.toml`` in the CI run of @CI_COMMIT@, which ends SIGNOFF PASS
+  with DRC, LVS and the planted layout fault caught). The other blocks, pd_bias among them,
+  are not drawn. pd_bias's 1.4 pF MIM takes about 680 um2.
+- Power is 12.27 mW from 1.8 V at tt and 27 C (power bench, same CI run). pd_bias carries only
+  the photocurrent.
 - The routed trim register is 60 um by 60 um (flow bench).
 
 Plots
@@ -592,18 +600,16 @@ coral_core as drawn.
 Not covered
 -----------
 
-- The bias, buffer and offset-loop blocks are not drawn, so their figures are schematic with
-  estimated wire loads.
+- The bias, buffer, offset-loop and photodiode-bias blocks are not drawn, so their figures are
+  schematic with estimated wire loads.
 - Noise, eye and power were not run at the crossings, nor the crossings at 1.89 V.
-- The eye, bit-error, power, model and trim benches run on the capacitance-only extraction of
-  the core. signoff's extraction with wire resistance gives the core 17,371 resistors, and
-  the eye transient on it did not finish in 20 minutes, so only the small-signal and board
-  rows are judged with resistance. With resistance the bandwidth falls by up to 3.5 % and the
-  noise rises by up to 7 % (255.4 nA at ss_hot, over the 250 nA target).
-- The board rows assume a dummy photodiode within 3 % of the photodiode. A plain capacitor
-  and resistor on inn would not follow the photodiode's own spread.
-- The trim search runs on the capacitance-only extraction, and its 1.1 GHz bound is not held
-  with resistance.
+- The project's extraction merges the core's vss whole, so the chain's benches do not see the
+  vss bars' 2 Ohm. signoff/coral_core.toml judges the core's own rows with them.
+- The board rows assume the twin within 4 % of the photodiode. A plain capacitor and resistor
+  on inn would not follow the photodiode's own spread, and a fixed dummy misses the supply
+  row (design notes, Photodiode bias).
+- Pad and ESD capacitance on iin, inn and pdb are not modelled beyond the 0.5 pF of the
+  cathode net.
 - The extraction overstates Ce by about 5 % (Magic's MIM top-plate capacitance), and every
   row is met with it.
 - The trim register has no LVS run, because the stock flow's LVS step fails as installed.

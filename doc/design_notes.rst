@@ -58,24 +58,24 @@ Photodiode bias
 ---------------
 
 The photodiode's and the dummy's cathodes return to pin pdb, which pd_bias makes from vdd
-through 250 Ohm and decouples to the chip's vss with 1.4 pF. The figures below are the
-input-referred current per mV of supply ripple, worst from 100 kHz to 1 GHz, from the board
-bench (``signoff sim signoff/coral_rx.toml board``) on the capacitance-only extraction of the
-core, while the filter was being chosen. A dummy of 0.309 pF against a 0.3 pF photodiode
-stands for a 3 % twin, and a fixed 0.3 pF dummy against a 0.39 pF photodiode for a dummy
-that does not follow the photodiode.
+through about 320 Ohm (res_high_po of 5.73 um by 4.4 um, with its heads) and decouples to the
+chip's vss with 1.4 pF. The figures below are the input-referred current per mV of supply
+ripple, worst from 100 kHz to 1 GHz, from the board bench (``signoff sim signoff/coral_rx.toml
+board``) on the capacitance-only extraction of the core, while the filter was being chosen. A
+dummy of 0.309 pF against a 0.3 pF photodiode stands for a 3 % twin, and a fixed 0.3 pF dummy
+against a 0.39 pF photodiode for a dummy that does not follow the photodiode.
 
 - **A 20 pF decoupler on pdb gave 6.2 nA/mV (tt) and 7.4 nA/mV (ff_cold) with a 3 % twin, and
   53 nA/mV to 61 nA/mV with the fixed dummy.** With pdb held still, the whole common-mode
   ripple of the inputs lies across both photodiodes. The inputs follow vdd through RL and RF
   up to a few hundred MHz, so that ripple is large and any difference of capacitance turns it
   into input current.
-- **The filter's pole was moved up to where the inputs fall behind vdd.** With 250 Ohm and
+- **The filter's pole was moved up to where the inputs fall behind vdd.** With that resistor and
   0.8 pF to 1.25 pF the 3 % twin gave 2.2 nA/mV to 3.5 nA/mV at the four corners, and the
   fixed dummy against 0.39 pF still 18 nA/mV to 26 nA/mV. At 100 MHz pdb follows vdd while the
   inputs already lag by about 18 %, and no first-order filter follows that lag at both ends of
   the band. So a fixed dummy can't serve the type's spread, and the board fits the unlit twin
-  element of the photodiode die (1.4 pF was kept, about 0.35 ns).
+  element of the photodiode die (1.4 pF was kept, about 0.45 ns with the resistor's heads).
 - **A capacitance bank on inn was not built.** Its MIM moves by about 11.6 % with the chip's
   cap corner while the photodiode does not, 35 fF at 0.3 pF, which is the fixed dummy's case
   above. It would need a code per chip from a calibration as well as per photodiode.

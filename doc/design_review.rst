@@ -22,6 +22,13 @@ balance over 0 uA to 64 uA of sink current (its drain admittance moves by at mos
 1 GHz), no DC path or noise from the off copies, unchanged loop range and cutoff, and Ce
 switches of 20 um (35 Ohm to 50 Ohm at 1.71 V).
 
+A review of the landed front end on its board then moved the photodiode away from its dummy,
+returned it where the product must return it, powered the chip up from discharged board
+capacitors and asked for every row with wire resistance. Each of DR28 to DR31 was reproduced
+on a scratch copy with the project's own benches and one stated change while every row still
+passed. The plan already held pin pdb and the photodiode bias filter, so the fixes were
+designed without a further review of the plan.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -219,8 +226,8 @@ switches of 20 um (35 Ohm to 50 Ohm at 1.71 V).
      - The datasheet requires the dummy within 3 % of the photodiode in capacitance and
        shunt resistance, package and board path included. Both rejection rows also run with
        the dummy 3 % low and 3 % high in both parts.
-     - rows ground_rejection and supply_rejection at dummy_error -0.03, 0 and +0.03, every
-       corner, 0 and 50 uA
+     - rows ground_rejection and supply_rejection with the twin 4 % off in C and R, over the
+       photodiode's spread (DR28), every corner, 0 and 50 uA
    * - DR26
      - (the dummy on the board) A supply-ramp deck that starts from 0 V leaves both 1 uF
        returns at 0 V, so each 2 kOhm pulls about 0.58 mA from its input, six times what the
@@ -241,4 +248,51 @@ switches of 20 um (35 Ohm to 50 Ohm at 1.71 V).
        rejection rows must run on the extraction of the coral_rx macro once it is drawn.
      - rows ground_rejection and supply_rejection on the schematic dcoc_sink; not covered
        on a drawn dcoc_sink, which does not exist yet
-
+   * - DR28
+     - The rejection rows held only with the board dummy within 3 % of the photodiode, while the
+       type's spread is 0.21 pF to 0.39 pF. A 0.39 pF photodiode against a 0.30 pF dummy gave
+       158.6 nA/mV of ground bounce at tt and 63.9 nA/mV to 73.6 nA/mV of supply ripple. The
+       inputs' common mode follows vdd through RL and RF, and omega times the difference in
+       capacitance turns it into input current, about 0.7 nA/mV per fF at 1 GHz.
+     - serious
+     - The board fits the unlit twin element of the photodiode die, within 4 % of the
+       photodiode in capacitance and in shunt resistance. pdb's filter pole sits near
+       350 MHz, where the inputs start to fall behind vdd, so that little ripple lies across
+       the photodiodes. A fixed dummy still gave 18 nA/mV to 26 nA/mV with the best filter,
+       and an on-chip bank would follow the MIM corner (design notes, Photodiode bias).
+     - rows ground_rejection and supply_rejection at 0.21, 0.30 and 0.39 pF with the twin 4 %
+       off in C and R in both directions, 100 kHz to 1 GHz, every corner, 0 and 50 uA; worst
+       6.07 nA/mV and 6.04 nA/mV (ff_cold, 0.39 pF)
+   * - DR29
+     - The supply bench returned the photodiode's capacitance to ground. The anode sits at
+       1.09 V to 1.25 V with photocurrent flowing in, so the cathode must sit above it. With
+       both diodes on vdd, 3 % of mismatch gave 11.1 nA/mV to 12.0 nA/mV.
+     - serious
+     - pd_bias makes pdb from vdd through about 320 Ohm and 1.4 pF to the chip's vss. Every
+       bench puts the photodiode between pdb and iin and the twin between pdb and inn, with
+       the photocurrent source beside it and 0.5 pF from pdb to the board for pad and trace.
+       The reverse bias is 0.47 V (ff_cold, 50 uA) to 0.63 V (ss_hot, 0 uA).
+     - every chain bench; board bench prints pdb and the reverse bias; planted fault
+       pd_bias_cap_on_vdd caught by supply_rejection
+   * - DR30
+     - The start-up figure read only the differential offset. With both 1 uF returns at 0 V it
+       printed 0 us while iin sat at 0.65 V and the TIA tail at 12 mV 100 us after vdd reached
+       90 %.
+     - serious
+     - Start-up ends when iin, inn, the TIA tail and vc stay within 20 mV of their operating
+       points and the offset within 8 mV. pdb's board capacitance starts at 0 V. Only the
+       1 uF returns of the photodiode models start at their operating voltage, as the bench
+       states.
+     - row startup at every corner, 0.86 us to 2.43 us
+   * - DR31
+     - The eye, bit-error, power and model rows of the chain with wire resistance were pending
+       with 'tool:' reasons, although the command takes the project's own extraction through
+       the cell's extracted key. 15,825 of signoff's 17,371 resistors sat in the vss mesh.
+     - serious
+     - ``make extract`` writes the core with wire resistance merged within 0.05 Ohm and vss
+       merged whole (about 2,200 resistors), and signoff/coral_rx.toml judges every row on it,
+       the trim search included. It agrees with signoff's own extraction within 0.25 % on
+       bandwidth, transimpedance and noise at tt and ss_hot. The configuration coral_rx_rc
+       and its pending rows are gone.
+     - every row of signoff/coral_rx.toml; the vss mesh with resistance in
+       signoff/coral_core.toml

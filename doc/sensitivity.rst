@@ -6,7 +6,7 @@ any simulation, and ngspice has no periodic noise analysis and keeps its devices
 transient, so we carry a long PRBS31 record through the Python model of the chain and take
 Gaussian statistics over the decision levels that the record produces. The model's
 parameters come from the model bench of signoff/coral_rx.toml, which fits them at each
-corner to simulations of the blocks (the extracted core with the bias block, the offset sinks
+corner to simulations of the blocks (the core's extraction with wire resistance, with the bias block, the offset sinks
 and the output buffer as schematic) and checks the fitted chain against the transistor chain.
 
 Method
@@ -33,12 +33,13 @@ Method
 Results
 -------
 
-We ran ``make sensitivity`` on commit d8caae5 (its uncommitted changes were documents only),
-with the noise-first trim codes (slow 1001, typical 1110, fast 1001), the dummy photodiode on
-the board and the capacitance-only extraction of the core. It runs the model bench at the four
-locked corners, all at zero average photocurrent, and writes build/sensitivity/table.rst. The
-last column is the earlier run on commit 5301010, with the widest-bandwidth codes of the
-earlier design (slow 0001, typical 0011, fast 0011) and the dummy on chip.
+We ran ``make sensitivity`` on commit 3543c72 (its uncommitted changes were comments and
+documents only), with the trim codes of the search on the extraction with wire resistance
+(slow 1110, typical 1110, fast 1001), the photodiode and its twin on pdb and the project's
+extraction of the core with wire resistance. It runs the model bench at the four locked
+corners, all at zero average photocurrent, and writes build/sensitivity/table.rst. The last
+column is the earlier run on commit d8caae5, on the capacitance-only extraction with the
+earlier slow code 1001 and the photodiodes returned to ground.
 
 .. list-table::
    :header-rows: 1
@@ -49,42 +50,40 @@ earlier design (slow 0001, typical 0011, fast 0011) and the dummy on chip.
      - Input noise, whole band
      - Noise-free eye
      - Counted BER at the 10^-3 amplitude
-     - OMA at 10^-12, earlier design
+     - OMA at 10^-12, earlier run
    * - tt
-     - 4.78 uA pp
-     - 7.59 uA pp
-     - 337.8 nA
-     - 94.3 %
-     - 0.98e-3
-     - 5.53 uA pp
-   * - ss_hot
-     - 4.93 uA pp
-     - 7.26 uA pp
-     - 350.5 nA
-     - 94.9 %
-     - 0.98e-3
-     - 5.43 uA pp
-   * - ff_cold
-     - 4.72 uA pp
-     - 8.19 uA pp
-     - 329.3 nA
-     - 92.7 %
-     - 1.00e-3
-     - 5.70 uA pp
-   * - ss_cold
-     - 4.24 uA pp
-     - 6.54 uA pp
-     - 303.0 nA
-     - 92.8 %
+     - 4.81 uA pp
+     - 7.74 uA pp
+     - 341.0 nA
+     - 94.7 %
      - 0.99e-3
-     - 4.68 uA pp
+     - 4.78 uA pp
+   * - ss_hot
+     - 4.87 uA pp
+     - 7.14 uA pp
+     - 350.0 nA
+     - 92.0 %
+     - 1.01e-3
+     - 4.93 uA pp
+   * - ff_cold
+     - 4.86 uA pp
+     - 8.52 uA pp
+     - 337.8 nA
+     - 92.6 %
+     - 1.01e-3
+     - 4.72 uA pp
+   * - ss_cold
+     - 4.23 uA pp
+     - 6.49 uA pp
+     - 303.9 nA
+     - 89.5 %
+     - 1.02e-3
+     - 4.24 uA pp
 
 The noise-free eye is the smallest decision level over the mean level at the chosen phase.
-The noise-first codes give up bandwidth that 1.25 Gb/s does not need (1105 MHz to 1276 MHz
-in the model against 1365 MHz to 1590 MHz before) and gain 9 % to 17 % of sensitivity,
-because they take less equalizer boost and carry less of the input capacitance's f^2 noise.
-The whole-band noise of the model agrees with the chain's own ``.noise`` within 4 % (same
-run):
+The wire resistance of the core costs 3 % of sensitivity at ff_cold and next to nothing at
+the other corners, where the gate contacts at both finger ends won back most of it. The
+whole-band noise of the model agrees with the chain's own ``.noise`` within 5 % (same run):
 
 .. list-table::
    :header-rows: 1
@@ -95,37 +94,37 @@ run):
      - Model, 1 MHz to 1 GHz
      - Chain, 1 MHz to 1 GHz
    * - tt
-     - 336.5 nA
-     - 348.1 nA
-     - 217.6 nA
-     - 220.9 nA
+     - 339.6 nA
+     - 356.4 nA
+     - 225.6 nA
+     - 230.4 nA
    * - ss_hot
-     - 349.5 nA
-     - 357.7 nA
-     - 233.8 nA
-     - 238.0 nA
+     - 349.0 nA
+     - 362.2 nA
+     - 246.0 nA
+     - 252.8 nA
    * - ff_cold
-     - 327.6 nA
-     - 334.5 nA
-     - 196.2 nA
-     - 196.4 nA
+     - 336.1 nA
+     - 351.0 nA
+     - 204.4 nA
+     - 205.8 nA
    * - ss_cold
-     - 301.9 nA
-     - 309.0 nA
-     - 193.9 nA
-     - 196.4 nA
+     - 302.8 nA
+     - 315.6 nA
+     - 205.3 nA
+     - 210.6 nA
 
 Observations
 ------------
 
-- The worst corner is ss_hot at 4.93 uA pp, where the noise is highest. ss_cold is best,
+- The worst corner is ss_hot at 4.87 uA pp, where the noise is highest. ss_cold is best,
   because its noise is lowest and its transimpedance highest.
 - About 60 % of the noise power at the decision point lies above 1 GHz. The f^2 term
   (the input capacitance against the amplifier's voltage noise) keeps rising there while the
   equalizer still lifts the response. The limiting post-amplifier's own bandwidth would cut
   some of it, and it is not in the estimate.
 - The integrator's offset (sigma 1.5 mV to 1.6 mV) stands at the output, and at three sigma it
-  costs about 47 % to 74 % more amplitude. The estimate assumes no offset correction after the
+  costs about 47 % to 75 % more amplitude. The estimate assumes no offset correction after the
   output.
 
 Limits of the estimate

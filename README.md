@@ -19,7 +19,7 @@ bandwidth is bought back with an inductor-less equalizer.
 The TIA is a resistively loaded NMOS pair with a tail source and res_high_po feedback
 resistors. Its second input, pin inn, takes the unlit twin element of the photodiode die, so
 both inputs see the same source impedance. Both cathodes return to pin pdb, which pd_bias
-makes from vdd through a 250 Ohm and 1.4 pF low pass whose pole sits where the TIA inputs
+makes from vdd through a 320 Ohm and 1.4 pF low pass whose pole sits where the TIA inputs
 start to fall behind vdd, so little supply ripple or ground bounce appears across the
 photodiodes and the twin's mismatch turns little of it into input current. Each input also
 carries the other's offset-loop devices switched off, so ground bounce and supply ripple
@@ -34,94 +34,71 @@ current. Every bias current is mirrored from ibias.
 ## Results
 
 Figures from the CI run (`bash .ci/run` on a clean clone, with an empty HOME) of commit
-b396c53, copied from the tables that `signoff run` writes to
-`build/signoff/NAME/spec/table.md`. Every analog bench simulates coral_core from its
-extraction and the other four blocks (bias, outbuf, dcoc_int, dcoc_sink) as schematic, with
-estimated wire loads. The tool's table marks these rows "on the schematic" because those four
-blocks are schematic. The corners are the locked tt, ss_hot, ff_cold and ss_cold, each with
-its process's trim code, at 0 and 50 uA of average photocurrent. The offset rows use 30
-fixed-seed mismatch samples. The datasheet in doc/ gives every figure per corner, with the
+@CI_COMMIT@, copied from the tables that `signoff run` writes to
+`build/signoff/NAME/spec/table.md`. Every analog bench simulates coral_core from the project's
+extraction with wire resistance (`make extract`) and the other five blocks (bias, outbuf,
+dcoc_int, dcoc_sink, pd_bias) as schematic, with estimated wire loads. The tool's table marks
+these rows "on the schematic" because those five blocks are schematic. The corners are the
+locked tt, ss_hot, ff_cold and ss_cold, each with its process's trim code, at 0 and 50 uA of
+average photocurrent. The offset rows use 30 fixed-seed mismatch samples. The board rows
+hold the photodiode at 0.21, 0.30 and 0.39 pF against its twin 4 % off in capacitance and in
+resistance, in both directions. The datasheet in doc/ gives every figure per corner, with the
 model, the transients, the crossings and the plots.
 
-signoff/coral_rx.toml, core from its capacitance-only extraction, ends SIGNOFF PASS:
+signoff/coral_rx.toml ends SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Midband differential transimpedance | at least 62 | 69.176 | dBOhm | ff_cold iavg=5e-05 | 69.176 | 71.919 | met on the schematic |
-| -3 dB bandwidth | at least 800 | 1115.5 | MHz | ss_hot iavg=0 | 1115.5 | 1280.2 | met on the schematic |
-| Peaking of the transimpedance above midband | at most 2 | 0.01329 | dB | ff_cold iavg=5e-05 | 0.00363 | 0.01329 | met on the schematic |
-| Integrated input-referred noise, 1 MHz to 1 GHz | at most 400 | 240.47 | nA | ss_hot iavg=5e-05 | 196.36 | 240.47 | met on the schematic |
-| Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude | at least 70 | 98.365 | % | ff_cold iavg=1e-05 ipp=2e-05 | 98.365 | 99.996 | met on the schematic |
-| Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma | at least -8, at most 8 | -6.0582 | mV | tt iavg=0, 3sigma of 30 samples | -6.0582 | 4.7886 | met on the schematic |
-| Low-frequency cutoff set by the offset loop | at most 300 | 134.06 | kHz | ff_cold iavg=5e-05 | 53.024 | 134.06 | met on the schematic |
-| Phase margin of the offset loop | at least 55 | 77.568 | deg | ss_cold iavg=5e-05 | 77.568 | 83.752 | met on the schematic |
-| Power from the 1.8 V supply | at most 15 | 12.273 | mW | tt | 12.273 | 12.273 | met on the schematic |
+| Midband differential transimpedance | at least 62 | 68.687 | dBOhm | ff_cold iavg=5e-05 | 68.687 | 72.042 | met on the schematic |
+| -3 dB bandwidth | at least 800 | 1102.6 | MHz | ss_hot iavg=0 | 1102.6 | 1261 | met on the schematic |
+| Peaking of the transimpedance above midband | at most 2 | 0.39208 | dB | ss_cold iavg=5e-05 | 0.00576 | 0.39208 | met on the schematic |
+| Integrated input-referred noise, 1 MHz to 1 GHz | at most 400 | 255.25 | nA | ss_hot iavg=5e-05 | 205.78 | 255.25 | met on the schematic |
+| Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude | at least 70 | 98.718 | % | ff_cold iavg=1e-05 ipp=2e-05 | 98.718 | 99.999 | met on the schematic |
+| Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma | at least -8, at most 8 | -6.058 | mV | tt iavg=0, 3sigma of 30 samples | -6.058 | 4.7885 | met on the schematic |
+| Low-frequency cutoff set by the offset loop | at most 300 | 127.88 | kHz | ff_cold iavg=5e-05 | 54.113 | 127.88 | met on the schematic |
+| Phase margin of the offset loop | at least 55 | 77.389 | deg | ss_cold iavg=5e-05 | 77.389 | 83.996 | met on the schematic |
+| Power from the 1.8 V supply | at most 15 | 12.274 | mW | tt | 12.274 | 12.274 | met on the schematic |
 | Bit errors of the whole chain on PRBS7, typical corner | at most 0 | 0 |  | tt iavg=1e-05 ipp=2e-05 | 0 | 0 | met on the schematic |
 | Bit errors of the whole chain on PRBS7 | at most 0 | 0 |  | tt iavg=1e-05 ipp=2e-05 | 0 | 0 | met on the schematic |
-| Peaking of the TIA's own closed-loop transimpedance | at most 1 | 0.01352 | dB | ff_cold iavg=5e-05 | 0.00249 | 0.01352 | met on the schematic |
-| Model against transistors, -3 dB bandwidth | at most 10 | 1.755 | % | ff_cold | 0.25937 | 1.755 | met on the schematic |
+| Peaking of the TIA's own closed-loop transimpedance | at most 1 | 0.01253 | dB | ff_cold iavg=5e-05 | 0.00256 | 0.01253 | met on the schematic |
+| Model against transistors, -3 dB bandwidth | at most 10 | 3.0733 | % | ff_cold | 0.27358 | 3.0733 | met on the schematic |
 | Self-checking bench of the trim logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 11.885 | ns | tt | 11.885 | 11.885 | met |
 | Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 | 0.112 | ns | tt | 0.112 | 0.112 | met |
 | Router DRC violations of the routed trim logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Integrated input-referred noise, stretch | at most 300 | 240.47 | nA | ss_hot iavg=5e-05 | 196.36 | 240.47 | met on the schematic (stretch) |
-| -3 dB bandwidth, stretch | at least 1000 | 1115.5 | MHz | ss_hot iavg=0 | 1115.5 | 1280.2 | met on the schematic (stretch) |
-| Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off | at most 20 | 17.757 | nA/mV | ff_cold dummy_error=-0.03 iavg=0 | 0.59555 | 17.757 | met on the schematic |
-| Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off | at most 10 | 7.8551 | nA/mV | ff_cold dummy_error=0.03 iavg=0 | 0.65206 | 7.8551 | met on the schematic |
-| Untrimmed output offset, mean -/+ 3 sigma, at every locked corner | at least -8, at most 8 | -6.0975 | mV | ff_cold iavg=0, 3sigma of 30 samples | -6.0975 | 4.8028 | met on the schematic |
-| Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample | at least 0.15 | 0.34947 | V | ss_hot iavg=0 sample 12 | 0.34947 | 0.9218 | met on the schematic |
-| Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample | at least 0.15 | 0.17821 | V | ss_cold iavg=5e-05 sample 9 | 0.17821 | 0.75053 | met on the schematic |
-| Each Ce code step lowers the fitted equalizer zero by at least 5 % | at least 5 | 19.587 | % | ss_hot | 19.587 | 20.739 | met on the schematic |
+| Integrated input-referred noise, stretch | at most 300 | 255.25 | nA | ss_hot iavg=5e-05 | 205.78 | 255.25 | met on the schematic (stretch) |
+| -3 dB bandwidth, stretch | at least 1000 | 1102.6 | MHz | ss_hot iavg=0 | 1102.6 | 1261 | met on the schematic (stretch) |
+| Input-referred current per mV of chip ground moving against the board, worst from 100 kHz to 1 GHz, photodiode 0.21 to 0.39 pF, twin dummy 4 % off in C and R | at most 20 | 6.0651 | nA/mV | ff_cold cpd=0.39p dummy_c=-0.04 dummy_r=-0.04 iavg=5e-05 | 2.2426 | 6.0651 | met on the schematic |
+| Input-referred current per mV of ripple on vdd, worst from 100 kHz to 1 GHz, photodiode 0.21 to 0.39 pF, twin dummy 4 % off in C and R | at most 10 | 6.0398 | nA/mV | ff_cold cpd=0.39p dummy_c=-0.04 dummy_r=-0.04 iavg=5e-05 | 3.2764 | 6.0398 | met on the schematic |
+| Untrimmed output offset, mean -/+ 3 sigma, at every locked corner | at least -8, at most 8 | -6.0966 | mV | ff_cold iavg=0, 3sigma of 30 samples | -6.0966 | 4.8022 | met on the schematic |
+| Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample | at least 0.15 | 0.35123 | V | ss_hot iavg=0 sample 12 | 0.35123 | 0.92238 | met on the schematic |
+| Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample | at least 0.15 | 0.17762 | V | ss_cold iavg=5e-05 sample 9 | 0.17762 | 0.74877 | met on the schematic |
+| Each Ce code step lowers the fitted equalizer zero by at least 5 % | at least 5 | 19.874 | % | ff_cold | 19.874 | 21.083 | met on the schematic |
 | Committed trim code of the corner's process, at least 1.1 GHz, peaking under 1 dB and transimpedance of 62.5 dBOhm or more at 0 and 50 uA | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Time from vdd at 90 % until the output offset stays within 8 mV, every board part in place | at most 100 | 2.4367 | us | ss_cold | 0.25202 | 2.4367 | met on the schematic |
+| Time from vdd at 90 % until iin, inn, the TIA tail and vc stay within 20 mV of their operating points and the output offset within 8 mV, board capacitors discharged | at most 100 | 2.4268 | us | ss_cold | 0.85984 | 2.4268 | met on the schematic |
 
-signoff/coral_rx_rc.toml, core from its extraction with wire resistance, ends SIGNOFF OPEN
-because its eye, power, model, offset and logic rows are judged in coral_rx.toml (see Sign-off):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Midband differential transimpedance | at least 62 | 68.668 | dBOhm | ff_cold iavg=5e-05 | 68.668 | 71.482 | met on the schematic |
-| -3 dB bandwidth | at least 800 | 1087.3 | MHz | ss_hot iavg=0 | 1087.3 | 1239.3 | met on the schematic |
-| Peaking of the transimpedance above midband | at most 2 | 0.04957 | dB | ss_cold iavg=5e-05 | 0.00613 | 0.04957 | met on the schematic |
-| Integrated input-referred noise, 1 MHz to 1 GHz | at most 400 | 255.4 | nA | ss_hot iavg=5e-05 | 210.3 | 255.4 | met on the schematic |
-| Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude | at least 70 |  | % |  |  |  | not measured |
-| Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma | at least -8, at most 8 |  | mV |  |  |  | not measured |
-| Low-frequency cutoff set by the offset loop | at most 300 | 127.64 | kHz | ff_cold iavg=5e-05 | 51.362 | 127.64 | met on the schematic |
-| Phase margin of the offset loop | at least 55 | 78.159 | deg | ss_cold iavg=5e-05 | 78.159 | 84.004 | met on the schematic |
-| Power from the 1.8 V supply | at most 15 |  | mW |  |  |  | not measured |
-| Bit errors of the whole chain on PRBS7, typical corner | at most 0 |  |  |  |  |  | not measured |
-| Bit errors of the whole chain on PRBS7 | at most 0 |  |  |  |  |  | not measured |
-| Peaking of the TIA's own closed-loop transimpedance | at most 1 | 0.01261 | dB | ff_cold iavg=5e-05 | 0.0023 | 0.01261 | met on the schematic |
-| Model against transistors, -3 dB bandwidth | at most 10 |  | % |  |  |  | not measured |
-| Self-checking bench of the trim logic against its model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed trim logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Router DRC violations of the routed trim logic | at most 0 |  |  |  |  |  | not measured |
-| Integrated input-referred noise, stretch | at most 300 | 255.4 | nA | ss_hot iavg=5e-05 | 210.3 | 255.4 | met on the schematic (stretch) |
-| -3 dB bandwidth, stretch | at least 1000 | 1087.3 | MHz | ss_hot iavg=0 | 1087.3 | 1239.3 | met on the schematic (stretch) |
-| Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact | at most 20 | 0.84281 | nA/mV | ff_cold iavg=5e-05 | 0.30243 | 0.84281 | met on the schematic |
-| Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact | at most 10 | 2.0002 | nA/mV | ff_cold iavg=5e-05 | 0.43462 | 2.0002 | met on the schematic |
-
-The four planted faults are caught in the same run: the offset sink's inputs swapped (offset
-row), the Ce bank's ce1 switch on the ce0 bit (Ce-step row), the trim register's reset code
-with re0 cleared (testbench row), and one TIA input device on the iin track (LVS of
-coral_core).
+The five planted faults are caught in the same run: the offset sink's inputs swapped (offset
+row), pd_bias's filter capacitor returned to vdd (supply_rejection), the Ce bank's ce1
+switch on the ce0 bit (Ce-step row), the trim register's reset code with re0 cleared
+(testbench row), and one TIA input device on the iin track (LVS of coral_core).
 
 ### Design targets
 
 These targets are tighter than the rows and gate nothing. Both are read from the noise
-bench's split by block in the same CI run (signoff/coral_rx.toml), where the sink group holds
-the iin sink, the reserve, their off copies and their gate filters.
+bench's split by block in the same CI run, where the sink group holds the iin sink, the
+reserve, their off copies and their gate filters.
 
 | Target | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 61.7 nA | ss_hot, 50 uA | met |
-| Whole chain, input-referred, worst corner | at most 250 nA | 240.5 nA | ss_hot, 50 uA | met on the capacitance-only extraction; missed with wire resistance at ss_hot (253.1 nA at 0 uA and 255.4 nA at 50 uA), met at the other corners |
+| Offset sinks with the reserve, input-referred, 1 MHz to 1 GHz, every corner and both photocurrents | at most 70 nA | 64.1 nA | ss_hot, 50 uA | met |
+| Whole chain, input-referred, worst corner | at most 250 nA | 255.3 nA | ss_hot, 50 uA | missed at ss_hot (252.8 nA at 0 uA), met at the other corners |
 
-The noise-first trim codes bring the chain back under its 250 nA target, which the
-widest-bandwidth codes of the earlier design missed at ss_hot (269.1 nA).
+Gate contacts at both ends of every finger of the two input pairs took the wiring's share of
+the output noise power from about 10 % to 6 %, and the noise at ss_hot from 255.4 nA to
+249.8 nA with the slow code of the time (1001). On the extraction with resistance that code
+gives 1088 MHz at ss_hot, under the trim search's 1.1 GHz bound, so the slow process now
+takes 1110, which costs 5.5 nA (design notes, Extraction with resistance).
 
 ## Model
 
@@ -144,23 +121,23 @@ corner from its own simulations, all at zero average photocurrent:
 The core is drawn flat, so the equalizer is fitted in place inside the core. The fit can't
 tell the equalizer's two poles apart, and at every corner they come out as a complex pair, so
 both are given at their natural frequency. The TIA's poles are a complex pair where its Q
-exceeds 0.5. The figures below come from `make sensitivity` on commit d8caae5 (its
-uncommitted changes were documents only), which runs `signoff sim signoff/coral_rx.toml
-model` at each locked corner with the searched trim codes, on the capacitance-only
-extraction of the core.
+exceeds 0.5. The figures below come from `make sensitivity` on commit 3543c72 (its
+uncommitted changes were comments and documents only), which runs `signoff sim
+signoff/coral_rx.toml model` at each locked corner with the searched trim codes, on the
+project's extraction of the core with wire resistance.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| -3 dB bandwidth, model / chain (MHz) | 1165.2 / 1180.7 | 1104.8 / 1115.3 | 1147.0 / 1167.5 | 1275.6 / 1278.9 |
-| Bandwidth error (row model_bandwidth, at most 10 %) | 1.31 % | 0.95 % | 1.75 % | 0.26 % |
-| Midband transimpedance, model / chain (dBOhm) | 70.71 / 70.69 | 71.84 / 71.82 | 69.19 / 69.19 | 71.93 / 71.92 |
-| TIA poles (MHz), Q, phase margin | 933 and 1910, 0.47, 77.8 deg | 1141 and 1186, 0.50, 76.3 deg | 1026 and 2650, 0.45, 78.8 deg | 1272 pair, 0.50, 76.1 deg |
-| Equalizer zero, pole pair (MHz), pole Q, gain | 959, 2036, 0.59, 6.66 dB | 947, 1876, 0.64, 6.71 dB | 1543, 3027, 0.59, 6.11 dB | 950, 2076, 0.61, 6.89 dB |
-| Buffer pole (MHz) | 8709 | 6972 | 11456 | 8477 |
-| High-pass corner (kHz) | 70.7 | 58.5 | 96.4 | 86.6 |
+| -3 dB bandwidth, model / chain (MHz) | 1136.7 / 1139.8 | 1127.2 / 1102.2 | 1131.4 / 1167.3 | 1289.8 / 1260.3 |
+| Bandwidth error (row model_bandwidth, at most 10 %) | 0.27 % | 2.27 % | 3.07 % | 2.34 % |
+| Midband transimpedance, model / chain (dBOhm) | 70.34 / 70.27 | 72.06 / 71.96 | 68.73 / 68.70 | 72.13 / 72.04 |
+| TIA poles (MHz), Q, phase margin | 917 and 1762, 0.47, 77.6 deg | 1007 and 1226, 0.50, 76.5 deg | 1014 and 2326, 0.46, 78.3 deg | 1207 pair, 0.50, 76.2 deg |
+| Equalizer zero, pole pair (MHz), pole Q, gain | 938, 1840, 0.63, 6.32 dB | 739, 1503, 0.64, 6.95 dB | 1536, 2683, 0.65, 5.69 dB | 731, 1624, 0.62, 7.11 dB |
+| Buffer pole (MHz) | 8692 | 6933 | 11445 | 8437 |
+| High-pass corner (kHz) | 67.9 | 59.8 | 92.0 | 88.4 |
 | Offset sigma (mV) | 1.62 | 1.55 | 1.63 | 1.53 |
-| Input noise 1 MHz to 1 GHz, model / chain (nA) | 217.6 / 220.9 | 233.8 / 238.0 | 196.2 / 196.4 | 193.9 / 196.4 |
-| Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %) | 20.74 % | 19.59 % | 19.84 % | 19.91 % |
+| Input noise 1 MHz to 1 GHz, model / chain (nA) | 225.6 / 230.4 | 246.0 / 252.8 | 204.4 / 205.8 | 205.3 / 210.6 |
+| Smallest Ce step of the zero (row eq_zero_ce_steps, at least 5 %) | 21.08 % | 20.33 % | 19.87 % | 20.38 % |
 
 The sensitivity estimate and its figures are in the note Sensitivity estimate in doc/.
 
@@ -172,25 +149,26 @@ The sensitivity estimate and its figures are in the note Sensitivity estimate in
 | outp, outn | output | differential output, outp rises with photocurrent, 150 fF per side |
 | ibias | input | 20 uA reference current into the pin |
 | inn | input | second TIA input, for the unlit twin element of the photodiode die, within 4 % of the photodiode in capacitance and in shunt resistance |
-| pdb | output | photodiode bias, vdd through a 250 Ohm and 1.4 pF low pass on the chip's vss, for the cathodes of the photodiode and its twin |
+| pdb | output | photodiode bias, vdd through a 320 Ohm and 1.4 pF low pass on the chip's vss, for the cathodes of the photodiode and its twin |
 | re1, re0, ce1, ce0 | input | static trim code for Re and Ce, CMOS levels, held during operation |
 | vdd, vss | supply | 1.8 V (1.71 V to 1.89 V), ground |
 
 The trim code is chosen per process and held over supply and temperature. `make trim` runs
 the whole chain's `.ac` and `.noise` for each of the 16 codes at each locked corner, on the
-capacitance-only extraction of the core, and keeps for each process the code with the least
-input-referred noise at its worst corner and photocurrent, among those with at least 1.1 GHz
-of bandwidth, peaking under 1 dB and at least 62.5 dBOhm at every corner of the process. A
-wider bandwidth buys nothing at 1.25 Gb/s and costs noise, because it takes more equalizer
-boost. The search writes benches/include/trim.sp, which every bench includes. The typical
-code is also the reset value of the trim register. The codes below come from `make trim` on
-commit d8caae5, with a 0.3 pF photodiode and its dummy.
+project's extraction of the core with wire resistance, and keeps for each process the code
+with the least input-referred noise at its worst corner and photocurrent, among those with at
+least 1.1 GHz of bandwidth, peaking under 1 dB and at least 62.5 dBOhm at every corner of the
+process. A wider bandwidth buys nothing at 1.25 Gb/s and costs noise, because it takes more
+equalizer boost. The search writes benches/include/trim.sp, which every bench includes. The
+typical code is also the reset value of the trim register. The codes below come from `make
+trim` on commit 72f0ae6 (the layout with gate contacts at both finger ends), with a 0.3 pF
+photodiode and its twin.
 
 | Process | re1 re0 ce1 ce0 | Re | Ce | Worst noise | Least bandwidth |
 |---|---|---|---|---|---|
-| slow | 1 0 0 1 | 222 Ohm | 0.5 pF | 240.5 nA (ss_hot) | 1116 MHz |
-| typical | 1 1 1 0 | 200 Ohm | 0.75 pF | 223.6 nA | 1181 MHz |
-| fast | 1 0 0 1 | 222 Ohm | 0.5 pF | 199.4 nA | 1168 MHz |
+| slow | 1 1 1 0 | 200 Ohm | 0.75 pF | 255.3 nA (ss_hot) | 1103 MHz |
+| typical | 1 1 1 0 | 200 Ohm | 0.75 pF | 232.9 nA | 1140 MHz |
+| fast | 1 0 0 1 | 222 Ohm | 0.5 pF | 208.6 nA | 1168 MHz |
 
 Re is 286 Ohm with both Re bits low, and 222 Ohm, 250 Ohm or 200 Ohm with re1, re0 or both
 set. Ce is 0.25 pF, plus 0.25 pF for ce0 and 0.5 pF for ce1. `make trim-spread` runs the
@@ -202,11 +180,13 @@ its code tables.
 On a fresh machine with the project's tools, two commands do all the set-up:
 
 ```
-make sim      # draws coral_core, then the whole chain at tt: ac, noise and eye, with their figures
+make sim      # draws and extracts coral_core, then the whole chain at tt: ac, noise and eye, with their figures
 make check    # signoff run on every configuration in signoff/, then the tests
 ```
 
-`.ci/run` installs what the project uses and runs `make check`. `make gmid` writes the
+`.ci/run` installs what the project uses, runs `make check` and prints the time of each
+configuration and of the whole run. `make extract` writes the core's extraction with wire
+resistance that every chain bench simulates. `make gmid` writes the
 gm/ID tables that the devices were sized from, and `make blocks` runs each block's own bench
 at one corner (`CORNER=ss_hot`). Longer runs stay outside CI. `make crossings` runs `signoff run`
 on benches/crossings/crossings.toml, which holds the locked rows and the crossing rows at the
@@ -214,7 +194,8 @@ four locked corners and five crossings of process against passives at 1.71 V, wi
 extracted as in the chain's configuration (`CORE=schematic` takes it as schematic). The
 core's headroom rows run before it, through `signoff sim` on the schematic core. `make
 offset-300` holds the offset bench's rows at tt to 300 mismatch samples through `signoff sim`.
-Both exit 1 on a missed row or a void figure, write their tables under `build/crossings/`,
+Both take `JOBS=N` cores (2 by default),
+exit 1 on a missed row or a void figure, write their tables under `build/crossings/`,
 and the note Crossing corners in doc/ records the figures.
 `make sensitivity` runs the model bench at the four locked corners and the model's
 sensitivity estimate, writes `build/sensitivity/table.rst`, and takes about three minutes.
@@ -371,11 +352,11 @@ re0 in the reset code, and the self-checking testbench then reports 72 failures.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top levels in cells/coral_rx.spice |
-| layout/ | the script that draws coral_core, and the plot of its GDS |
+| layout/ | the script that draws coral_core, the Magic script that extracts it with wire resistance, and the plot of its GDS |
 | benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, the crossing corners in benches/crossings/, the trim register's testbenches in benches/logic/, and the start-up and overload benches of the datasheet in benches/datasheet/ |
 | rtl/ | the trim register |
 | flow/ | the trim register's script, settings and constraints for the stock OpenROAD flow |
-| coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements, the trim search, the reading of the flow's slack and router violations, and the tables of the longer runs |
+| coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements, the merge of the core's wire resistance, the trim search, the reading of the flow's slack and router violations, and the tables of the longer runs |
 | tests/ | tests of the measurements, the model and the operating-point guard; tests/cases/ holds generated inputs, tests/faults/ the planted faults |
 | model/ | the Python model of the chain, its fits, its command bench and the sensitivity estimate |
 | tools/gmid/ | gm/ID table generator and lookup |
