@@ -28,42 +28,42 @@ Corners
      - 1.71 V
      - -40 C
      - high
-     - 0001
+     - 1110
      - slow and cold, the locked corner
    * - ff_hot_rclow
      - ff
      - 1.71 V
      - 85 C
      - low
-     - 0011
+     - 1001
      - fast and hot at the low supply, the harder passives for transimpedance and bandwidth
    * - ff_hot_rchigh
      - ff
      - 1.71 V
      - 85 C
      - high
-     - 0011
+     - 1001
      - fast and hot at the low supply, and fast transistors against high passives, hot
    * - ss_hot_rclow
      - ss
      - 1.71 V
      - 85 C
      - low
-     - 0001
+     - 1110
      - slow transistors against low passives, the transimpedance case of Design review, DR4
    * - ss_cold_rclow
      - ss
      - 1.71 V
      - -40 C
      - low
-     - 0001
+     - 1110
      - slow transistors against low passives, cold
    * - ff_cold_rchigh
      - ff
      - 1.71 V
      - -40 C
      - high
-     - 0011
+     - 1001
      - fast transistors against high passives, cold
 
 The trim codes are re1 re0 ce1 ce0, as committed in the trim include. All crossings sit at
@@ -181,90 +181,88 @@ histogram reads the sample runs in ``build/crossings/offset_300``.
 Present design
 --------------
 
-``make crossings`` ran on commit d8caae5, with the core from its capacitance-only extraction
-and the other blocks as schematic. The run's own stamp names 952b49a, the head when it ended;
-the commits between them change no circuit, bench or configuration of the run. It took 14
-minutes on two cores next to other jobs.
+``make crossings JOBS=4`` ran on commit 26a6532 (its uncommitted changes were documents only),
+with the core from the project's extraction with wire resistance and the other blocks as
+schematic. It took 8.5 minutes on four cores next to other jobs, and ``make offset-300 JOBS=6``
+ran on the same commit.
 
-The run ended SIGNOFF FAIL for one reason only: the pending list still held the rows
-core_peaking and peaking of the earlier record, and signoff fails a pending row under which
-nothing fails. Both rows were then removed from the list. It was not run again. Every row that
-has a bench in the crossing run is met at all nine corners, and the 11 locked rows with no
-bench there are listed as pending.
+The run ends SIGNOFF OPEN. Every row that has a bench in the crossing run is met at all nine
+corners, and the 11 locked rows with no bench there are listed as pending.
 
-- The transimpedance is least at ff_hot_rclow, 67.37 dBOhm at 50 uA.
-- The bandwidth is least there too, 888 MHz at zero light. That meets the 800 MHz row but
+- The transimpedance is least at ff_hot_rclow, 66.96 dBOhm at 50 uA.
+- The bandwidth is least there too, 890 MHz at zero light. That meets the 800 MHz row but
   misses the 1 GHz stretch row, which gates nothing. The fast code 1001 was searched for
-  1.1 GHz at ff_cold, and low resistors at 85 C and 1.71 V take 24 % of it away. The earlier
-  design, with the widest-bandwidth codes, kept 1137 MHz there.
-- Peaking stays under 0.014 dB and the TIA's own peaking under 0.014 dB at every crossing.
-- The offset loop keeps at least 77.6 degrees of phase margin (ff_cold_rchigh) and a cutoff of
-  at most 134 kHz (ff_cold). The offset stays within 6.11 mV (ff_cold_rchigh, 30 samples).
-- Ground bounce gives at most 18.08 nA/mV and supply ripple at most 8.07 nA/mV, both at
-  ss_cold_rclow with the board dummy 3 % off.
+  1.1 GHz at ff_cold, and low resistors at 85 C and 1.71 V take about a quarter of it away.
+- Peaking stays under 0.40 dB (ss_cold, the slow code 1110) and the TIA's own peaking under
+  0.014 dB at every crossing.
+- The offset loop keeps at least 77.4 degrees of phase margin (ss_cold) and a cutoff of at most
+  128 kHz (ff_cold). The offset stays within 6.11 mV (ff_cold_rchigh, 30 samples).
+- Over the photodiode's spread with the twin 4 % off, ground bounce gives at most
+  6.07 nA/mV and supply ripple at most 6.04 nA/mV, both at the locked ff_cold. No crossing is
+  worse.
 - vc keeps 0.30 V above its low end and 0.18 V below its high end in every sample. The
   sink's own bench, which adds 6 uA of offset current, reads 0.152 V at ss_cold.
 - The headroom run on the schematic core leaves the equalizer tail 0.074 V, the TIA tail
   0.132 V and the buffer sinks 0.167 V, least at ss_hot at zero light.
 
-Made by ``signoff run benches/crossings/crossings.toml -D core=chain -j 2``:
+Made by ``signoff run benches/crossings/crossings.toml -D core=chain -j 4`` on commit 26a6532 with uncommitted changes.
 
-===============================================================================================================================  ======================  ========  =====  ===========================================  ========  ========  =================================
-Row                                                                                                                              Limit                   Worst     Unit   Where                                        Least     Greatest  Status
-===============================================================================================================================  ======================  ========  =====  ===========================================  ========  ========  =================================
-Midband differential transimpedance                                                                                              at least 62             67.365    dBOhm  ff_hot_rclow iavg=5e-05                      67.365    72.149    met on the schematic
--3 dB bandwidth                                                                                                                  at least 800            887.89    MHz    ff_hot_rclow iavg=0                          887.89    1280.2    met on the schematic
-Peaking of the transimpedance above midband                                                                                      at most 2               0.01373   dB     ss_cold_rclow iavg=5e-05                     0.0013    0.01373   met on the schematic
-Integrated input-referred noise, 1 MHz to 1 GHz                                                                                  at most 400                       nA                                                                      not measured
-Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude                                                                  at least 70                       %                                                                       not measured
-Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                                                          at least -8, at most 8  -6.0582   mV     tt iavg=0, 3sigma of 30 samples              -6.0582   4.7886    met on the schematic
-Low-frequency cutoff set by the offset loop                                                                                      at most 300             134.06    kHz    ff_cold iavg=5e-05                           47.575    134.06    met on the schematic
-Phase margin of the offset loop                                                                                                  at least 55             77.556    deg    ff_cold_rchigh iavg=5e-05                    77.556    85.671    met on the schematic
-Power from the 1.8 V supply                                                                                                      at most 15                        mW                                                                      not measured
-Bit errors of the whole chain on PRBS7, typical corner                                                                           at most 0                                                                                                 not measured
-Bit errors of the whole chain on PRBS7                                                                                           at most 0                                                                                                 not measured
-Peaking of the TIA's own closed-loop transimpedance                                                                              at most 1               0.01393   dB     ss_cold_rclow iavg=5e-05                     0.0012    0.01393   met on the schematic
-Model against transistors, -3 dB bandwidth                                                                                       at most 10                        %                                                                       not measured
-Self-checking bench of the trim logic against its model                                                                          at most 0                                                                                                 not measured
-Outputs unknown after reset in Icarus                                                                                            at most 0                                                                                                 not measured
-Worst setup slack of the routed trim logic, slow and fast corners, 5% derate                                                     at least 0                        ns                                                                      not measured
-Worst hold slack of the routed trim logic, slow and fast corners, 5% derate                                                      at least 0                        ns                                                                      not measured
-Router DRC violations of the routed trim logic                                                                                   at most 0                                                                                                 not measured
-Integrated input-referred noise, stretch                                                                                         at most 300                       nA                                                                      not measured (stretch)
--3 dB bandwidth, stretch                                                                                                         at least 1000           887.89    MHz    ff_hot_rclow iavg=0                          887.89    1280.2    missed on the schematic (stretch)
-Input-referred current per mV of chip ground moving against the board, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off  at most 20              18.075    nA/mV  ss_cold_rclow dummy_error=-0.03 iavg=0       0.59129   18.075    met on the schematic
-Input-referred current per mV of ripple on vdd, worst from 1 MHz to 1 GHz, board dummy exact and 3 % off                         at most 10              8.0684    nA/mV  ss_cold_rclow dummy_error=0.03 iavg=5e-05    0.60903   8.0684    met on the schematic
-Core and buffer, midband transimpedance                                                                                          at least 62             67.377    dBOhm  ff_hot_rclow iavg=5e-05                      67.377    72.163    met on the schematic
-Core and buffer, -3 dB bandwidth                                                                                                 at least 800            899.68    MHz    ff_hot_rclow iavg=0                          899.68    1295.3    met on the schematic
-Core and buffer, peaking above midband                                                                                           at most 2               0.00083   dB     ss_cold iavg=5e-05                           0         0.00083   met on the schematic
-Core alone, midband transimpedance at tp and tn                                                                                  at least 62             63.615    dBOhm  ff_hot_rclow iavg=5e-05                      63.615    66.634    met on the schematic
-Core alone, the TIA's own peaking with the dummy photodiode on inn                                                               at most 1               1e-05     dB     ss_hot iavg=5e-05                            0         1e-05     met on the schematic
-Integrator output driven low, input common mode 0.25 V                                                                           at most 0.3             0.077396  V      ss_hot                                       0.02294   0.077396  met on the schematic
-Integrator output driven high, input common mode 0.25 V                                                                          at least 1.4            1.71      V      ss_hot                                       1.71      1.89      met on the schematic
-Integrator output driven low, input common mode 0.55 V                                                                           at most 0.3             0.041438  V      ss_hot                                       0.015597  0.041438  met on the schematic
-Integrator output driven high, input common mode 0.55 V                                                                          at least 1.4            1.71      V      ff_hot_rclow                                 1.71      1.89      met on the schematic
-Integrator alone, PMOS tail VDS above VDSAT                                                                                      at least 0              0.15951   V      ff_cold                                      0.15951   0.54452   met on the schematic
-Integrator alone, input pair VDS above VDSAT                                                                                     at least 0              0.38312   V      ss_hot                                       0.38312   0.94636   met on the schematic
-Integrator alone in a unity-feedback loop, phase margin                                                                          at least 55             72.44     deg    ss_cold_rclow                                72.44     75.895    met on the schematic
-Sink alone, balance gate above 0.3 V                                                                                             at least 0.15           0.23575   V      ff_hot_rclow                                 0.23575   0.37153   met on the schematic
-Sink alone, gate for 50 uA below 1.4 V                                                                                           at least 0.15           0.15219   V      ss_cold                                      0.15219   0.31744   met on the schematic
-Sink alone at zero light, iin sink VDS above VDSAT                                                                               at least 0              0.94693   V      ss_hot                                       0.94693   1.3202    met on the schematic
-Sink alone, reserve VDS above VDSAT                                                                                              at least 0              0.43927   V      ss_hot                                       0.43927   0.94726   met on the schematic
-Sink alone at 50 uA, iin sink VDS above VDSAT                                                                                    at least 0              0.51941   V      ss_hot                                       0.51941   1.0032    met on the schematic
-Whole chain, buffer sink VDS above VDSAT                                                                                         at least 0              0.17078   V      ss_hot iavg=0                                0.17078   0.57994   met on the schematic
-Whole chain, iin sink VDS above VDSAT                                                                                            at least 0              0.55735   V      ff_hot_rchigh iavg=5e-05                     0.55735   1.3287    met on the schematic
-Whole chain, reserve VDS above VDSAT                                                                                             at least 0              0.43083   V      ff_hot_rchigh iavg=0                         0.43083   0.96491   met on the schematic
-Whole chain, integrator tail VDS above VDSAT                                                                                     at least 0              0.15946   V      ff_cold iavg=0                               0.15946   0.54453   met on the schematic
-Untrimmed output offset, mean -/+ 3 sigma, at the crossings                                                                      at least -8, at most 8  -6.1119   mV     ff_cold_rchigh iavg=0, 3sigma of 30 samples  -6.1119   4.8167    met on the schematic
-Whole chain, buffer sink VDS above VDSAT, every mismatch sample                                                                  at least 0              0.17464   V      ss_cold iavg=0 sample 15                     0.17464   0.41421   met on the schematic
-Whole chain, iin sink VDS above VDSAT, every mismatch sample                                                                     at least 0              0.50077   V      ff_hot_rchigh iavg=5e-05 sample 15           0.50077   1.2395    met on the schematic
-Whole chain, reserve VDS above VDSAT, every mismatch sample                                                                      at least 0              0.35516   V      ff_hot_rchigh iavg=0 sample 15               0.35516   0.9149    met on the schematic
-Whole chain, integrator tail VDS above VDSAT, every mismatch sample                                                              at least 0              0.18606   V      ss_cold_rclow iavg=0 sample 6                0.18606   0.50297   met on the schematic
-Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample                                           at least 0.15           0.29551   V      ff_hot_rclow iavg=0 sample 12                0.29551   0.9218    met on the schematic
-Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample                                          at least 0.15           0.17821   V      ss_cold iavg=5e-05 sample 9                  0.17821   0.80449   met on the schematic
-===============================================================================================================================  ======================  ========  =====  ===========================================  ========  ========  =================================
+=============================================================================================================================================================  ======================  ========  =====  ========================================================  ========  ========  =================================
+Row                                                                                                                                                            Limit                   Worst     Unit   Where                                                     Least     Greatest  Status
+=============================================================================================================================================================  ======================  ========  =====  ========================================================  ========  ========  =================================
+Midband differential transimpedance                                                                                                                            at least 62             66.959    dBOhm  ff_hot_rclow iavg=5e-05                                   66.959    72.042    met on the schematic
+-3 dB bandwidth                                                                                                                                                at least 800            889.58    MHz    ff_hot_rclow iavg=0                                       889.58    1295.5    met on the schematic
+Peaking of the transimpedance above midband                                                                                                                    at most 2               0.39208   dB     ss_cold iavg=5e-05                                        0.00124   0.39208   met on the schematic
+Integrated input-referred noise, 1 MHz to 1 GHz                                                                                                                at most 400                       nA                                                                                   not measured
+Vertical eye opening, 1.25 Gb/s PRBS7, of the settled amplitude                                                                                                at least 70                       %                                                                                    not measured
+Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                                                                                        at least -8, at most 8  -6.058    mV     tt iavg=0, 3sigma of 30 samples                           -6.058    4.7885    met on the schematic
+Low-frequency cutoff set by the offset loop                                                                                                                    at most 300             127.88    kHz    ff_cold iavg=5e-05                                        46.02     127.88    met on the schematic
+Phase margin of the offset loop                                                                                                                                at least 55             77.389    deg    ss_cold iavg=5e-05                                        77.389    85.824    met on the schematic
+Power from the 1.8 V supply                                                                                                                                    at most 15                        mW                                                                                   not measured
+Bit errors of the whole chain on PRBS7, typical corner                                                                                                         at most 0                                                                                                              not measured
+Bit errors of the whole chain on PRBS7                                                                                                                         at most 0                                                                                                              not measured
+Peaking of the TIA's own closed-loop transimpedance                                                                                                            at most 1               0.01393   dB     ss_cold_rclow iavg=5e-05                                  0.00108   0.01393   met on the schematic
+Model against transistors, -3 dB bandwidth                                                                                                                     at most 10                        %                                                                                    not measured
+Self-checking bench of the trim logic against its model                                                                                                        at most 0                                                                                                              not measured
+Outputs unknown after reset in Icarus                                                                                                                          at most 0                                                                                                              not measured
+Worst setup slack of the routed trim logic, slow and fast corners, 5% derate                                                                                   at least 0                        ns                                                                                   not measured
+Worst hold slack of the routed trim logic, slow and fast corners, 5% derate                                                                                    at least 0                        ns                                                                                   not measured
+Router DRC violations of the routed trim logic                                                                                                                 at most 0                                                                                                              not measured
+Integrated input-referred noise, stretch                                                                                                                       at most 300                       nA                                                                                   not measured (stretch)
+-3 dB bandwidth, stretch                                                                                                                                       at least 1000           889.58    MHz    ff_hot_rclow iavg=0                                       889.58    1295.5    missed on the schematic (stretch)
+Input-referred current per mV of chip ground moving against the board, worst from 100 kHz to 1 GHz, photodiode 0.21 to 0.39 pF, twin dummy 4 % off in C and R  at most 20              6.0651    nA/mV  ff_cold cpd=0.39p dummy_c=-0.04 dummy_r=-0.04 iavg=5e-05  1.9116    6.0651    met on the schematic
+Input-referred current per mV of ripple on vdd, worst from 100 kHz to 1 GHz, photodiode 0.21 to 0.39 pF, twin dummy 4 % off in C and R                         at most 10              6.0398    nA/mV  ff_cold cpd=0.39p dummy_c=-0.04 dummy_r=-0.04 iavg=5e-05  3.2764    6.0398    met on the schematic
+Core and buffer, midband transimpedance                                                                                                                        at least 62             66.97     dBOhm  ff_hot_rclow iavg=5e-05                                   66.97     72.054    met on the schematic
+Core and buffer, -3 dB bandwidth                                                                                                                               at least 800            901.36    MHz    ff_hot_rclow iavg=0                                       901.36    1309.7    met on the schematic
+Core and buffer, peaking above midband                                                                                                                         at most 2               0.4077    dB     ss_cold iavg=5e-05                                        0         0.4077    met on the schematic
+Core alone, midband transimpedance at tp and tn                                                                                                                at least 62             63.581    dBOhm  ff_hot_rclow iavg=5e-05                                   63.581    66.587    met on the schematic
+Core alone, the TIA's own peaking with the dummy photodiode on inn                                                                                             at most 1               1e-05     dB     ss_hot iavg=5e-05                                         0         1e-05     met on the schematic
+Integrator output driven low, input common mode 0.25 V                                                                                                         at most 0.3             0.077396  V      ss_hot                                                    0.02294   0.077396  met on the schematic
+Integrator output driven high, input common mode 0.25 V                                                                                                        at least 1.4            1.71      V      ss_hot                                                    1.71      1.89      met on the schematic
+Integrator output driven low, input common mode 0.55 V                                                                                                         at most 0.3             0.041438  V      ss_hot                                                    0.015597  0.041438  met on the schematic
+Integrator output driven high, input common mode 0.55 V                                                                                                        at least 1.4            1.71      V      ff_hot_rclow                                              1.71      1.89      met on the schematic
+Integrator alone, PMOS tail VDS above VDSAT                                                                                                                    at least 0              0.16886   V      ff_cold                                                   0.16886   0.55129   met on the schematic
+Integrator alone, input pair VDS above VDSAT                                                                                                                   at least 0              0.37635   V      ss_hot                                                    0.37635   0.93701   met on the schematic
+Integrator alone in a unity-feedback loop, phase margin                                                                                                        at least 55             72.433    deg    ss_cold_rclow                                             72.433    75.892    met on the schematic
+Sink alone, balance gate above 0.3 V                                                                                                                           at least 0.15           0.23575   V      ff_hot_rclow                                              0.23575   0.37153   met on the schematic
+Sink alone, gate for 50 uA below 1.4 V                                                                                                                         at least 0.15           0.15219   V      ss_cold                                                   0.15219   0.31744   met on the schematic
+Sink alone at zero light, iin sink VDS above VDSAT                                                                                                             at least 0              0.94693   V      ss_hot                                                    0.94693   1.3202    met on the schematic
+Sink alone, reserve VDS above VDSAT                                                                                                                            at least 0              0.43927   V      ss_hot                                                    0.43927   0.94726   met on the schematic
+Sink alone at 50 uA, iin sink VDS above VDSAT                                                                                                                  at least 0              0.51941   V      ss_hot                                                    0.51941   1.0032    met on the schematic
+Whole chain, buffer sink VDS above VDSAT                                                                                                                       at least 0              0.16395   V      ss_hot iavg=0                                             0.16395   0.57055   met on the schematic
+Whole chain, iin sink VDS above VDSAT                                                                                                                          at least 0              0.54639   V      ff_hot_rchigh iavg=5e-05                                  0.54639   1.3161    met on the schematic
+Whole chain, reserve VDS above VDSAT                                                                                                                           at least 0              0.42104   V      ff_hot_rchigh iavg=0                                      0.42104   0.95361   met on the schematic
+Whole chain, integrator tail VDS above VDSAT                                                                                                                   at least 0              0.16881   V      ff_cold iavg=0                                            0.16881   0.55134   met on the schematic
+Untrimmed output offset, mean -/+ 3 sigma, at the crossings                                                                                                    at least -8, at most 8  -6.1115   mV     ff_cold_rchigh iavg=0, 3sigma of 30 samples               -6.1115   4.8164    met on the schematic
+Whole chain, buffer sink VDS above VDSAT, every mismatch sample                                                                                                at least 0              0.16715   V      ss_cold iavg=0 sample 15                                  0.16715   0.40594   met on the schematic
+Whole chain, iin sink VDS above VDSAT, every mismatch sample                                                                                                   at least 0              0.48952   V      ff_hot_rchigh iavg=5e-05 sample 15                        0.48952   1.2284    met on the schematic
+Whole chain, reserve VDS above VDSAT, every mismatch sample                                                                                                    at least 0              0.34531   V      ff_hot_rchigh iavg=0 sample 15                            0.34531   0.90521   met on the schematic
+Whole chain, integrator tail VDS above VDSAT, every mismatch sample                                                                                            at least 0              0.19388   V      ss_cold_rclow iavg=0 sample 6                             0.19388   0.51091   met on the schematic
+Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample                                                                         at least 0.15           0.29831   V      ff_hot_rclow iavg=0 sample 12                             0.29831   0.92238   met on the schematic
+Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample                                                                        at least 0.15           0.17762   V      ss_cold iavg=5e-05 sample 9                               0.17762   0.80169   met on the schematic
+=============================================================================================================================================================  ======================  ========  =====  ========================================================  ========  ========  =================================
 
-Made by ``signoff sim benches/crossings/crossings.toml core_ac -D core=schematic -j 2``:
+Made by ``signoff sim benches/crossings/crossings.toml core_ac -D core=schematic -j 4`` on commit 26a6532 with uncommitted changes.
 
 ===============================================  ==========  ========  ====  =============  ========  ========  ====================
 Row                                              Limit       Worst     Unit  Where          Least     Greatest  Status
@@ -274,27 +272,25 @@ Core and buffer, equalizer tail VDS above VDSAT  at least 0  0.074428  V     ss_
 Core and buffer, buffer sink VDS above VDSAT     at least 0  0.16716   V     ss_hot iavg=0  0.16716   0.58149   met on the schematic
 ===============================================  ==========  ========  ====  =============  ========  ========  ====================
 
-``make offset-300`` ran on the same commit. Over 300 samples at tt the offset's mean is
-+0.04 mV and its sigma 1.60 mV, so \|mean\|+3 sigma is 4.85 mV at both photocurrents, and
-every headroom and vc margin holds in all 600 runs.
+Made by ``signoff sim benches/crossings/crossings.toml offset -D core=chain --corner tt --samples 300 -j 6`` on commit 26a6532.
 
-=============  ======================  =======  ====  ====================================  =======  ========  ====================
+=======================================================================================  ======================  =======  ====  ====================================  =======  ========  ====================
 Row                                                                                      Limit                   Worst    Unit  Where                                 Least    Greatest  Status
 =======================================================================================  ======================  =======  ====  ====================================  =======  ========  ====================
-Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                  at least -8, at most 8  4.8525   mV    tt iavg=5e-05, 3sigma of 300 samples  -4.7716  4.8525    met on the schematic
-Untrimmed output offset, mean -/+ 3 sigma, at the crossings                              at least -8, at most 8  4.8525   mV    tt iavg=5e-05, 3sigma of 300 samples  -4.7716  4.8525    met on the schematic
-Whole chain, buffer sink VDS above VDSAT, every mismatch sample                          at least 0              0.31449  V     tt iavg=0 sample 233                  0.31449  0.41005   met on the schematic
-Whole chain, iin sink VDS above VDSAT, every mismatch sample                             at least 0              0.73811  V     tt iavg=5e-05 sample 188              0.73811  1.2113    met on the schematic
-Whole chain, reserve VDS above VDSAT, every mismatch sample                              at least 0              0.60495  V     tt iavg=0 sample 88                   0.60495  0.78841   met on the schematic
-Whole chain, integrator tail VDS above VDSAT, every mismatch sample                      at least 0              0.3398   V     tt iavg=0 sample 6                    0.3398   0.41959   met on the schematic
-Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample   at least 0.15           0.33415  V     tt iavg=0 sample 213                  0.33415  0.852     met on the schematic
-Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample  at least 0.15           0.248    V     tt iavg=5e-05 sample 188              0.248    0.76585   met on the schematic
+Untrimmed output offset after the offset loop settles, mean -/+ 3 sigma                  at least -8, at most 8  4.8524   mV    tt iavg=5e-05, 3sigma of 300 samples  -4.7714  4.8524    met on the schematic
+Untrimmed output offset, mean -/+ 3 sigma, at the crossings                              at least -8, at most 8  4.8524   mV    tt iavg=5e-05, 3sigma of 300 samples  -4.7714  4.8524    met on the schematic
+Whole chain, buffer sink VDS above VDSAT, every mismatch sample                          at least 0              0.30506  V     tt iavg=0 sample 233                  0.30506  0.40183   met on the schematic
+Whole chain, iin sink VDS above VDSAT, every mismatch sample                             at least 0              0.72535  V     tt iavg=5e-05 sample 188              0.72535  1.2005    met on the schematic
+Whole chain, reserve VDS above VDSAT, every mismatch sample                              at least 0              0.59349  V     tt iavg=0 sample 88                   0.59349  0.7784    met on the schematic
+Whole chain, integrator tail VDS above VDSAT, every mismatch sample                      at least 0              0.34796  V     tt iavg=0 sample 6                    0.34796  0.429     met on the schematic
+Integrator output above the low end of its 0.3 V to 1.4 V range, every mismatch sample   at least 0.15           0.33622  V     tt iavg=0 sample 213                  0.33622  0.85358   met on the schematic
+Integrator output below the high end of its 0.3 V to 1.4 V range, every mismatch sample  at least 0.15           0.24642  V     tt iavg=5e-05 sample 188              0.24642  0.76378   met on the schematic
 =======================================================================================  ======================  =======  ====  ====================================  =======  ========  ====================
 
 =============  =======  =========  ==========  =================  =================
 Place          Samples  Mean (mV)  Sigma (mV)  Mean-3 sigma (mV)  Mean+3 sigma (mV)
 =============  =======  =========  ==========  =================  =================
-tt iavg=0      300      +0.038     1.603       -4.772             +4.848
+tt iavg=0      300      +0.038     1.603       -4.771             +4.848
 tt iavg=5e-05  300      +0.043     1.603       -4.767             +4.852
 =============  =======  =========  ==========  =================  =================
 
@@ -306,7 +302,8 @@ What was not run
 - The crossings were not repeated at 1.89 V on the present design.
 - The trim search and the start-up and overload transients were not run at the crossings.
   Each crossing uses the code of its process.
-- Nothing at the crossings ran on the extraction with wire resistance.
+- The schematic headroom run (core_ac) has no wire resistance, because its device probes need the
+  schematic core.
 
 Earlier design
 --------------

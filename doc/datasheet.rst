@@ -493,13 +493,16 @@ slow code, the same estimate gave 4.24 uA to 4.93 uA (commit d8caae5).
 Transients
 ~~~~~~~~~~
 
-Two transients come from ``make transients`` on commit d8caae5, benches startup (also the
-sign-off row startup) and overload of benches/datasheet/, with the capacitance-only
-extraction of the core and the other blocks as schematic.
+Two transients come from ``make transients`` on commit 3543c72 (its uncommitted changes were
+comments and documents only), benches startup (also the sign-off row startup) and overload of
+benches/datasheet/, with the project's extraction of the core with wire resistance and the
+other blocks as schematic.
 
 - startup: the supply ramps from 0 to its corner value in 10 us through 0.5 Ohm, with ibias
-  from its 20 uA source and 10 uA of average photocurrent. The returns of the photodiode and
-  of its dummy start at their operating level. The time counts from the supply reaching 90 %.
+  from its 20 uA source and 10 uA of average photocurrent. pdb's board capacitance starts at
+  0 V, and the 1 uF returns of the photodiode models start with their operating voltage
+  across them. The time counts from the supply reaching 90 %, and each band is held around
+  the node's DC operating point.
 - overload: 300 uA of average photocurrent for 50 us, well beyond the loop's range, which
   drives vc to the supply, then a step back to 10 uA with a 1 ns edge. The time counts from
   the step.
@@ -513,49 +516,58 @@ extraction of the core and the other blocks as schematic.
      - ss_hot
      - ff_cold
      - ss_cold
-   * - Start-up, offset inside 8 mV for good (row startup, at most 100 us)
-     - 0.99 us
-     - 1.96 us
-     - 0.25 us
-     - 2.44 us
-   * - Start-up, vc within 10 mV of its final value
-     - 2.36 us
-     - 3.48 us
+   * - Start-up, every node inside its band for good (row startup, at most 100 us)
      - 1.33 us
-     - 3.26 us
-   * - Start-up, end state less DC operating point (offset, vc)
-     - 0.00 mV, 0.17 mV
-     - 0.00 mV, 0.18 mV
-     - 0.00 mV, 0.14 mV
-     - 0.00 mV, 0.20 mV
+     - 2.18 us
+     - 0.86 us
+     - 2.43 us
+   * - Start-up, iin and inn within 20 mV
+     - 0.83 us, 0.84 us
+     - 0.80 us, 0.81 us
+     - 0.86 us, 0.86 us
+     - 0.74 us, 0.76 us
+   * - Start-up, TIA tail within 20 mV
+     - 0.82 us
+     - 0.77 us
+     - 0.85 us
+     - 0.69 us
+   * - Start-up, vc within 20 mV
+     - 1.33 us
+     - 2.18 us
+     - 0.56 us
+     - 2.36 us
+   * - Start-up, output offset within 8 mV
+     - 0.97 us
+     - 2.00 us
+     - 0.25 us
+     - 2.43 us
    * - Overload, output offset at its end
-     - 502 mV
-     - 637 mV
-     - 309 mV
+     - 483 mV
      - 643 mV
+     - 295 mV
+     - 648 mV
    * - Overload, recovery of the offset inside 8 mV
-     - 12.5 us
+     - 12.6 us
      - 13.9 us
-     - 10.6 us
+     - 10.7 us
      - 12.3 us
 
-After the overload vc ends 3.2 mV to 9.1 mV from its level before it, because the bench's
+After the overload vc ends 3.3 mV to 9.3 mV from its level before it, because the bench's
 1 uF photodiode return took charge through 2 kOhm during the overload and leaks it back with a
 2 ms time constant. The output offset stays inside 8 mV meanwhile.
 
 Mismatch and crossings
 ~~~~~~~~~~~~~~~~~~~~~~
 
-- ``make offset-300`` on commit d8caae5 runs the offset bench at tt with 300 samples: mean
-  +0.04 mV, sigma 1.60 mV, \|mean\|+3 sigma 4.85 mV at both photocurrents. Every printed
+- ``make offset-300 JOBS=6`` on commit 26a6532 runs the offset bench at tt with 300 samples:
+  mean +0.04 mV, sigma 1.60 mV, \|mean\|+3 sigma 4.85 mV at both photocurrents. Every printed
   margin stays positive in all 600 runs.
-- ``make crossings`` on commit d8caae5 runs ``signoff run`` on the crossing configuration:
-  the locked rows, the board rows and the blocks' own rows at the four locked corners and at
-  five crossings of process against passives at 1.71 V. Every row that has a bench there is
-  met. The least transimpedance is 67.37 dBOhm and the least bandwidth 888 MHz
+- ``make crossings JOBS=4`` on the same commit runs ``signoff run`` on the crossing
+  configuration: the locked rows, the board rows and the blocks' own rows at the four locked
+  corners and at five crossings of process against passives at 1.71 V. Every row that has a
+  bench there is met. The least transimpedance is 66.96 dBOhm and the least bandwidth 890 MHz
   (ff_hot_rclow), which misses the 1 GHz stretch row there. The note Crossing corners in doc/
-  has every figure and says why that run ended SIGNOFF FAIL (two stale pending rows, since
-  removed).
+  has every figure.
 
 Area and power
 ~~~~~~~~~~~~~~
@@ -572,9 +584,10 @@ Plots
 ~~~~~
 
 The plots are drawn by ``make plots`` (coralrx/plots.py) from ``signoff sim`` runs of the ac,
-noise and eye benches at the four locked corners on commit cf6de6a (its uncommitted changes
-were documents only), with the core from its capacitance-only extraction, and from the runs of
-``make offset-300`` on commit d8caae5. The layout is drawn by ``make plot`` from the built GDS.
+noise and eye benches at the four locked corners on commit 26a6532 (its uncommitted changes
+were documents only), with the core from the project's extraction with wire resistance, and
+from the runs of ``make offset-300`` on the same commit. The layout is drawn by ``make plot``
+from the built GDS.
 
 .. image:: transimpedance.png
 

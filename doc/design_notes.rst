@@ -939,6 +939,12 @@ Benches
   once inn became a port of coral_rx_open, and ngspice rejected the line. It is now read at
   the deck's own node inn.
 
+- **Ground and supply benches ran the same operating point twice.** Both rejection figures
+  now come from one deck, benches/board.sp, with the regulator on the board and the board's
+  ground joined to the chip's vss through an AC source. One operating point and three AC
+  sweeps (transimpedance, ripple, bounce) serve both rows, which matters because each row
+  takes 24 cases at every corner.
+
 Trim search
 -----------
 
@@ -1000,15 +1006,15 @@ benches/include/trim.sp alone.
   peaking at every crossing, and both rows left the pending list.
 
 - **Chain noise target missed with wire resistance at ss_hot (open, not a row).** The chain
-  meets its own 250 nA target on the capacitance-only extraction (240.5 nA at ss_hot, 50 uA,
-  CI run of b396c53), but the extraction with resistance gives 253.1 nA and 255.4 nA there
-  (coral_rx_rc in the same run), about 6 % to 7 % more at every corner. The same run puts the
-  least bandwidth at 1087 MHz, under the trim search's 1.1 GHz bound, which the search holds
-  only on the capacitance-only extraction. The search can't run with resistance in useful
-  time (signoff's extraction gives the core 17,371 resistors). No attempt was made on it in
-  this round. The noise row (400 nA) and the stretch row (300 nA) are met with resistance.
-  With the gate contacts of the input pairs (section Layout), the extraction with resistance
-  gives 247.4 nA and 249.8 nA at ss_hot, and 1085.8 MHz, so the bandwidth part stays open.
+  met its own 250 nA target on the capacitance-only extraction (240.5 nA at ss_hot, 50 uA, CI
+  run of b396c53), but signoff's extraction with resistance gave 253.1 nA and 255.4 nA there,
+  about 6 % to 7 % more at every corner. Gate contacts at both ends of every finger of the two
+  input pairs (Layout, Gate contacts of the input pairs) brought it to 249.8 nA with the slow
+  code of the time. The trim search on the extraction with resistance then moved the slow
+  process to 1110, because 1001 no longer reaches 1.1 GHz at ss_hot, and the noise there is
+  255.3 nA at 50 uA and 252.8 nA at 0 uA (signoff run of signoff/coral_rx.toml, commit
+  de37174). The other corners meet the target (232.9 nA at tt). The noise row (400 nA) and
+  the stretch row (300 nA) are met.
 
 Model
 -----
@@ -1053,6 +1059,13 @@ Datasheet transients
 The startup and overload benches simulate the extracted core with the other blocks as
 schematic.
 
+- **A dead chain passed the start-up row.** The row read only the output offset, which a chain
+  that never came up also holds at zero, because both sides are dead alike. The bench now
+  also holds iin, inn, the TIA tail and vc within 20 mV of their DC operating points, and the
+  last time any of them is outside its band sets the figure. pdb's board capacitance starts
+  at 0 V. The figure went from 0.25 us to 2.44 us to 0.86 us to 2.43 us (signoff run of
+  signoff/coral_rx.toml, commit de37174), set by vc and the offset at the slow corners and by
+  the inputs at ff_cold.
 - **An overload of 100 uA did not overload the loop** (overload bench, every locked corner).
   vc stayed between 1.38 V and 1.59 V and the offset within 0.05 mV, so the loop's real range
   is wider than the 50 uA that the specification asks. The bench now holds 300 uA, which
