@@ -166,7 +166,7 @@ pd_bias makes pdb from vdd through a res_high_po of about 320 Ohm (270 Ohm at ff
 ripple lies across the photodiodes and the twin's mismatch turns little of it into input
 current. The photocurrent flows through the resistor, 16 mV to 19 mV at 50 uA. The reverse
 bias across the photodiode (pdb minus iin), from the board bench's operating point in the
-CI run of @CI_COMMIT@:
+CI run of a340855:
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,7 @@ slow process at 0.3 pF (255.3 nA) and at 0.39 pF (273.7 nA).
 Performance
 -----------
 
-The figures below come from the CI run of commit @CI_COMMIT@ (``bash .ci/run`` on a clean clone,
+The figures below come from the CI run of commit a340855 (``bash .ci/run`` on a clean clone,
 with an empty HOME). The tables are signoff's own (``build/signoff/NAME/spec/table.md``),
 converted to RST, and the per-corner tables come from its ``values.csv`` through ``python -m
 coralrx.tables``. Every analog bench simulates coral_core from the project's extraction with
@@ -351,7 +351,7 @@ probe inside the drawn core. Its stability is read two ways. The chain's ac benc
 peaking of the TIA's own closed-loop transimpedance at tp and tn (row tia_peaking, per-corner
 table above). The model fits the TIA's closed-loop response with two poles and gives the phase
 margin of an equivalent two-pole loop from the fitted Q, PM = acos(sqrt(1+1/(4Q^4)) -
-1/(2Q^2)), below from ``make sensitivity`` on commit d8caae5 at 0 uA. The offset loop is
+1/(2Q^2)), below from ``make sensitivity`` on commit 3543c72 at 0 uA. The offset loop is
 opened by double injection at the sink gates (dcoc_loop bench, row
 offset_loop_phase_margin).
 
@@ -367,13 +367,13 @@ offset_loop_phase_margin).
    * - TIA closed-loop Q (model, 0 uA)
      - 0.47
      - 0.50
-     - 0.45
+     - 0.46
      - 0.50
    * - TIA phase margin (model, 0 uA)
-     - 77.8 deg
-     - 76.3 deg
-     - 78.8 deg
-     - 76.1 deg
+     - 77.6 deg
+     - 76.5 deg
+     - 78.3 deg
+     - 76.2 deg
 
 No block has a self-biased start-up state. Every mirror takes its current from ibias, and the
 TIA's DC point is set through RF. The start-up row (bench startup, at most 100 us at every
@@ -573,7 +573,7 @@ Area and power
 ~~~~~~~~~~~~~~
 
 - coral_core (TIA and equalizer) is drawn: 14419 um2, with 981 fF of extracted wiring
-  (``signoff run signoff/coral_core.toml`` in the CI run of @CI_COMMIT@, which ends SIGNOFF PASS
+  (``signoff run signoff/coral_core.toml`` in the CI run of a340855, which ends SIGNOFF PASS
   with DRC, LVS and the planted layout fault caught). The other blocks, pd_bias among them,
   are not drawn. pd_bias's 1.4 pF MIM takes about 680 um2.
 - Power is 12.27 mW from 1.8 V at tt and 27 C (power bench, same CI run). pd_bias carries only

@@ -34,7 +34,7 @@ current. Every bias current is mirrored from ibias.
 ## Results
 
 Figures from the CI run (`bash .ci/run` on a clean clone, with an empty HOME) of commit
-@CI_COMMIT@, copied from the tables that `signoff run` writes to
+a340855, copied from the tables that `signoff run` writes to
 `build/signoff/NAME/spec/table.md`. Every analog bench simulates coral_core from the project's
 extraction with wire resistance (`make extract`) and the other five blocks (bias, outbuf,
 dcoc_int, dcoc_sink, pd_bias) as schematic, with estimated wire loads. The tool's table marks
@@ -45,7 +45,10 @@ hold the photodiode at 0.21, 0.30 and 0.39 pF against its twin 4 % off in capaci
 resistance, in both directions. The datasheet in doc/ gives every figure per corner, with the
 model, the transients, the crossings and the plots.
 
-signoff/coral_rx.toml ends SIGNOFF PASS:
+signoff/coral_rx.toml ends SIGNOFF PASS. The run took 690 s on 8 cores: 27 s for
+signoff/coral_core.toml, 619 s for signoff/coral_rx.toml and the rest for the set-up and the
+tests (319 passed).
+
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -271,13 +274,13 @@ stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Peaking of the TIA's own closed-loop transimpedance, extracted core | at most 1 | 2e-05 | dB | ss_hot iavg=5e-05 | 0 | 2e-05 | met |
+| Peaking of the TIA's own closed-loop transimpedance, extracted core | at most 1 | 1e-05 | dB | ss_hot iavg=5e-05 | 0 | 1e-05 | met |
 | Midband transimpedance at tp and tn, extracted core | at least 62 | 64.071 | dBOhm | ff_cold iavg=5e-05 | 64.071 | 66.58 | met |
-| -3 dB bandwidth at the buffer outputs, extracted core without the offset loop | at least 800 | 1100.1 | MHz | ss_hot iavg=0 | 1100.1 | 1189.1 | met |
+| -3 dB bandwidth at the buffer outputs, extracted core without the offset loop | at least 800 | 1112.3 | MHz | ss_hot iavg=0 | 1112.3 | 1179.6 | met |
 
 These figures come from `signoff run signoff/coral_core.toml` in the same CI run of commit
-b396c53, which ends SIGNOFF PASS. The area is 14419 um2, and the extracted
-wiring adds 974 fF over all nets.
+a340855, which ends SIGNOFF PASS. The area is 14419 um2, and the extracted
+wiring adds 981 fF over all nets.
 
 ## Trim register
 
@@ -341,7 +344,7 @@ We verify the register with two Icarus testbenches and the stock sky130hd flow:
 | Worst hold slack | at least 0 ns | 0.112 ns | fast corner |
 | Router DRC violations | 0 | 0 | routed design |
 
-These figures come from the benches logic and flow in the CI run of commit b396c53. The
+These figures come from the benches logic and flow in the CI run of commit a340855. The
 routed register holds 30 cells (8 flip-flops, 8 multiplexers, 10 buffers from port and hold
 repair and 4 clock buffers) on a 60 um by 60 um die, and the flow takes about two minutes.
 The detailed router's seed is fixed (OR_SEED = 1). The planted fault ctrl_reset_re0 clears
