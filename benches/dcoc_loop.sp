@@ -1,5 +1,6 @@
 coral-rx offset loop gain by Middlebrook double injection
 .include benches/include/chain.sp
+.include benches/include/next_stage.sp
 
 xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vc_int vc_snk vdd 0 coral_rx_open
 ipd pdb iin dc {iavg}

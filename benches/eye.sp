@@ -1,5 +1,6 @@
 coral-rx whole chain, eye of 1.25 Gb/s PRBS7
 .include benches/include/chain.sp
+.include benches/include/next_stage.sp
 .include tests/cases/prbs7.inc
 
 xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx

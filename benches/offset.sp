@@ -1,5 +1,6 @@
 coral-rx whole chain, output offset with the offset loop settled
 .include benches/include/chain.sp
+.include benches/include/next_stage.sp
 .include benches/include/operating_point.sp
 
 xdut iin outp outn ibias inn pdb re1 re0 ce1 ce0 vdd 0 coral_rx

@@ -1,5 +1,6 @@
 coral-rx whole chain, supply power on PRBS7 data
 .include benches/include/chain.sp
+.include benches/include/next_stage.sp
 .include tests/cases/prbs7.inc
 .param iavg=10u ipp=20u
 

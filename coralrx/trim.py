@@ -15,6 +15,7 @@ from coralrx.crossings import rst_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAIN = ROOT / "benches" / "include" / "chain.sp"
+NEXT_STAGE = ROOT / "benches" / "include" / "next_stage.sp"
 TRIM_FILE = Path("benches/include/trim.sp")
 LIMITS = Path("signoff/coral_rx.limits.toml")
 RUNS = Path("build/trim")
@@ -145,6 +146,7 @@ def search_deck(header, netlist, cpd_pf=None):
         f".include {header}",
         f".include {netlist}",
         f".include {CHAIN}",
+        f".include {NEXT_STAGE}",
         ".param iavg=0",
 
         # KLU breaks .noise, so the solver is named here and a log that uses KLU is refused.

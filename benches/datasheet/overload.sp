@@ -1,5 +1,6 @@
 coral-rx overload recovery, 300 uA of average photocurrent for 50 us
 .include benches/include/chain.sp
+.include benches/include/next_stage.sp
 .param iavg=10u ioverload=300u
 
 * Shows how far vc runs while the average photocurrent is well beyond the offset loop's range, and

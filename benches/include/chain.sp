@@ -28,7 +28,3 @@ cdumret dumret pdb 1u
 * Pad, bond and board trace of the photodiode cathodes, to the board's ground.
 .param cpdb_board=0.5p
 cpdb_board pdb board {cpdb_board}
-
-* NEXT STAGE
-cloadp outp 0 150f
-cloadn outn 0 150f
