@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coralrx.eye import best_index, measure, record_end, scan
+from coralrx.eye import EyeError, best_index, jitter_ui, measure, record_end, scan
 from coralrx.prbs import LENGTH, PERIODS, START, UI, prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -230,3 +230,173 @@ def test_fallback_log_fails(tmp_path):
     assert " = " not in output
     status, output = run(tmp_path / "eye.txt", "--log", tmp_path / "missing.log")
     assert status == 1 and output.startswith("Error:")
+
+
+# RECEIVER: TWO PERIODS, SWING AND JITTER
+
+RX_PERIODS = 2
+EDGE_WIDTH = 0.2 * UI
+
+
+def limited_nrz(high=0.25, low=-0.25, latency=1.0 * UI, shifts=None, periods=RX_PERIODS):
+    # Flat levels joined by straight edges, each edge centred on its crossing time, so the
+    # zero crossing of every symmetric edge is known exactly.
+    shifts = shifts or {}
+    bits = np.tile(PATTERN, periods)
+    levels = np.where(bits == 1, high, low)
+    time, volts = [0.0], [levels[0]]
+    for index in range(1, bits.size):
+        if bits[index] == bits[index - 1]:
+            continue
+        centre = START + latency + (index + shifts.get(index, 0.0)) * UI
+        time += [centre - EDGE_WIDTH / 2, centre + EDGE_WIDTH / 2]
+        volts += [levels[index - 1], levels[index]]
+    time.append(record_end(periods) + latency + UI)
+    volts.append(levels[-1])
+    return np.array(time), np.array(volts)
+
+
+def edges(value, periods=RX_PERIODS):
+    """Bit indices of the last period where the stream changes to value."""
+    bits = np.tile(PATTERN, periods)
+    first = (periods - 1) * LENGTH
+    return [index for index in range(first, periods * LENGTH)
+            if bits[index] == value and bits[index - 1] != value]
+
+
+def resampled(time, volts, step=4e-12):
+    grid = np.arange(0.0, time[-1], step)
+    return grid, np.interp(grid, time, volts)
+
+
+def test_changes_per_period():
+    assert len(edges(1)) + len(edges(0)) == 64
+
+
+@pytest.mark.parametrize("high, low", [(0.25, -0.25), (0.3, -0.2), (0.2, -0.3)])
+def test_swing_of_a_limited_record(high, low):
+    figures = measure(*limited_nrz(high, low), periods=RX_PERIODS, swing=True)
+    assert figures["swing_mv"] == pytest.approx(1e3 * (high - low))
+    assert figures["bit_errors"] == 0
+
+
+def test_swapped_outputs_give_a_negative_swing():
+    time, volts = limited_nrz()
+    figures = measure(time, -volts, periods=RX_PERIODS, swing=True)
+    assert figures["swing_mv"] == pytest.approx(-500)
+    assert figures["bit_errors"] == LENGTH
+
+
+def test_swing_takes_the_ends_of_the_longest_runs():
+    # The last bit of the longest run of ones reads 0.3 V and that of zeros -0.28 V.
+    time, volts = limited_nrz()
+    ones_end = LENGTH + int(np.flatnonzero(np.convolve(PATTERN, np.ones(7), "valid") == 7)[0]) + 6
+    zeros_end = LENGTH + int(np.flatnonzero(np.convolve(1 - PATTERN, np.ones(6), "valid") == 6)[0]) + 5
+    for index, level in ((ones_end, 0.3), (zeros_end, -0.28)):
+        centre = START + 1.0 * UI + (index + 0.5) * UI
+        time = np.append(time, [centre - 0.3 * UI, centre, centre + 0.3 * UI])
+        volts = np.append(volts, [np.sign(level) * 0.25, level, np.sign(level) * 0.25])
+    order = np.argsort(time, kind="stable")
+    figures = measure(time[order], volts[order], periods=RX_PERIODS, swing=True)
+    assert figures["swing_mv"] == pytest.approx(580)
+
+
+def test_clean_edges_have_no_jitter():
+    figures = measure(*limited_nrz(), periods=RX_PERIODS, jitter=True)
+    assert figures["jitter_ui"] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("rising, falling, expected", [
+    (0.06, -0.03, 0.09),
+    (-0.03, 0.06, 0.09),
+    (0.06, 0.03, 0.06),
+    (0.03, 0.06, 0.06),
+    (-0.06, -0.02, 0.06),
+    (-0.02, -0.06, 0.06),
+])
+def test_jitter_of_displaced_edges(rising, falling, expected):
+    shifts = {edges(1)[5]: rising, edges(0)[9]: falling}
+    time, volts = limited_nrz(shifts=shifts)
+    assert jitter_of(time, volts) == pytest.approx(expected, abs=1e-9)
+    assert jitter_of(*resampled(time, volts)) == pytest.approx(expected, abs=1e-9)
+
+
+def jitter_of(time, volts):
+    return measure(time, volts, periods=RX_PERIODS, jitter=True)["jitter_ui"]
+
+
+def test_jitter_counts_both_ends_of_the_last_period():
+    transitions = sorted(edges(1) + edges(0))
+    shifts = {transitions[0]: 0.05, transitions[-1]: -0.04}
+    assert jitter_of(*limited_nrz(shifts=shifts)) == pytest.approx(0.09, abs=1e-9)
+
+
+def test_jitter_ignores_the_flushing_period():
+    shifts = {index - LENGTH: 0.08 for index in edges(1)[:3]}
+    assert jitter_of(*limited_nrz(shifts=shifts)) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("latency", [0.0, 0.5, 1.5, 2.0])
+def test_jitter_folds_across_the_ui_boundary(latency):
+    # At whole-UI latencies the crossings sit on either side of phase 0.
+    shifts = {edges(1)[2]: 0.02, edges(0)[4]: -0.02}
+    time, volts = limited_nrz(latency=latency * UI, shifts=shifts)
+    assert jitter_of(time, volts) == pytest.approx(0.04, abs=1e-9)
+
+
+def test_receiver_command_line(tmp_path):
+    shifts = {edges(1)[5]: 0.06, edges(0)[9]: -0.03}
+    write_record(tmp_path / "eye.txt", *resampled(*limited_nrz(0.3, -0.2, shifts=shifts)))
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    status, output = run(tmp_path / "eye.txt", "--log", tmp_path / "run.log", "--periods", 2,
+                         "--swing", "--jitter")
+    assert status == 0
+    figures = dict(line.split(" = ") for line in output.splitlines())
+    assert list(figures) == ["eye_pct", "bit_errors", "amplitude_mv", "opening_mv", "delay_ps",
+                             "swing_mv", "jitter_ui"]
+    assert figures["bit_errors"] == "0"
+    assert float(figures["swing_mv"]) == pytest.approx(500, abs=1e-3)
+    # The 50 mV offset moves rising crossings 0.02 UI early and falling ones 0.02 UI late.
+    assert float(figures["jitter_ui"]) == pytest.approx(0.06, abs=1e-5)
+
+
+def test_two_periods_measured_as_three_fail(tmp_path):
+    write_record(tmp_path / "eye.txt", *limited_nrz())
+    status, output = run(tmp_path / "eye.txt", "--swing", "--jitter")
+    assert status == 1 and output.startswith("Error:")
+    status, output = run(tmp_path / "eye.txt", "--periods", 1, "--jitter")
+    assert status == 1 and output.startswith("Error:")
+
+
+def short_receiver_record():
+    time, volts = limited_nrz()
+    keep = time < record_end(RX_PERIODS) - UI / 2
+    return "".join([" time            v(lop)-v(lon)\n"] + [
+        f" {t:.8e}  {v:.8e}\n" for t, v in zip(time[keep], volts[keep])])
+
+
+RECEIVER_BROKEN = {name: text for name, text in BROKEN.items() if name != "too short"}
+RECEIVER_BROKEN["too short"] = short_receiver_record()
+
+
+@pytest.mark.parametrize("name", RECEIVER_BROKEN)
+def test_broken_record_fails_for_the_receiver(tmp_path, name):
+    (tmp_path / "eye.txt").write_text(RECEIVER_BROKEN[name])
+    status, output = run(tmp_path / "eye.txt", "--periods", 2, "--swing", "--jitter")
+    assert status == 1
+    assert output.startswith("Error:")
+    assert " = " not in output
+
+
+def test_stuck_output_fails():
+    time, volts = limited_nrz()
+    volts = np.where(time > START + LENGTH * UI, 0.25, volts)
+    with pytest.raises(EyeError):
+        measure(time, volts, periods=RX_PERIODS, swing=True, jitter=True)
+
+
+def test_record_starting_inside_the_last_period_fails():
+    time, volts = limited_nrz()
+    keep = time >= START + (LENGTH + 0.5) * UI
+    with pytest.raises(EyeError):
+        jitter_ui(time[keep], volts[keep], 1.5 * UI, RX_PERIODS)
