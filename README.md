@@ -144,6 +144,21 @@ project's extraction of the core with wire resistance.
 
 The sensitivity estimate and its figures are in the note Sensitivity estimate in doc/.
 
+model/coral_la.py carries the post-amplifier on to the receiver. Each gain stage and the
+output stage is a gain with one pole or a pole pair (natural frequency and Q), the coupling
+and la_dcoc are high passes K s/(s + wc), and the limiter is out = A tanh(G x / A), with x
+the differential input and A half the limited swing. The noise is a voltage density at
+inp/inn, S0 + S1/f + S2 f^2, and the residual offset is a sigma at lop/lon. The receiver is
+the front end's model times the post-amplifier's linear response, and `python3 -m
+model.la_sensitivity` gives its OMA at lop/lon beside the front end's own. `python3 -m
+model.la_bench` is the command bench that will fit it at each corner once coral_la's cells
+exist. It reads the stage outputs from the nets ap/an and s1p/s1n to s4p/s4n inside coral_la.
+
+The receiver's eye benches run two pattern periods and measure them with
+`python3 -m coralrx.eye --log $SIGNOFF_DIR/run.log --periods 2 --swing --jitter`, which adds
+swing_mv (the settled amplitude, positive when lop rises with photocurrent) and jitter_ui
+(the peak-to-peak spread of the last period's zero crossings, folded on 1 UI).
+
 ## Pins
 
 | Pin | Direction | Description |
