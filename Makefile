@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/coral_rx.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCKS := core_ac tia_dummy dcoc_int_dc dcoc_int_loop dcoc_sink_dc la_dcoc_dc la_dcoc_loop la_dcoc_startup
+BLOCKS := core_ac tia_dummy dcoc_int_dc dcoc_int_loop dcoc_sink_dc la_fwd la_dcoc_dc la_dcoc_loop la_dcoc_startup
 LOCKED_CORNERS := tt ss_hot ff_cold ss_cold
 CORNER ?= tt
 

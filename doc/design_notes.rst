@@ -911,6 +911,46 @@ contacts) against 144 s on the capacitance-only one.
   at 255.3 nA of worst noise (ss_hot) against 249.8 nA for 1001. The fast code stays 1001 and
   the typical code, the register's reset value, stays 1110.
 
+Post-amplifier
+--------------
+
+coral_la is AC coupled to the front end's outputs (2 pF and 1 MOhm a side to a replica of the
+stages' common mode), then four gain stages, an output stage and the offset loop la_dcoc,
+which steers the first stage's load currents. Block figures come from the benches la_fwd,
+la_dcoc_dc, la_dcoc_loop and la_dcoc_startup of benches/blocks/blocks.toml on the schematic;
+la_dcoc's loop benches close it around a stand-in forward path of kit devices.
+
+- **Stage gain fell short at L = 0.15 um** (la_fwd, tt). The pair's gm/gds was only about
+  17.5, so its own output resistance cut each stage to 9.0 dB and the chain to 38.9 dB. At
+  L = 0.18 um the same width gives gm/gds of about 33 and 10.4 dB a stage.
+- **Neutralizing at Cgd left the chain at 1.34 GHz** (la_fwd, tt). Cross-coupled MIMs equal to
+  the pair's Cgd (9.2 fF) only removed the Miller term. About twice Cgd is needed: 19, 22.4
+  and 26.6 fF gave 1.80, 2.04 and 2.25 GHz, and 26.6 fF peaked 2.7 dB at ss_cold. The stages
+  carry 22.4 fF. A 0.1 mV step still overshoots by 19.6 % at ss_cold, where the gain is
+  6.5 dB above tt, so the bench prints the small-step overshoot as well as the AC peaking.
+- **A few hundred kOhm put the coupling corner too high.** With 2 pF the corner moved well above
+  80 kHz and the receiver's cutoff toward 300 kHz at ff_cold. 1 MOhm gives 77 kHz at tt and
+  101 kHz at ff_cold.
+- **The MIM model has no plate parasitics.** la_in carries estimated plate capacitances under
+  its wire loads (3 fF on the top plate, 17 fF on the metal 3 bottom plate), so that the
+  input-capacitance figure counts them.
+- **Models stop at L = 20 um** (la_dcoc_dc). Lengths of 35 um and 38 um found no model, so each
+  long tail of the integrator is two L = 19 um devices in series.
+- **lop and lon too high for the integrator's pair.** They sit within 0.25 V of vdd, and an
+  NMOS pair on a PMOS mirror had its drain below its source. NMOS followers in weak inversion
+  now shift the inputs down by one VGS, and the integrator tail keeps 0.135 V at ss_cold.
+- **Phase margin of 66 deg with a long second stage** (la_dcoc_loop, tt). Its 6.8 pF of gate
+  and the mirror's pole near 150 kHz cost about 12 deg. A short second stage with a replica
+  for the hold level and smaller filter capacitors give 78 deg.
+- **vc stepped 0.1 V to 0.24 V when the power-on hold released** (la_dcoc_startup, tt), because
+  the first stage's whole current flowed into the replica during the hold. Shorting the two
+  sensed inputs during the hold and a full-size replica cut the stand-in's start-up from
+  29 us to 23.4 us (38.2 us at ss_cold).
+- **Currents read as a voltage over 500 Ohm were wrong at the resistor corners** (la_dcoc_dc,
+  114 uA at ss_hot), and a first DC bench shared one bias current between two instances,
+  which halved every current. Currents now come from series sources and each instance has
+  its own bias.
+
 Benches
 -------
 

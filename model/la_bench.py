@@ -61,7 +61,7 @@ LA_DECK = """la_bench, post-amplifier alone, response and noise
 @LA_SUPPLY@
 @LA_SOURCE@
 vdrive drive 0 dc 0 ac 1
-xla inp inn lop lon ibias_la vdd 0 coral_la
+xla inp inn lop lon ibias_la vc vc vdd 0 coral_la_open
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ from model.coral_la import HighPass, Limiter, Stage
 from model.fit import (MINIMUM_POINTS, FitError, band, crossing, fit_noise, levenberg_marquardt,
                        log_error)
 
-STAGE_BAND_HZ = (10e6, 20e9)
+STAGE_BAND_HZ = (10e6, 5e9)
 HIGH_PASS_BAND_HZ = (1e3, 100e6)
 NOISE_BAND_HZ = (1e6, 5e9)
 

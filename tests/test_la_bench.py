@@ -144,7 +144,7 @@ def test_decks_are_filled_and_titled(tmp_path):
 
 def test_post_amplifier_deck(tmp_path):
     text = all_decks(tmp_path)["la"]
-    assert "xla inp inn lop lon ibias_la vdd 0 coral_la" in text
+    assert "xla inp inn lop lon ibias_la vc vc vdd 0 coral_la_open" in text
     assert "vcommon common 0 0.5" in text
     assert "rsourcep srcp inp 300 noisy=0" in text and "rsourcen srcn inn 300 noisy=0" in text
     assert "esourcep srcp common drive 0 0.5" in text
