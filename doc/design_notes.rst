@@ -1082,6 +1082,33 @@ blocks as schematic, so every chain figure below is from the extracted core.
 - **Counted errors 24 % low in the sensitivity check.** The noise record only reaches its
   5 GHz Nyquist frequency, while the Q statistics use the whole band. The record is now
   scaled to the whole-band sigma.
+- **Post-amplifier model 22 % narrow** (model bench of coral_la, tt). Each la_stage was
+  fitted as a gain and a pole pair, which can't follow the zero that the overneutralizing
+  MIMs put in the left half plane. The model read 1530 MHz for the post-amplifier against
+  1973 MHz, and 905 MHz for the receiver against 1044 MHz. The four gain stages are now
+  fitted as G (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2), started from Levy's linear fit, and
+  la_out as a gain and one pole. The fit band runs from 10 MHz to 3 GHz. Above it the
+  response of a stage in place bends with the next stage's input, and a band to 5 GHz left
+  the post-amplifier 4 % narrow at ss_cold.
+
+  ========  ============  ============  ==============  ==============
+  Corner    Model (MHz)   Chain (MHz)   Error (%)       Post-amplifier
+  ========  ============  ============  ==============  ==============
+  tt        1035          1044          0.81            1974 / 1973
+  ss_hot    1129          1075          4.95            2006 / 2027
+  ff_cold   973           1009          3.54            2008 / 2012
+  ss_cold   1390          1305          6.54            2478 / 2463
+  ========  ============  ============  ==============  ==============
+
+  Chain is the receiver on transistors. The post-amplifier column gives the model's
+  bandwidth over that of coral_la_open in place, in MHz. At ff_cold the front end's own
+  model accounts for the error, since it reads 975 MHz with the transistor post-amplifier.
+  At ss_hot and ss_cold stages 1 and 2 peak more sharply near 2 GHz than the form can, and
+  at ss_hot the model's gain sits 0.35 dB high near 1 GHz.
+- **Limiter fit failed at ss_cold** (model bench of coral_la). Most samples of the sweep sit on
+  the upper level, so the median of the output lay there, and the slope that started the
+  fit was read on the flat top. The middle third is now taken around the midpoint of the
+  two levels.
 
 Trim register
 -------------

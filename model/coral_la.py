@@ -12,25 +12,37 @@ from model.coral_rx import (MIDBAND_HZ, NOISE_BAND_HZ, CoralRx, InputNoise, Mode
 
 @dataclass
 class Stage:
-    """A(s) = G / (1 + s/(w0 Q) + s^2/w0^2), or G / (1 + s/w0) when Q is None.
+    """A(s) = G (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2).
 
-    A neutralized or actively extended stage can give a complex pair, so the two poles are
-    held as their natural frequency and Q.
+    With q None the denominator is the single pole 1 + s/w0, and with zero_hz None the
+    numerator is 1. The zero lies in the left half plane. The cross-coupled MIMs of la_stage
+    (about twice Cgd) feed forward more current than Cgd does, and in phase with gm.
     """
     gain: float
     natural_hz: float
     q: float | None = None
+    zero_hz: float | None = None
 
     def __post_init__(self):
         _positive("gain", self.gain)
         _positive("natural_hz", self.natural_hz)
         if self.q is not None:
             _positive("q", self.q)
+        if self.zero_hz is not None:
+            _positive("zero_hz", self.zero_hz)
+
+    def numerator(self, frequency):
+        if self.zero_hz is None:
+            return np.ones_like(_s(frequency))
+        return 1 + _s(frequency) / (2 * np.pi * self.zero_hz)
+
+    def denominator(self, frequency):
+        if self.q is None:
+            return 1 + _s(frequency) / (2 * np.pi * self.natural_hz)
+        return _second_order(frequency, self.natural_hz, self.q)
 
     def response(self, frequency):
-        if self.q is None:
-            return self.gain / (1 + _s(frequency) / (2 * np.pi * self.natural_hz))
-        return self.gain / _second_order(frequency, self.natural_hz, self.q)
+        return self.gain * self.numerator(frequency) / self.denominator(frequency)
 
 
 # HIGH PASS

@@ -32,6 +32,10 @@ PROBES = [("in", "inp", "inn"), ("a", "xla.ap", "xla.an"), ("s1", "xla.s1p", "xl
           ("s4", "xla.s4p", "xla.s4n"), ("out", "lop", "lon")]
 STAGE_NAMES = ["stage1", "stage2", "stage3", "stage4", "out_stage"]
 
+# la_stage has the zero of its overneutralizing MIMs and a pole pair. la_out is neutralized
+# at about Cgd only, and its zero lies so far out that one pole fits it.
+STAGE_FORMS = 4 * [{"poles": 2, "zero": True}] + [{"poles": 1, "zero": False}]
+
 
 # DECKS
 
@@ -325,8 +329,8 @@ def build_post_amplifier(record):
     total = nodes[-1] / nodes[0]
 
     coupling = la_fit.fit_high_pass(frequency, nodes[1] / nodes[0])
-    stages = [la_fit.fit_stage(frequency, after / before)
-              for before, after in zip(nodes[1:-1], nodes[2:])]
+    stages = [la_fit.fit_stage(frequency, after / before, **form)
+              for before, after, form in zip(nodes[1:-1], nodes[2:], STAGE_FORMS)]
 
     # la_dcoc steers the first stage's loads, so its high pass is what the stages leave.
     forward = coupling.response(frequency)
@@ -367,6 +371,8 @@ def figures_of(receiver, record):
         figures[f"{name}_natural_mhz"] = stage.natural_hz / 1e6
         if stage.q is not None:
             figures[f"{name}_q"] = stage.q
+        if stage.zero_hz is not None:
+            figures[f"{name}_zero_mhz"] = stage.zero_hz / 1e6
     figures.update({
         "limiter_swing_mv": post.limiter.swing_v() * 1e3,
         "limiter_gain_db": 20 * math.log10(post.limiter.gain),

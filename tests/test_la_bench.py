@@ -41,11 +41,12 @@ def offsets_mv():
 
 def post_amplifier():
     return PostAmplifier(coupling=HighPass(0.95, 150e3),
-                         stages=[Stage(3.55, 5.2e9, 0.75), Stage(3.5, 5.0e9, 0.72),
-                                 Stage(3.6, 5.4e9, 0.78), Stage(3.5, 5.1e9, 0.7),
-                                 Stage(1.1, 7.5e9, 0.45)],
-                         loop=HighPass(1.0, 50e3), limiter=Limiter(0.25, 0.95 * 3.55 * 3.5
-                                                                   * 3.6 * 3.5 * 1.1),
+                         stages=[Stage(3.32, 2.96e9, 0.63, 4.3e9),
+                                 Stage(3.34, 3.1e9, 0.65, 4.2e9),
+                                 Stage(3.35, 3.15e9, 0.62, 3.9e9),
+                                 Stage(3.35, 3.8e9, 0.53, 4.2e9), Stage(1.5, 4.6e9)],
+                         loop=HighPass(1.0, 50e3), limiter=Limiter(0.25, 0.95 * 3.32 * 3.34
+                                                                   * 3.35 * 3.35 * 1.5),
                          noise=InputNoise(4e-17, 0.0, 2e-37),
                          offset_sigma_v=float(np.std(offsets_mv(), ddof=1)) * 1e-3)
 
@@ -197,10 +198,16 @@ def test_canned_results_give_the_known_model(run_folder):
     assert post.coupling.gain == pytest.approx(0.95, rel=0.01)
     assert post.coupling.corner_hz == pytest.approx(150e3, rel=0.02)
     assert post.loop.corner_hz == pytest.approx(50e3, rel=0.02)
-    for fitted, stage in zip(post.stages, known.stages):
+    for fitted, stage in zip(post.stages[:4], known.stages):
         assert fitted.gain == pytest.approx(stage.gain, rel=0.01)
         assert fitted.natural_hz == pytest.approx(stage.natural_hz, rel=0.02)
         assert fitted.q == pytest.approx(stage.q, rel=0.02)
+        assert fitted.zero_hz == pytest.approx(stage.zero_hz, rel=0.02)
+    out_stage = post.stages[4]
+    assert out_stage.q is None and out_stage.zero_hz is None
+    assert out_stage.gain == pytest.approx(1.5, rel=0.01)
+    assert out_stage.natural_hz == pytest.approx(4.6e9, rel=0.02)
+    assert post.bandwidth_hz() == pytest.approx(known.bandwidth_hz(), rel=0.01)
     assert post.limiter.amplitude_v == pytest.approx(0.25, rel=0.01)
     assert post.limiter.gain == pytest.approx(known.limiter.gain, rel=0.02)
     assert post.noise.white == pytest.approx(4e-17, rel=0.02)
@@ -219,7 +226,9 @@ def test_canned_results_give_the_figures(run_folder):
         post_amplifier().midband_gain()), abs=0.05)
     assert figures["limiter_swing_mv"] == pytest.approx(500, rel=0.01)
     assert figures["cutoff_khz"] == pytest.approx(figures["rx_cutoff_khz"], rel=0.01)
-    assert "out_stage_q" in figures and "stage4_natural_mhz" in figures
+    assert figures["stage1_zero_mhz"] == pytest.approx(4300, rel=0.02)
+    assert figures["out_stage_natural_mhz"] == pytest.approx(4600, rel=0.02)
+    assert "out_stage_q" not in figures and "out_stage_zero_mhz" not in figures
 
 
 def test_a_receiver_of_other_bandwidth_is_seen(run_folder):
@@ -230,6 +239,19 @@ def test_a_receiver_of_other_bandwidth_is_seen(run_folder):
                          post.loop, post.limiter, post.noise, post.offset_sigma_v)
     figures = la_bench.figures_of(Receiver(front_end(), slow), record)
     assert figures["bw_error_pct"] > 10
+
+
+@pytest.mark.parametrize("scale, least_pct", [(None, 10), (2.0, 5)])
+def test_stage_zeros_moved_or_dropped_are_seen(run_folder, scale, least_pct):
+    record = la_bench.read_results(run_folder)
+    post = la_bench.build_post_amplifier(record)
+    stages = [Stage(stage.gain, stage.natural_hz, stage.q,
+                    stage.zero_hz * scale if scale and stage.zero_hz else None)
+              for stage in post.stages]
+    moved = PostAmplifier(post.coupling, stages, post.loop, post.limiter, post.noise,
+                          post.offset_sigma_v)
+    figures = la_bench.figures_of(Receiver(front_end(), moved), record)
+    assert figures["bw_error_pct"] > least_pct
 
 
 @pytest.mark.parametrize("name", list(CASE_FILES))
@@ -268,6 +290,13 @@ def test_swapped_outputs_fail_the_fit(run_folder):
         for words in (line.split() for line in lines[2:])]
     path.write_text("\n".join(flipped) + "\n")
     record = la_bench.read_results(run_folder)
+    with pytest.raises(ModelError):
+        la_bench.build_post_amplifier(record)
+
+
+def test_swapped_stage_probes_fail_the_fit(run_folder):
+    record = la_bench.read_results(run_folder)
+    record["la_ac"][:, 5:7] *= -1
     with pytest.raises(ModelError):
         la_bench.build_post_amplifier(record)
 

@@ -38,6 +38,19 @@ def test_stage_responses_at_their_poles():
     assert abs(Stage(3.0, 2e9, 0.5).response(1e3)) == pytest.approx(3.0, rel=1e-9)
 
 
+def test_stage_zero_leads_in_the_left_half_plane():
+    # At wz alone the zero gives G (1 + j), and with w0 = wz and Q = 1 the pair gives j
+    alone = Stage(3.0, 1e15, zero_hz=2e9).response(2e9)
+    assert abs(alone) == pytest.approx(3 * math.sqrt(2), rel=1e-9)
+    assert np.angle(alone) == pytest.approx(math.pi / 4, abs=1e-5)
+    paired = Stage(3.0, 2e9, 1.0, 2e9).response(2e9)
+    assert paired == pytest.approx(3 - 3j, rel=1e-9)
+    assert abs(Stage(3.0, 2e9, 0.6, 2.5e9).response(1e3)) == pytest.approx(3.0, rel=1e-9)
+    # Far above w0 a zero and a pair fall as G w0^2 / (wz w)
+    assert abs(Stage(3.0, 2e9, 0.6, 2.5e9).response(2e12)) == pytest.approx(
+        3 * 2e9 ** 2 / (2.5e9 * 2e12), rel=2e-3)
+
+
 def test_high_pass_at_its_corner():
     high_pass = HighPass(0.9, 160e3)
     assert abs(high_pass.response(160e3)) == pytest.approx(0.9 / math.sqrt(2), rel=1e-9)
@@ -125,10 +138,12 @@ def test_receiver_offset_is_the_post_amplifier_residual():
 
 def test_receiver_record_round_trip_and_incomplete_record():
     receiver = Receiver(front_end(tia=Tia(3e3, 1.1e9, 0.5)),
-                        post_amplifier([Stage(3.5, 4e9, 0.8), Stage(2.0, 6e9)]))
+                        post_amplifier([Stage(3.5, 4e9, 0.8, 5e9), Stage(2.0, 6e9)]))
     again = Receiver.from_dict(json.loads(json.dumps(receiver.to_dict())))
     assert again.bandwidth_hz() == pytest.approx(receiver.bandwidth_hz())
+    assert again.post_amplifier.stages[0].zero_hz == 5e9
     assert again.post_amplifier.stages[1].q is None
+    assert again.post_amplifier.stages[1].zero_hz is None
     record = receiver.to_dict()
     del record["post_amplifier"]["limiter"]
     with pytest.raises(ModelError):
@@ -139,6 +154,10 @@ def test_receiver_record_round_trip_and_incomplete_record():
         Receiver.from_dict(record)
     record = receiver.to_dict()
     record["post_amplifier"]["stages"][0]["q"] = -0.7
+    with pytest.raises(ModelError):
+        Receiver.from_dict(record)
+    record = receiver.to_dict()
+    record["post_amplifier"]["stages"][0]["zero_hz"] = "5e9"
     with pytest.raises(ModelError):
         Receiver.from_dict(record)
     with pytest.raises(ModelError):
@@ -159,10 +178,43 @@ def test_fit_recovers_a_stage_with_two_poles(stage):
     assert fitted.q == pytest.approx(stage.q, rel=0.02)
 
 
-@pytest.mark.parametrize("gain, pole", [(3.2, 3e9), (0.8, 6e9)])
+# la_stage at tt, at ss_cold's higher Q, and with the zero below the pair
+@pytest.mark.parametrize("stage", [
+    Stage(3.32, 2.5e9, 0.61, 2.8e9),
+    Stage(4.4, 2.1e9, 0.78, 2.4e9),
+    Stage(3.35, 3.7e9, 0.53, 1.9e9),
+])
+def test_fit_recovers_a_stage_with_a_zero(stage):
+    fitted = la_fit.fit_stage(FREQUENCY, stage.response(FREQUENCY), zero=True)
+    assert fitted.gain == pytest.approx(stage.gain, rel=0.01)
+    assert fitted.natural_hz == pytest.approx(stage.natural_hz, rel=0.02)
+    assert fitted.q == pytest.approx(stage.q, rel=0.02)
+    assert fitted.zero_hz == pytest.approx(stage.zero_hz, rel=0.02)
+
+
+def test_fit_tells_a_zero_twice_as_high():
+    low = la_fit.fit_stage(FREQUENCY, Stage(3.32, 2.5e9, 0.61, 2.8e9).response(FREQUENCY),
+                           zero=True)
+    high = la_fit.fit_stage(FREQUENCY, Stage(3.32, 2.5e9, 0.61, 5.6e9).response(FREQUENCY),
+                            zero=True)
+    assert high.zero_hz / low.zero_hz == pytest.approx(2.0, rel=0.02)
+    assert high.natural_hz == pytest.approx(low.natural_hz, rel=0.02)
+
+
+def test_fit_refuses_a_zero_that_the_response_lacks():
+    stage = Stage(3.32, 2.5e9, 0.61)
+    s = 2j * np.pi * FREQUENCY
+    right_half_plane = stage.response(FREQUENCY) * (1 - s / (2 * np.pi * 2.8e9))
+    with pytest.raises(la_fit.FitError):
+        la_fit.fit_stage(FREQUENCY, right_half_plane, zero=True)
+    with pytest.raises(la_fit.FitError):
+        la_fit.fit_stage(FREQUENCY, stage.response(FREQUENCY), zero=True)
+
+
+@pytest.mark.parametrize("gain, pole", [(3.2, 3e9), (0.8, 6e9), (1.5, 4.6e9)])
 def test_fit_recovers_a_stage_with_one_pole(gain, pole):
     fitted = la_fit.fit_stage(FREQUENCY, Stage(gain, pole).response(FREQUENCY), poles=1)
-    assert fitted.q is None
+    assert fitted.q is None and fitted.zero_hz is None
     assert fitted.gain == pytest.approx(gain, rel=0.01)
     assert fitted.natural_hz == pytest.approx(pole, rel=0.02)
 
@@ -182,6 +234,15 @@ def test_fit_recovers_a_limiter(amplitude, gain):
     fitted = la_fit.fit_limiter(x, Limiter(amplitude, gain).transfer(x) + noise)
     assert fitted.amplitude_v == pytest.approx(amplitude, rel=0.01)
     assert fitted.gain == pytest.approx(gain, rel=0.02)
+
+
+def test_fit_recovers_a_limiter_swept_mostly_on_one_side():
+    # Most samples sit on the upper level, as in the sweep at ss_cold, so the median of the
+    # output lies there and not between the levels.
+    x = np.concatenate([np.linspace(-0.02, 0, 200, endpoint=False), np.linspace(0, 0.02, 1800)])
+    fitted = la_fit.fit_limiter(x, Limiter(0.3, 426.0).transfer(x))
+    assert fitted.amplitude_v == pytest.approx(0.3, rel=0.01)
+    assert fitted.gain == pytest.approx(426.0, rel=0.02)
 
 
 def test_fit_recovers_the_post_amplifier_noise():
@@ -206,6 +267,17 @@ def test_fit_refuses_garbled_data():
         la_fit.fit_stage(FREQUENCY, response, poles=3)
     with pytest.raises(la_fit.FitError):
         la_fit.fit_high_pass(FREQUENCY, response)
+
+
+def test_fit_refuses_a_garbled_stage_with_a_zero():
+    response = Stage(3.32, 2.5e9, 0.61, 2.8e9).response(FREQUENCY)
+    noisy = response * np.exp(np.random.default_rng(5).normal(0, 0.3, FREQUENCY.size))
+    with pytest.raises(la_fit.FitError):
+        la_fit.fit_stage(FREQUENCY, noisy, zero=True)
+    with pytest.raises(la_fit.FitError):
+        la_fit.fit_stage(FREQUENCY, np.conj(response), zero=True)
+    with pytest.raises(la_fit.FitError):
+        la_fit.fit_stage(FREQUENCY, np.where(FREQUENCY > 1e9, 0, response), zero=True)
 
 
 def test_fit_limiter_refuses_garbled_curves():

@@ -62,7 +62,8 @@ def test_offset_beyond_the_limited_swing_fails():
 
 def test_noiseless_limited_record():
     model = receiver(tia=Tia.from_poles(3e3, 1.2e9, 4e9),
-                     stages=[Stage(3.5, 4e9, 0.8), Stage(2.9, 4e9, 0.8)])
+                     stages=[Stage(3.3, 3e9, 0.63, 4.3e9), Stage(3.5, 3.8e9, 0.53, 4.2e9),
+                             Stage(1.5, 4.6e9)])
     bits = sensitivity.prbs31(4096)
     linear = sensitivity.waveform(model, bits)
     centres = la_sensitivity.limited_output(model, 200e-6 * linear)[4::8]
@@ -96,7 +97,7 @@ def write_parameters(folder, model):
 
 
 def test_table_of_a_written_run(tmp_path, capsys):
-    write_parameters(tmp_path, receiver())
+    write_parameters(tmp_path, receiver(stages=[Stage(10.0, 8e9, 0.6, 9e9), Stage(1.0, 1e13)]))
     assert la_sensitivity.main(["--runs", str(tmp_path), "--corners", "tt",
                                 "--bits", str(BITS)]) == 0
     text = (tmp_path / "table.rst").read_text()
@@ -118,6 +119,11 @@ def test_missing_or_garbled_parameters_fail(tmp_path, capsys):
         la_sensitivity.load(path)
     record = receiver().to_dict()
     record["post_amplifier"]["limiter"]["amplitude_v"] = 0
+    path.write_text(json.dumps({"model": record}))
+    with pytest.raises(ModelError):
+        la_sensitivity.load(path)
+    record = receiver(stages=[Stage(10.0, 8e9, 0.6, 9e9)]).to_dict()
+    record["post_amplifier"]["stages"][0]["zero_hz"] = -9e9
     path.write_text(json.dumps({"model": record}))
     with pytest.raises(ModelError):
         la_sensitivity.load(path)
