@@ -130,12 +130,17 @@ offset-300: venv layout extract
 	exit $$status
 
 # Outside CI. The model bench at each locked corner, then the model's sensitivity from its
-# parameters, written to build/sensitivity/table.rst.
+# parameters, written to build/sensitivity/table.rst, and the same for the receiver with the
+# post-amplifier, written to build/la_sensitivity/table.rst.
 sensitivity: venv layout extract
 	@for corner in $(LOCKED_CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/sensitivity/$$corner || exit 1; \
 	done
 	python -m model.sensitivity --runs build/sensitivity --corners $(LOCKED_CORNERS)
+	@for corner in $(LOCKED_CORNERS); do \
+		$(SIGNOFF) sim signoff/coral_la.toml model --corner $$corner --out build/la_sensitivity/$$corner || exit 1; \
+	done
+	python -m model.la_sensitivity --runs build/la_sensitivity --corners $(LOCKED_CORNERS)
 
 # TRIM SEARCH
 # Outside CI. Searches the 16 codes at each locked corner and rewrites benches/include/trim.sp

@@ -24,12 +24,12 @@ xmsnk ref ib vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1 nf=1 ad=1.31 as=1.31 pd=9
 xrref vdd ref vss sky130_fd_pr__res_high_po w=2.85 l=119.3 $ 13.75 kOhm, 25 times the stage load of 550 Ohm
 
 * WIRE LOADS
-* cplate_* estimate the MIM plate parasitics, which the kit's model leaves out: about 3 fF of
+* cwire_plate_* estimate the MIM plate parasitics, which the kit's model leaves out: about 3 fF of
 * metal4 on the top plate, and 1000 um2 of metal3 at 0.012 fF/um2 plus its edge on the bottom.
-cplate_inp inp vss 3f
-cplate_inn inn vss 3f
-cplate_ap ap vss 17f
-cplate_an an vss 17f
+cwire_plate_inp inp vss 3f
+cwire_plate_inn inn vss 3f
+cwire_plate_ap ap vss 17f
+cwire_plate_an an vss 17f
 cwire_inp inp vss 5f
 cwire_inn inn vss 5f
 cwire_ap ap vss 3f

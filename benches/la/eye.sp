@@ -11,7 +11,7 @@ set num_threads=1
 
 * The source starts at its average current, so both offset loops are settled at the operating
 * point. The first pattern period flushes the pattern's memory and the second is measured.
-tran 4p 208n 0 4p
+tran 4p 208n 0 8p
 let pd_resistor_mv = 1000*(v(iin)[0] - v(pdret)[0])
 echo "pd_resistor_mv = $&pd_resistor_mv"
 if abs(pd_resistor_mv) > 1
