@@ -93,7 +93,10 @@ plots: venv layout extract plot
 	python -m pip install --quiet --disable-pip-version-check -r requirements-plot.txt
 	$(SIGNOFF) sim $(CONFIG) ac noise --corner $(ALL_CORNERS) --at iavg=0 -j 4 --out build/plots/small_signal > build/plots.log
 	$(SIGNOFF) sim $(CONFIG) eye --corner $(ALL_CORNERS) -j 4 --out build/plots/eye >> build/plots.log
-	python -m coralrx.plots --small-signal build/plots/small_signal --eye build/plots/eye --offset build/crossings/offset_300/spec/offset --out doc
+	$(SIGNOFF) sim signoff/coral_la.toml ac --corner $(ALL_CORNERS) --at iavg=0 -j 4 --out build/plots/receiver_ac >> build/plots.log
+	$(SIGNOFF) sim signoff/coral_la.toml eye --corner $(ALL_CORNERS) --at iavg=1e-5 --at ipp=2e-5 -j 4 --out build/plots/receiver_eye >> build/plots.log
+	python -m coralrx.plots --small-signal build/plots/small_signal --eye build/plots/eye --offset build/crossings/offset_300/spec/offset \
+		--receiver-ac build/plots/receiver_ac --receiver-eye build/plots/receiver_eye --out doc
 
 # TRIM REGISTER
 logic:

@@ -46,40 +46,43 @@ def run_folder(out, bench, corner, iavg="0.0"):
     return folder
 
 
-def eye_figures(out, corners):
-    """Eye opening of each corner's run, from sign-off's values.csv."""
+def eye_figures(out, corners, row="eye"):
+    """A row's figure at each corner's eye run, from sign-off's values.csv."""
     path = Path(out) / "spec" / "values.csv"
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     found = {}
     with path.open() as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] != "eye":
+        for entry in csv.DictReader(handle):
+            if entry["row"] != row:
                 continue
-            corner = row["where"].split()[0]
+            corner = entry["where"].split()[0]
             try:
-                found[corner] = float(row["value"])
+                found[corner] = float(entry["value"])
             except ValueError:
-                raise PlotError(f"{path}: eye at {corner} reads '{row['value']}'") from None
+                raise PlotError(f"{path}: {row} at {corner} reads '{entry['value']}'") from None
     missing = [corner for corner in corners if corner not in found]
     if missing:
-        raise PlotError(f"{path} has no eye at {', '.join(missing)}")
+        raise PlotError(f"{path} has no {row} at {', '.join(missing)}")
     return {corner: found[corner] for corner in corners}
 
 
-def worst_corner(figures):
-    """The corner of the smallest eye opening; the first listed wins a tie."""
+def worst_corner(figures, largest=False):
+    """The corner of the smallest figure (an eye opening), or of the largest (a jitter); the
+    first listed wins a tie."""
     if not figures:
         raise PlotError("no eye figures")
+    if largest:
+        return max(figures, key=lambda corner: figures[corner])
     return min(figures, key=lambda corner: figures[corner])
 
 
 # FIGURES
 
-def plot_transimpedance(axes, out, corners):
+def plot_transimpedance(axes, out, corners, record="zt.txt", column="zt_chain"):
     for corner in corners:
-        columns = read_columns(run_folder(out, "ac", corner) / "zt.txt", ["frequency", "zt_chain"])
-        axes.semilogx(columns["frequency"], columns["zt_chain"], color=COLOURS[corner], label=corner)
+        columns = read_columns(run_folder(out, "ac", corner) / record, ["frequency", column])
+        axes.semilogx(columns["frequency"], columns[column], color=COLOURS[corner], label=corner)
     axes.set_xlim(1e3, 1e10)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Transimpedance (dBOhm)")
@@ -99,14 +102,14 @@ def plot_noise(axes, out, corners):
     axes.grid(True, which="both", linewidth=0.3)
 
 
-def plot_eye(axes, out, corner):
+def plot_eye(axes, out, corner, periods=3):
     time, volts = read_record(run_folder(out, "eye", corner, "1e-05_ipp_2e-05") / "eye.txt")
-    figures = measure(time, volts)
+    figures = measure(time, volts, periods=periods)
     delay = figures["delay_ps"] * 1e-12
 
     # Two UI around each decision instant of the last pattern period
     window = np.linspace(-UI, UI, 201)
-    for start in last_period_starts():
+    for start in last_period_starts(periods):
         centre = start + delay
         axes.plot(1e12 * window, 1e3 * np.interp(centre + window, time, volts), color="tab:blue",
                   linewidth=0.4, alpha=0.5)
@@ -154,6 +157,8 @@ def main(argv=None):
     parser.add_argument("--small-signal", required=True, help="signoff sim output of ac and noise at every corner")
     parser.add_argument("--eye", required=True, help="signoff sim output of eye at every corner")
     parser.add_argument("--offset", required=True, help="offset sample runs of the 300-sample run")
+    parser.add_argument("--receiver-ac", help="signoff sim output of the receiver's ac at every corner")
+    parser.add_argument("--receiver-eye", help="signoff sim output of the receiver's eye at every corner")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -163,6 +168,11 @@ def main(argv=None):
         save(plot_noise, out / "noise_density.png", args.small_signal, CORNERS)
         save(plot_eye, out / "eye_worst.png", args.eye, worst)
         save(plot_offset, out / "offset_histogram.png", args.offset)
+        if args.receiver_ac:
+            save(plot_transimpedance, out / "rx_transimpedance.png", args.receiver_ac, CORNERS, "zt_rx.txt", "zt_rx")
+        if args.receiver_eye:
+            jitter = worst_corner(eye_figures(args.receiver_eye, CORNERS, row="jitter"), largest=True)
+            save(plot_eye, out / "rx_eye_worst.png", args.receiver_eye, jitter, 2)
     except MeasurementError as error:
         print(f"Error: {error}")
         return 1

@@ -18,6 +18,21 @@ def test_worst_corner_is_the_smallest_eye_in_either_order(first, second):
     assert plots.worst_corner(dict([first, second])) == "ss_hot"
 
 
+@pytest.mark.parametrize("first, second", [(("ss_hot", 0.011), ("tt", 0.004)),
+                                           (("tt", 0.004), ("ss_hot", 0.011))])
+def test_worst_corner_is_the_largest_jitter_in_either_order(first, second):
+    assert plots.worst_corner(dict([first, second]), largest=True) == "ss_hot"
+
+
+def test_eye_figures_read_another_row(tmp_path):
+    folder = write_values(tmp_path, ["jitter,tt iavg=1e-05 ipp=2e-05,0.004,UI,",
+                                     "swing,tt iavg=1e-05 ipp=2e-05,552,mV,",
+                                     "jitter,ss_hot iavg=1e-05 ipp=2e-05,0.011,UI,"])
+    assert plots.eye_figures(folder, ["tt", "ss_hot"], row="jitter") == {"tt": 0.004, "ss_hot": 0.011}
+    with pytest.raises(plots.PlotError, match="no eye at"):
+        plots.eye_figures(folder, ["tt"])
+
+
 def test_worst_corner_of_nothing_fails():
     with pytest.raises(plots.PlotError):
         plots.worst_corner({})
