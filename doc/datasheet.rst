@@ -166,7 +166,7 @@ pd_bias makes pdb from vdd through a res_high_po of about 320 Ohm (270 Ohm at ff
 ripple lies across the photodiodes and the twin's mismatch turns little of it into input
 current. The photocurrent flows through the resistor, 16 mV to 19 mV at 50 uA. The reverse
 bias across the photodiode (pdb minus iin), from the board bench's operating point in the
-CI run of a340855:
+CI run of a944719:
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,7 @@ slow process at 0.3 pF (255.3 nA) and at 0.39 pF (273.7 nA).
 Performance
 -----------
 
-The figures below come from the CI run of commit a340855 (``bash .ci/run`` on a clean clone,
+The figures below come from the CI run of commit a944719 (``bash .ci/run`` on a clean clone,
 with an empty HOME). The tables are signoff's own (``build/signoff/NAME/spec/table.md``),
 converted to RST, and the per-corner tables come from its ``values.csv`` through ``python -m
 coralrx.tables``. Every analog bench simulates coral_core from the project's extraction with
@@ -573,7 +573,7 @@ Area and power
 ~~~~~~~~~~~~~~
 
 - coral_core (TIA and equalizer) is drawn: 14419 um2, with 981 fF of extracted wiring
-  (``signoff run signoff/coral_core.toml`` in the CI run of a340855, which ends SIGNOFF PASS
+  (``signoff run signoff/coral_core.toml`` in the CI run of a944719, which ends SIGNOFF PASS
   with DRC, LVS and the planted layout fault caught). The other blocks, pd_bias among them,
   are not drawn. pd_bias's 1.4 pF MIM takes about 680 um2.
 - Power is 12.27 mW from 1.8 V at tt and 27 C (power bench, same CI run). pd_bias carries only
@@ -610,6 +610,89 @@ Output offset of 300 mismatch samples at tt, both photocurrents.
 
 coral_core as drawn.
 
+Post-amplifier
+--------------
+
+coral_la follows coral_rx on the same supply. It is AC coupled to the front end's outputs
+(2 pF MIM and 1 MOhm res_high_po a side to a replica of the stages' input common mode), has
+four NMOS gain stages of about 10.5 dB, each over-neutralized by cross-coupled MIMs of
+22.4 fF, and an output stage that limits the swing to about 550 mV peak to peak at 100 fF a
+side. Its offset loop la_dcoc senses lop and lon through 100 kOhm and 1 pF, integrates their
+difference on 10 pF after NMOS level-shifting followers, and steers 100 uA +- 80 uA from each
+of the first stage's outputs. A power-on RC of 10 us holds the integrator at mid-range through
+transmission gates until the supply has settled. Every block takes a 20 uA branch mirrored
+from ibias_la. The PAM-4 mode (pin lin) is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - from coral_rx outp and outn
+   * - lop, lon
+     - output
+     - limited output, lop rises with photocurrent, 100 fF per side
+   * - ibias_la
+     - input
+     - 20 uA reference current into the pin
+   * - vdd, vss
+     - supply
+     - shared with coral_rx
+
+The figures below come from the CI run of commit a944719, signoff/coral_la.toml, on coral_rx
+(core from the project's extraction with wire resistance) followed by coral_la, every block
+of coral_la as schematic with estimated wire loads. Each cell gives the range over 0 and
+50 uA where the row runs at both. Swing and jitter are the 20 uA pp on 10 uA eye, and the
+5 uA pp and 100 uA pp eyes at tt, ss_hot and ff_cold give the same swing within 0.2 mV, at
+most 0.0116 UI of jitter and no bit error. The swing, jitter and bit errors come from the
+noise-free transient, and the noise from ``.noise``.
+
+====================  ================  ================  ================  ================
+Row                   tt                ss_hot            ff_cold           ss_cold
+====================  ================  ================  ================  ================
+gain                  45.11             45.76             44.9              51.53
+la_bandwidth          1973              2027              2012              2464
+rx_bandwidth          1044 to 1045      1076 to 1076      1009 to 1011      1305 to 1306
+rx_peaking            0.0283 to 0.0335  0.2354 to 0.2397  0.0383 to 0.0454  0.4806 to 0.4856
+input_cap             80.29             73.54             85.95             65.67
+rx_lf_cutoff          101.2 to 115.4    81.91 to 94.66    136.6 to 155.9    132.9 to 148.5
+rx_noise              230.3 to 232.8    254.5 to 257      206.7 to 209.4    215.6 to 217.8
+swing                 552.5             648.3             455.4             600
+jitter                0.00383           0.01141           0.00216           0.00758
+la_offset             -10.09 to 8.163   -9.575 to 7.701   -10.97 to 8.984   -12.02 to 9.912
+la_loop_phase_margin  72.78             72.6              72.77             72.67
+rx_startup            11.57             13.3              12.33             25.6
+rx_model_bandwidth    0.807             4.954             3.54              6.536
+====================  ================  ================  ================  ================
+
+Units: dB, MHz, MHz, dB, fF, kHz, nA, mV, UI, mV (mean -/+ 3 sigma of 30 samples), deg, us and
+%. The post-amplifier draws 9.58 mW at tt (row la_power, at most 10 mW): about 0.96 mA a gain
+stage, 0.97 mA in the output stage, 0.25 mA in la_dcoc with its steering pair and 0.16 mA in
+the bias block. Its common modes at tt are 1.52 V at the stages' inputs, 1.54 V at their
+outputs (1.48 V at the first stage, whose loads also carry la_dcoc's 100 uA) and 1.67 V at
+lop and lon (la_fwd block bench, schematic).
+
+.. image:: rx_transimpedance.png
+
+Transimpedance from iin to lop/lon at every corner, 0 uA, core from the extraction with wire
+resistance (the receiver's ac and eye runs of ``make plots``, made on the tree of commit
+a944719).
+
+.. image:: rx_eye_worst.png
+
+Eye at lop/lon at the corner with the most jitter (ss_hot), PRBS7 at 1.25 Gb/s, 20 uA pp on
+10 uA, second pattern period.
+
+The receiver's low-frequency response rises 2.2 dB to 3.4 dB above its 10 MHz value between
+240 kHz and 450 kHz (same runs), where the front end's loop, the coupling and la_dcoc's loop
+overlap. The peaking row is read from 10 MHz up and does not cover it. The sensitivity of the
+receiver at lop/lon is 4.21 uA to 4.63 uA pp for a bit error ratio of 10^-12 (model, note
+Sensitivity estimate).
+
 Not covered
 -----------
 
@@ -626,5 +709,6 @@ Not covered
 - The extraction overstates Ce by about 5 % (Magic's MIM top-plate capacitance), and every
   row is met with it.
 - The trim register has no LVS run, because the stock flow's LVS step fails as installed.
-- The sensitivity is a model figure and leaves out the photodiode's shot noise and the
-  post-amplifier's bandwidth.
+- The sensitivity is a model figure and leaves out the photodiode's shot noise.
+- coral_la is not drawn, its PAM-4 mode is not built, and the receiver's low-frequency bump
+  near 300 kHz is not a row.

@@ -951,6 +951,19 @@ la_dcoc's loop benches close it around a stand-in forward path of kit devices.
   which halved every current. Currents now come from series sources and each instance has
   its own bias.
 
+- **Low-frequency bump of the receiver (open, not a row).** The receiver's transimpedance rises
+  2.2 dB to 3.4 dB above its 10 MHz value between 240 kHz and 450 kHz at zero light (ac bench
+  of signoff/coral_la.toml at the four corners, commit a944719, run for the plots), most at
+  ss_cold. The front end alone shows 0.75 dB to 1.0 dB there and the post-amplifier alone
+  1.5 dB to 2.4 dB, so the three high passes (front end's loop, coupling, la_dcoc's loop)
+  overlap with too little damping. The peaking row is read from 10 MHz up and does not see
+  it, and the PRBS7 eyes do not either. Long runs of equal bits would show it as baseline
+  wander. No attempt has been made on it yet.
+- **The receiver's eye took 7.5 minutes a run at 4 ps steps** (eye at tt). Ten eye runs then
+  held signoff/coral_la.toml at 16 minutes on seven cores. At 8 ps steps the figures at
+  ss_hot were the same to four digits (swing 648.3 mV, jitter 0.0114 UI) and the run took
+  2.2 minutes.
+
 Benches
 -------
 

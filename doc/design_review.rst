@@ -29,6 +29,11 @@ on a scratch copy with the project's own benches and one stated change while eve
 passed. The plan already held pin pdb and the photodiode bias filter, so the fixes were
 designed without a further review of the plan.
 
+The post-amplifier's plan was reviewed before any design work by one fresh reader of the
+specification, the plan's new sections and the locked rows of coral_la, who worked the cases
+by hand from the kit's figures and simulated nothing. DR15 to DR19 are its findings. The plan
+was fixed for each, and the rows named below cover them on the built receiver.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -160,6 +165,51 @@ designed without a further review of the plan.
        recovery and removal checks of OpenSTA stay on.
      - none beyond the flow's recovery and removal checks; the release rule is a condition
        of use
+   * - DR15
+     - (post-amplifier plan) Four plain resistively loaded stages of 11 dB reach about
+       9.2 GHz of gain-bandwidth each into the next stage, so 1.17 GHz at tt and 1.00 GHz at
+       ss_hot, against 1.5 GHz. A fifth stage gives 1.40 GHz for 11.2 mW.
+     - serious
+     - Every gain stage is over-neutralized by cross-coupled MIMs of about twice the pair's
+       Cgd (22.4 fF). No fifth stage.
+     - project rows gain (at least 40 dB) and la_bandwidth (at least 1500 MHz) at every
+       corner; the post-amplifier gives 44.9 dB to 51.5 dB and 1974 MHz to 2464 MHz
+   * - DR16
+     - (PAM-4 plan) One linear gain that gives 150 mV at 20 uApp gives 750 mVpp to 966 mVpp at
+       100 uApp, beyond the output stage's full scale. The symbol-error row with thresholds at
+       the level midpoints still passes.
+     - serious
+     - The PAM-4 mode raises the output stage's full scale with lin and has rows of its own for
+       RLM, THD and outer amplitude. The mode is not built yet, and each stage keeps split
+       tails for its degeneration.
+     - pending: pam4_mode and the rows pam4_function_typical and pam4_function
+   * - DR17
+     - (post-amplifier plan) A correction at ap and an passes through the bias resistor and the
+       coupling MIM, one more pole inside the loop, which leaves 51 deg to 55 deg at ss_cold.
+       The root sum of squares also understates the receiver's cutoff.
+     - serious
+     - la_dcoc steers the first stage's load currents only. The coupling corner (77 kHz at
+       tt, 101 kHz at ff_cold) was sized from the product of the three high-pass magnitudes.
+     - locked la_loop_phase_margin, 72.6 deg to 72.8 deg; project row rx_lf_cutoff, at most
+       156 kHz (ff_cold, 50 uA)
+   * - DR18
+     - (post-amplifier plan) While limited, the correction moves at about 0.5 mV/us at the
+       input, so start-up from a rail with a three-sigma offset takes 46 us to 52 us against
+       50 us.
+     - serious
+     - A power-on RC holds la_dcoc's integrator at mid-range through transmission gates of
+       kit devices until the supply has settled, and its degenerated input pair keeps half its
+       rate while the output is limited.
+     - locked rx_startup, 11.6 us to 25.6 us; planted fault la_dcoc_outputs_swapped caught by
+       it
+   * - DR19
+     - (post-amplifier plan) The receiver's transients cost about 6.5 CPU minutes each, and a
+       start-up bench carrying PRBS7 through 20 us would take about 28 CPU hours.
+     - serious
+     - The eye benches start at the settled operating point and run two pattern periods at
+       8 ps steps. The 5 uApp and 100 uApp eyes run at tt, ss_hot and ff_cold only. The
+       start-up bench carries no data. The planted fault aims at the start-up bench.
+     - CI time printed by .ci/run for each configuration
    * - DR20
      - The dummy's 0.3 pF MIM returned to the chip's vss while the photodiode's capacitance
        returns to the board. With chip vss moved against the board, the output at tt and 0 uA

@@ -127,6 +127,61 @@ Observations
   costs about 47 % to 75 % more amplitude. The estimate assumes no offset correction after the
   output.
 
+Receiver with the post-amplifier
+--------------------------------
+
+``make sensitivity`` also fits the receiver's model (bench model of signoff/coral_la.toml, at
+each locked corner) and carries the same PRBS31 record through the front end, the
+post-amplifier's linear response and its tanh limiter (``python3 -m model.la_sensitivity``).
+The post-amplifier's input noise is added, referred through the front end's transimpedance,
+and three sigma of its residual output offset moves the decision threshold. Run on commit
+a944719 (its uncommitted changes were documents only), as peak-to-peak photocurrent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Front end, OMA at 10^-12
+     - Front end, with 3 sigma offset
+     - Receiver, OMA at 10^-12
+     - Receiver, with 3 sigma offset
+     - Receiver noise, whole band
+     - Counted BER at the 10^-3 amplitude
+   * - tt
+     - 4.81 uA
+     - 7.74 uA
+     - 4.32 uA
+     - 4.32 uA
+     - 296.3 nA
+     - 1.00e-3
+   * - ss_hot
+     - 4.87 uA
+     - 7.14 uA
+     - 4.63 uA
+     - 4.63 uA
+     - 326.9 nA
+     - 1.00e-3
+   * - ff_cold
+     - 4.86 uA
+     - 8.52 uA
+     - 4.21 uA
+     - 4.22 uA
+     - 274.2 nA
+     - 0.995e-3
+   * - ss_cold
+     - 4.23 uA
+     - 6.49 uA
+     - 4.32 uA
+     - 4.32 uA
+     - 301.6 nA
+     - 0.994e-3
+
+The receiver needs less light than the front end alone. The post-amplifier's own bandwidth
+(about 2 GHz) cuts the front end's noise above 1 GHz, and its AC coupling takes the front end's
+offset away from the decision point, which the front end alone would carry. Its own residual
+offset, 3 sigma of about 10 mV at a 550 mV swing, moves the threshold by a negligible share
+of the signal.
+
 Limits of the estimate
 ----------------------
 

@@ -2,7 +2,8 @@
 
 coral-rx is the photodiode receiver front end for one 1.25 Gb/s NRZ lane of a short-reach
 optical link on SKY130 (sky130A, 1.8 V devices only). It turns the photodiode current into a
-differential voltage for the limiting post-amplifier that follows. The main figure is
+differential voltage for the limiting post-amplifier coral_la, which follows it on the same
+supply and delivers a limited swing to the clock and data recovery. The main figure is
 sensitivity, so the front end is designed for low input-referred noise first, and the
 bandwidth is bought back with an inductor-less equalizer.
 
@@ -34,7 +35,7 @@ current. Every bias current is mirrored from ibias.
 ## Results
 
 Figures from the CI run (`bash .ci/run` on a clean clone, with an empty HOME) of commit
-a340855, copied from the tables that `signoff run` writes to
+a944719, copied from the tables that `signoff run` writes to
 `build/signoff/NAME/spec/table.md`. Every analog bench simulates coral_core from the project's
 extraction with wire resistance (`make extract`) and the other five blocks (bias, outbuf,
 dcoc_int, dcoc_sink, pd_bias) as schematic, with estimated wire loads. The tool's table marks
@@ -45,9 +46,11 @@ hold the photodiode at 0.21, 0.30 and 0.39 pF against its twin 4 % off in capaci
 resistance, in both directions. The datasheet in doc/ gives every figure per corner, with the
 model, the transients, the crossings and the plots.
 
-signoff/coral_rx.toml ends SIGNOFF PASS. The run took 690 s on 8 cores: 27 s for
-signoff/coral_core.toml, 619 s for signoff/coral_rx.toml and the rest for the set-up and the
-tests (319 passed).
+signoff/coral_rx.toml ends SIGNOFF PASS. The whole run took 1299 s on 8 cores: 32 s for
+signoff/coral_core.toml, 560 s for signoff/coral_la.toml, 660 s for signoff/coral_rx.toml and
+the rest for the set-up and the tests (441 passed). The figures of signoff/coral_rx.toml and
+signoff/coral_core.toml are the same to the last digit as in the run of commit a340855, before
+the post-amplifier was added.
 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -144,20 +147,94 @@ project's extraction of the core with wire resistance.
 
 The sensitivity estimate and its figures are in the note Sensitivity estimate in doc/.
 
-model/coral_la.py carries the post-amplifier on to the receiver. Each gain stage and the
-output stage is a gain with one pole or a pole pair (natural frequency and Q), the coupling
-and la_dcoc are high passes K s/(s + wc), and the limiter is out = A tanh(G x / A), with x
-the differential input and A half the limited swing. The noise is a voltage density at
-inp/inn, S0 + S1/f + S2 f^2, and the residual offset is a sigma at lop/lon. The receiver is
-the front end's model times the post-amplifier's linear response, and `python3 -m
-model.la_sensitivity` gives its OMA at lop/lon beside the front end's own. `python3 -m
-model.la_bench` is the command bench that will fit it at each corner once coral_la's cells
-exist. It reads the stage outputs from the nets ap/an and s1p/s1n to s4p/s4n inside coral_la.
+model/coral_la.py carries the post-amplifier on to the receiver. Each gain stage is
+G (1 + s/wz) / (1 + s/(w0 Q) + s^2/w0^2), with the left-half-plane zero of its neutralizing
+capacitors, the output stage a gain with one pole, the coupling and la_dcoc high passes
+K s/(s + wc), and the limiter out = A tanh(G x / A), with x the differential input and A half
+the limited swing. The noise is a voltage density at inp/inn, S0 + S1/f + S2 f^2, and the
+residual offset is a sigma at lop/lon. The receiver is the front end's model times the
+post-amplifier's linear response. The command bench `python3 -m model.la_bench` (bench model
+of signoff/coral_la.toml) fits it at each corner from the post-amplifier's own simulations and
+compares its -3 dB bandwidth with the transistor receiver's (row rx_model_bandwidth), and
+`python3 -m model.la_sensitivity` gives the receiver's OMA at lop/lon beside the front end's
+own.
 
 The receiver's eye benches run two pattern periods and measure them with
 `python3 -m coralrx.eye --log $SIGNOFF_DIR/run.log --periods 2 --swing --jitter`, which adds
 swing_mv (the settled amplitude, positive when lop rises with photocurrent) and jitter_ui
 (the peak-to-peak spread of the last period's zero crossings, folded on 1 UI).
+
+## Receiver with the post-amplifier
+
+coral_la takes coral_rx's outputs through 2 pF MIMs and 1 MOhm bias resistors a side, so it
+does not care about the front end's 0.36 V to 0.72 V output common mode, and limits the
+signal to a CML swing of about 550 mV peak to peak at 100 fF a side. Four NMOS gain stages of
+about 10.5 dB each are over-neutralized by cross-coupled MIMs of about twice the pair's Cgd,
+which lifts each stage's gain-bandwidth into the next stage from about 9 GHz to the 18 GHz
+that four stages need for 2 GHz. The offset loop la_dcoc senses lop and lon through a low
+pass, integrates their difference on 10 pF and steers the first stage's load currents, never
+its inputs. A power-on hold keeps its integrator at mid-range until the supply has settled,
+so the loop never starts from a rail.
+
+```
+ coral_rx outp/outn --[ la_in ]-- ap/an --[ la_stage ] x 4 --[ la_out ]-- lop/lon --> 100 fF
+   (86 fF a side)    2 pF, 1 MOhm         ^ s1p/s1n                      |
+                                         +---------- la_dcoc <----------+
+ ibias_la --> [ la_bias ] --> one 20 uA branch for every block
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | from coral_rx outp and outn |
+| lop, lon | output | limited output, lop rises with photocurrent, 100 fF a side |
+| ibias_la | input | 20 uA reference current into the pin |
+| vdd, vss | supply | shared with coral_rx |
+
+The PAM-4 mode (pin lin) is not built yet. Each stage has split tails joined by metal, where
+the linear mode's degeneration resistor and switch will go.
+
+signoff/coral_la.toml judges the receiver, coral_rx from the photodiode model followed by
+coral_la, on the project's extraction of the core with wire resistance and every other block
+as schematic. In the CI run of commit a944719 it ends SIGNOFF OPEN, because the two PAM-4 rows
+have no bench yet, and every other row is met. The swing,
+jitter and bit errors come from the noise-free transient and the noise from `.noise`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Bit errors at the post-amplifier's output on 1.25 Gb/s PRBS7, NRZ, typical corner | at most 0 | 0 |  | tt iavg=1e-05 ipp=2e-05 | 0 | 0 | met on the schematic |
+| Bit errors at the post-amplifier's output on 1.25 Gb/s PRBS7, NRZ | at most 0 | 0 |  | tt iavg=1e-05 ipp=2e-05 | 0 | 0 | met on the schematic |
+| Symbol errors at the post-amplifier's output on 1.25 GBd PAM-4, linear mode, typical corner | at most 0 |  |  |  |  |  | not measured |
+| Symbol errors at the post-amplifier's output on 1.25 GBd PAM-4, linear mode | at most 0 |  |  |  |  |  | not measured |
+| Phase margin of the post-amplifier's offset loop | at least 55 | 72.603 | deg | ss_hot | 72.603 | 72.785 | met on the schematic |
+| Time from the supply reaching 90 % until the post-amplifier's differential output, with no light, stays within 40 mV of zero | at most 50 | 25.599 | us | ss_cold | 11.574 | 25.599 | met on the schematic |
+| Model against transistors, -3 dB bandwidth of the receiver from iin to the post-amplifier's output | at most 10 | 6.5365 | % | ss_cold | 0.80698 | 6.5365 | met on the schematic |
+| Post-amplifier's own small-signal gain | at least 40 | 44.9 | dB | ff_cold iavg=0 | 44.9 | 51.531 | met on the schematic |
+| Post-amplifier's own -3 dB bandwidth | at least 1500 | 1973.5 | MHz | tt iavg=0 | 1973.5 | 2463.9 | met on the schematic |
+| Receiver's -3 dB bandwidth, iin to lop/lon | at least 800 | 1009.3 | MHz | ff_cold iavg=0 | 1009.3 | 1305.8 | met on the schematic |
+| Receiver's -3 dB bandwidth, stretch | at least 1000 | 1009.3 | MHz | ff_cold iavg=0 | 1009.3 | 1305.8 | met on the schematic (stretch) |
+| Receiver's peaking above midband | at most 2 | 0.4856 | dB | ss_cold iavg=5e-05 | 0.0283 | 0.4856 | met on the schematic |
+| Post-amplifier's input capacitance at 1 GHz, inp side | at most 150 | 85.953 | fF | ff_cold | 65.665 | 85.953 | met on the schematic |
+| Post-amplifier's input capacitance at 1 GHz, inn side | at most 150 | 85.866 | fF | ff_cold | 65.508 | 85.866 | met on the schematic |
+| Receiver's low-frequency cutoff | at most 300 | 155.93 | kHz | ff_cold iavg=5e-05 | 81.911 | 155.93 | met on the schematic |
+| Receiver's input-referred noise, output noise 1 MHz to 1 GHz over midband transimpedance | at most 300 | 256.96 | nA | ss_hot iavg=5e-05 | 206.66 | 256.96 | met on the schematic |
+| Settled differential swing at lop/lon, 20 uA pp on 10 uA | at least 400, at most 800 | 455.4 | mV | ff_cold iavg=1e-05 ipp=2e-05 | 455.4 | 648.3 | met on the schematic |
+| Settled differential swing at lop/lon, 5 uA pp on 2.5 uA | at least 400, at most 800 | 455.49 | mV | ff_cold iavg=2.5e-06 ipp=5e-06 | 455.49 | 648.42 | met on the schematic |
+| Settled differential swing at lop/lon, 100 uA pp on 50 uA | at least 400, at most 800 | 455.32 | mV | ff_cold iavg=5e-05 ipp=0.0001 | 455.32 | 648.32 | met on the schematic |
+| Peak-to-peak spread of the zero crossings, 20 uA pp on 10 uA | at most 0.1 | 0.01141 | UI | ss_hot iavg=1e-05 ipp=2e-05 | 0.00216 | 0.01141 | met on the schematic |
+| Peak-to-peak spread of the zero crossings, 5 uA pp on 2.5 uA | at most 0.1 | 0.01087 | UI | ss_hot iavg=2.5e-06 ipp=5e-06 | 0.00189 | 0.01087 | met on the schematic |
+| Peak-to-peak spread of the zero crossings, 100 uA pp on 50 uA | at most 0.1 | 0.01161 | UI | ss_hot iavg=5e-05 ipp=0.0001 | 0.0027 | 0.01161 | met on the schematic |
+| Bit errors at the post-amplifier's output, 5 uA pp on 2.5 uA | at most 0 | 0 |  | tt iavg=2.5e-06 ipp=5e-06 | 0 | 0 | met on the schematic |
+| Bit errors at the post-amplifier's output, 100 uA pp on 50 uA | at most 0 | 0 |  | tt iavg=5e-05 ipp=0.0001 | 0 | 0 | met on the schematic |
+| Post-amplifier's output offset with no light, mean -/+ 3 sigma | at least -20, at most 20 | -12.017 | mV | ss_cold, 3sigma of 30 samples | -12.017 | 9.9122 | met on the schematic |
+| Post-amplifier's supply power | at most 10 | 9.5849 | mW | tt | 9.5849 | 9.5849 | met on the schematic |
+
+The planted fault la_dcoc_outputs_swapped wires la_dcoc's outputs to the first stage the wrong
+way round, so the loop is positive, and the start-up row catches it (the output never
+settles). The receiver's model (`make sensitivity` on commit a944719) needs 4.21 uA to
+4.63 uA pp of photocurrent for a bit error ratio of 10^-12 at lop/lon, against 4.23 uA to
+4.87 uA pp for the front end alone, because the post-amplifier's own bandwidth cuts the
+front end's noise above 1 GHz and its AC coupling removes the front end's offset. The note
+Sensitivity estimate in doc/ has the table.
 
 ## Pins
 
@@ -216,7 +293,8 @@ Both take `JOBS=N` cores (2 by default),
 exit 1 on a missed row or a void figure, write their tables under `build/crossings/`,
 and the note Crossing corners in doc/ records the figures.
 `make sensitivity` runs the model bench at the four locked corners and the model's
-sensitivity estimate, writes `build/sensitivity/table.rst`, and takes about three minutes.
+sensitivity estimate, writes `build/sensitivity/table.rst`, then does the same for the
+receiver with the post-amplifier into `build/la_sensitivity/table.rst`.
 `make plot` redraws doc/coral_core_layout.png from the GDS. `make logic` runs the trim
 register's two Icarus testbenches, and `make flow` takes the register through the stock
 OpenROAD flow and prints its slack and router violations.
@@ -225,8 +303,8 @@ OpenROAD flow and prints its slack and router violations.
 without touching the codes. `make transients` runs the start-up bench (also a sign-off
 row) and the overload bench of benches/datasheet/ at the same corners and tables their
 figures in `build/transients/table.rst`. `make plots` redraws the
-datasheet's plots from runs of the ac, noise and eye benches at the four locked corners and
-from the runs of `make offset-300`.
+datasheet's plots from runs of the ac, noise and eye benches at the four locked corners, of
+the receiver's ac and eye benches, and from the runs of `make offset-300`.
 
 ## Sign-off
 
@@ -239,6 +317,7 @@ are pending the run ends `SIGNOFF OPEN`.
 |---|---|---|
 | signoff/coral_rx.toml | the project's extraction with wire resistance (`make extract`) | every locked row, the board rejection rows over the photodiode's spread with the twin 4 % off, start-up, and the project's offset, Ce-step and trim rows |
 | signoff/coral_core.toml | signoff's own extraction with wire resistance | DRC, LVS and the core's own rows |
+| signoff/coral_la.toml | the project's extraction with wire resistance | the receiver's locked rows of signoff/coral_la.limits.toml and the post-amplifier's project rows, on coral_rx followed by coral_la |
 
 `make extract` has Magic write the core's full resistor network and merges nodes that lie
 within 0.05 Ohm of each other along a wire, with vss merged whole (`python -m
@@ -294,7 +373,7 @@ stands mirrors in for the offset sinks. Corners are tt, ss_hot and ff_cold, at 0
 | -3 dB bandwidth at the buffer outputs, extracted core without the offset loop | at least 800 | 1112.3 | MHz | ss_hot iavg=0 | 1112.3 | 1179.6 | met |
 
 These figures come from `signoff run signoff/coral_core.toml` in the same CI run of commit
-a340855, which ends SIGNOFF PASS. The area is 14419 um2, and the extracted
+a944719, which ends SIGNOFF PASS. The area is 14419 um2, and the extracted
 wiring adds 981 fF over all nets.
 
 ## Trim register
@@ -359,7 +438,7 @@ We verify the register with two Icarus testbenches and the stock sky130hd flow:
 | Worst hold slack | at least 0 ns | 0.112 ns | fast corner |
 | Router DRC violations | 0 | 0 | routed design |
 
-These figures come from the benches logic and flow in the CI run of commit a340855. The
+These figures come from the benches logic and flow in the CI run of commit a944719. The
 routed register holds 30 cells (8 flip-flops, 8 multiplexers, 10 buffers from port and hold
 repair and 4 clock buffers) on a 60 um by 60 um die, and the flow takes about two minutes.
 The detailed router's seed is fixed (OR_SEED = 1). The planted fault ctrl_reset_re0 clears
@@ -369,9 +448,9 @@ re0 in the reset code, and the self-checking testbench then reports 72 failures.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the top levels in cells/coral_rx.spice |
+| cells/ | one SPICE subcircuit a block, and the top levels in cells/coral_rx.spice and cells/coral_la.spice |
 | layout/ | the script that draws coral_core, the Magic script that extracts it with wire resistance, and the plot of its GDS |
-| benches/ | the chain benches that sign-off runs, their includes, block benches in benches/blocks/, the crossing corners in benches/crossings/, the trim register's testbenches in benches/logic/, and the start-up and overload benches of the datasheet in benches/datasheet/ |
+| benches/ | the chain benches that sign-off runs, their includes, the receiver's benches in benches/la/, block benches in benches/blocks/, the crossing corners in benches/crossings/, the trim register's testbenches in benches/logic/, and the start-up and overload benches of the datasheet in benches/datasheet/ |
 | rtl/ | the trim register |
 | flow/ | the trim register's script, settings and constraints for the stock OpenROAD flow |
 | coralrx/ | PRBS7 stimulus, eye, loop-gain and noise measurements, the merge of the core's wire resistance, the trim search, the reading of the flow's slack and router violations, and the tables of the longer runs |
