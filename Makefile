@@ -123,6 +123,7 @@ crossings: venv layout extract
 	$(SIGNOFF) run $(CROSSINGS) -D core=$(CORE) -j $(JOBS) --out build/crossings/run || status=1; \
 	python -m coralrx.crossings crossings build/crossings/run --out build/crossings/table.rst \
 		--command "signoff run $(CROSSINGS) -D core=$(CORE) -j $(JOBS)" || status=1; \
+	$(SIGNOFF) sim benches/crossings/la_blocks.toml la_fwd la_dcoc_dc --samples 0 -j $(JOBS) --out build/crossings/la_blocks || status=1; \
 	exit $$status
 
 offset-300: venv layout extract

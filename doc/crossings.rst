@@ -298,14 +298,15 @@ Post-amplifier blocks
 ---------------------
 
 ``signoff sim benches/crossings/crossings.toml la_fwd la_dcoc_dc --samples 0 -j 8`` ran on
-commit 3faf6f6 with the crossing configuration's post-amplifier rows, every block of coral_la
-as schematic. It took 54 s.
+commit 3faf6f6 with the post-amplifier rows then held in the crossing configuration, every
+block of coral_la as schematic. It took 54 s. Those rows now stand in a configuration of their
+own, benches/crossings/la_blocks.toml, which ``make crossings`` runs after the chain's.
 
 - **The post-amplifier's gain misses 40 dB hot with low resistors:** 34.7 dB at ss_hot_rclow
   and 36.4 dB at ff_hot_rclow, against 44.8 dB to 51.5 dB at the locked corners. Each stage's
   gain is gm times RL, and low resistors at 85 C take about 1.3 dB a stage away. The
   bandwidth (at least 1771 MHz), the limited swing (452 mV to 646 mV) and every margin hold
-  there. The row stays in the crossing configuration and is listed in signoff/pending. A
+  there. The row stays in that configuration and is listed in signoff/pending. A
   bias whose current follows the load resistors would hold gm times RL and is the first
   thing to try.
 - la_dcoc keeps vc 0.166 V below its high end (ff_hot_rchigh) and 0.78 V above its low end,

@@ -277,7 +277,9 @@ def read_columns(path, count):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name} is missing")
-    lines = path.read_text().splitlines()
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    while lines and lines[0].lstrip().startswith("*"):
+        lines.pop(0)
     if len(lines) < 3:
         raise BenchError(f"{path.name} holds no sweep")
     header = lines[0].split()

@@ -9,7 +9,7 @@ import numpy as np
 
 from coralrx import MeasurementError
 from model import bench, la_fit
-from model.bench import BenchError, complex_columns, environment, fill, need
+from model.bench import BenchError, complex_columns, environment, fill, need, read_columns
 from model.coral_la import PostAmplifier, Receiver, bw_error_pct, cutoff_hz
 from model.coral_rx import ModelError, bandwidth_hz, midband
 
@@ -247,39 +247,6 @@ def simulate(folder, header, netlist):
 
 
 # RECORDS
-
-def read_columns(path, count):
-    """Columns of a wrdata file with one scale and count vectors.
-
-    Leading lines that start with '*' are skipped, so that a hand-made record can say where
-    it came from.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    while lines and lines[0].lstrip().startswith("*"):
-        lines.pop(0)
-    if len(lines) < 3:
-        raise BenchError(f"{path.name} holds no sweep")
-    if len(lines[0].split()) != count + 1:
-        raise BenchError(f"{path.name} has {len(lines[0].split())} names, not {count + 1}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != count + 1:
-            raise BenchError(f"{path.name} row {number} has {len(words)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise BenchError(f"{path.name} row {number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path.name} has a scale that does not increase")
-    return data
-
 
 def read_figures(path):
     path = Path(path)

@@ -74,16 +74,7 @@ def estimate(receiver, bits=RECORD_BITS, samples_per_bit=SAMPLES_PER_BIT, seed=R
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SensitivityError(f"{path} is missing")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SensitivityError(f"{path} is not JSON: {error}") from None
-    if not isinstance(record, dict) or "model" not in record:
-        raise SensitivityError(f"{path} holds no model")
-    return record, Receiver.from_dict(record["model"])
+    return sensitivity.load(path, Receiver)
 
 
 # TABLE

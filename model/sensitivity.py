@@ -208,7 +208,7 @@ def estimate(model, bits=RECORD_BITS, samples_per_bit=SAMPLES_PER_BIT, seed=RECO
     }
 
 
-def load(path):
+def load(path, kind=CoralRx):
     path = Path(path)
     if not path.is_file():
         raise SensitivityError(f"{path} is missing")
@@ -218,7 +218,7 @@ def load(path):
         raise SensitivityError(f"{path} is not JSON: {error}") from None
     if not isinstance(record, dict) or "model" not in record:
         raise SensitivityError(f"{path} holds no model")
-    return record, CoralRx.from_dict(record["model"])
+    return record, kind.from_dict(record["model"])
 
 
 # TABLE
