@@ -287,7 +287,8 @@ at one corner (`CORNER=ss_hot`). Longer runs stay outside CI. `make crossings` r
 on benches/crossings/crossings.toml, which holds the locked rows and the crossing rows at the
 four locked corners and five crossings of process against passives at 1.71 V, with the core
 extracted as in the chain's configuration (`CORE=schematic` takes it as schematic). The
-core's headroom rows run before it, through `signoff sim` on the schematic core. `make
+core's headroom rows run before it, through `signoff sim` on the schematic core, and the
+post-amplifier's block benches after it, through `signoff sim` of benches/crossings/la_blocks.toml. `make
 offset-300` holds the offset bench's rows at tt to 300 mismatch samples through `signoff sim`.
 Both take `JOBS=N` cores (2 by default),
 exit 1 on a missed row or a void figure, write their tables under `build/crossings/`,
