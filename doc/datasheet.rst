@@ -294,6 +294,7 @@ Each Ce code step lowers the fitted equalizer zero by at least 5 %              
 Committed trim code of the corner's process, at least 1.1 GHz, peaking under 1 dB and transimpedance of 62.5 dBOhm or more at 0 and 50 uA                             at least 1              1               tt                                                        1        1         met on the schematic
 Time from vdd at 90 % until iin, inn, the TIA tail and vc stay within 20 mV of their operating points and the output offset within 8 mV, board capacitors discharged  at most 100             2.4268   us     ss_cold                                                   0.85984  2.4268    met on the schematic
 ====================================================================================================================================================================  ======================  =======  =====  ========================================================  =======  ========  ==============================
+
 Board
 ~~~~~
 
