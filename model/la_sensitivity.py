@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ from model import sensitivity
 from model.coral_la import Receiver
 from model.coral_rx import ModelError
 from model.sensitivity import (CORNERS, RECORD_BITS, RECORD_SEED, SAMPLES_PER_BIT,
-                               SensitivityError, oma_for_ber, output_sigma_v, prbs31,
+                               SensitivityError, best_phase, oma_for_ber, output_sigma_v, prbs31,
                                shaped_noise, waveform)
 
 PARAMETERS_FILE = "la_parameters.json"
@@ -39,18 +38,7 @@ def estimate(receiver, bits=RECORD_BITS, samples_per_bit=SAMPLES_PER_BIT, seed=R
     output = waveform(receiver, pattern, samples_per_bit)
     sigma = output_sigma_v(receiver)
 
-    best = None
-    for phase in range(samples_per_bit):
-        levels = output[phase::samples_per_bit]
-        try:
-            oma = oma_for_ber(levels, pattern, sigma)
-        except SensitivityError:
-            continue
-        if best is None or oma < best[0]:
-            best = (oma, phase, levels)
-    if best is None:
-        raise SensitivityError("the eye is closed at every sampling phase")
-    oma, phase, levels = best
+    oma, phase, levels = best_phase(output, pattern, sigma, samples_per_bit)
 
     threshold = linear_threshold(receiver, 3 * receiver.offset_sigma_v)
     oma_offset = max(oma_for_ber(levels, pattern, sigma, threshold=threshold),

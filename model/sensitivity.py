@@ -170,13 +170,8 @@ def shaped_noise(model, size, samples_per_bit=SAMPLES_PER_BIT, bit_rate=BIT_RATE
     return shaped * output_sigma_v(model) / inside
 
 
-def estimate(model, bits=RECORD_BITS, samples_per_bit=SAMPLES_PER_BIT, seed=RECORD_SEED):
-    """OMA for the target BER at the best sampling phase, with a counted check at a high BER."""
-    pattern = prbs31(bits, seed)
-    output = waveform(model, pattern, samples_per_bit)
-    noise = shaped_noise(model, output.size, samples_per_bit)
-    sigma = output_sigma_v(model)
-
+def best_phase(output, pattern, sigma, samples_per_bit=SAMPLES_PER_BIT):
+    """The least OMA over the sampling phases of a record, with its phase and levels."""
     best = None
     for phase in range(samples_per_bit):
         levels = output[phase::samples_per_bit]
@@ -188,7 +183,17 @@ def estimate(model, bits=RECORD_BITS, samples_per_bit=SAMPLES_PER_BIT, seed=RECO
             best = (oma, phase, levels)
     if best is None:
         raise SensitivityError("the eye is closed at every sampling phase")
-    oma, phase, levels = best
+    return best
+
+
+def estimate(model, bits=RECORD_BITS, samples_per_bit=SAMPLES_PER_BIT, seed=RECORD_SEED):
+    """OMA for the target BER at the best sampling phase, with a counted check at a high BER."""
+    pattern = prbs31(bits, seed)
+    output = waveform(model, pattern, samples_per_bit)
+    noise = shaped_noise(model, output.size, samples_per_bit)
+    sigma = output_sigma_v(model)
+
+    oma, phase, levels = best_phase(output, pattern, sigma, samples_per_bit)
 
     # A counted error rate near 1e-3 checks the Gaussian statistics on the same record.
     check_oma = oma_for_ber(levels, pattern, sigma, ber=1e-3)
