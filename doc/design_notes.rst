@@ -998,6 +998,26 @@ Benches
   sweeps (transimpedance, ripple, bounce) serve both rows, which matters because each row
   takes 24 cases at every corner.
 
+- **The Ce-switch fault stopped being a catch once the chain used the project's extraction**
+  (faults of signoff/coral_rx.toml, commit de37174). First its build rebuilt only the GDS, so
+  the old extraction no longer matched the patched schematic and the row gave no value. With
+  ``make layout extract`` as its build, the extraction itself failed, because with both Ce
+  switches on ce0 the bank's plate nets are joined alike and can't be named from the
+  schematic. Such nets now keep Magic's names when the drawn cell holds as many of them as the
+  schematic, and the row reads -319 % at tt on the patched copy.
+- **The receiver's start-up bench lost its operating-point figure** (startup of
+  signoff/coral_la.toml, tt). ``reset`` before the transient clears every vector of the
+  operating point, so the offset at the operating point is kept in a string variable instead.
+- **The receiver's model bench probed nets one level too high** (model, tt). Inside coral_la the
+  stages sit in its instance xopen, so v(xla.ap) did not exist. The bench now instantiates
+  coral_la_open with vc_int and vc_ctl on one node, which is coral_la itself.
+- **A positive offset loop in the post-amplifier passed its operating point.** With la_dcoc's
+  outputs swapped the DC solution is the loop's unstable balance, so the offset row could not
+  see it, and the loop bench found no unity crossing and voided its run instead of failing.
+  The planted fault is aimed at the start-up row, where the output runs to a rail (91 us at
+  tt). The start-up bench no longer voids a run whose output never settles, because the
+  figure then reads the end of the run, past its limit.
+
 Trim search
 -----------
 
