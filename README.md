@@ -50,7 +50,8 @@ signoff/coral_rx.toml ends SIGNOFF PASS. The whole run took 1299 s on 8 cores: 3
 signoff/coral_core.toml, 560 s for signoff/coral_la.toml, 660 s for signoff/coral_rx.toml and
 the rest for the set-up and the tests (441 passed). The CI run of commit 779dd8c, which
 changes no circuit or deck after a944719 (the crossing configurations and two readers of
-the model code were changed), gave the same figures in 1147 s (23 s, 449 s and 627 s). The figures of signoff/coral_rx.toml and
+the model code were changed), gave the same figures in 1147 s (23 s, 449 s and 627 s), and so did the run of 3e42ad7,
+which shares a reader of the sensitivity code, in 1082 s (24 s, 426 s and 589 s). The figures of signoff/coral_rx.toml and
 signoff/coral_core.toml are the same to the last digit as in the run of commit a340855, before
 the post-amplifier was added.
 
