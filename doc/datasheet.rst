@@ -126,8 +126,8 @@ Operating conditions
        in shunt resistance, package and board path counted
    * - Capacitance from pdb to the board's ground
      - 0.5 pF in the benches
-     - pad, bond and trace of the cathode net; no decoupler is needed, and up to 20 pF keeps
-       both board rows met (design notes, Photodiode bias)
+     - pad, bond and trace of the cathode net; fit no decoupler there, because with the twin
+       4 % off 20 pF fails both board rows
    * - Average photocurrent
      - 0 to 50 uA
      - every small-signal row holds at both ends
@@ -155,10 +155,9 @@ Application circuit
 The photodiode's anode goes to iin and its cathode to pdb. The unlit twin element of the same
 die goes from pdb to inn, so that both inputs see the same capacitance and shunt resistance,
 package and bond wires included. The board adds no capacitor on pdb. Its pad, bond and trace
-(0.5 pF to the board's ground in the benches) can grow to 20 pF without losing either board
-row, so a decoupler placed there by habit does no harm. vdd comes from the board's regulator
-and ibias from a 20 uA reference current. The trim pins come from coral_rx_ctrl on the same
-chip.
+must stay small (0.5 pF to the board's ground in the benches). With the twin 4 % off, a
+decoupler of 20 pF on pdb fails both board rows. vdd comes from the board's regulator and
+ibias from a 20 uA reference current. The trim pins come from coral_rx_ctrl on the same chip.
 
 pd_bias makes pdb from vdd through a res_high_po of about 320 Ohm (270 Ohm at ff_cold to
 375 Ohm at ss_hot) and decouples it to the chip's vss with a 1.4 pF MIM. The pole near

@@ -91,10 +91,10 @@ against a 0.39 pF photodiode for a dummy that does not follow the photodiode.
   With a 4 % twin the first gives 13.4 nA/mV on the extraction with resistance, and it is the
   planted fault of pd_bias.
 - **Board capacitance on pdb.** The benches carry 0.5 pF from pdb to the board's ground for the
-  cathode's pad, bond and trace. With 0, 1, 2, 5 and 20 pF there instead, ripple reads 5.19,
-  5.12, 5.51, 6.77 and 7.78 nA/mV and bounce 5.19, 5.16, 6.17, 9.45 and 12.0 nA/mV (ff_cold,
-  0.39 pF, 3 % twin, 50 uA, capacitance-only extraction). A decoupler on pdb is therefore not
-  needed and does no harm within 20 pF.
+  cathode's pad, bond and trace. With 0, 1, 2, 5 and 20 pF there instead and a 3 % twin,
+  ripple reads 5.19, 5.12, 5.51, 6.77 and 7.78 nA/mV and bounce 5.19, 5.16, 6.17, 9.45 and
+  12.0 nA/mV (ff_cold, 0.39 pF, 50 uA, capacitance-only extraction). A decoupler on pdb is
+  not needed. With the 4 % twin that the datasheet names, 20 pF fails both board rows.
 - **Ground bounce now reads nearly as supply ripple.** The photodiode and its dummy sit between
   two pins of the chip, so the board reaches the chip only through the regulator and the
   reference current, and moving the chip's vss against the board moves vdd - vss.

@@ -346,3 +346,9 @@ was fixed for each, and the rows named below cover them on the built receiver.
        and its pending rows are gone.
      - every row of signoff/coral_rx.toml; the vss mesh with resistance in
        signoff/coral_core.toml
+   * - DR32
+     - (the documents) The datasheet allowed 20 pF on pdb, which fails both board rows with the
+       twin 4 % off.
+     - serious
+     - The datasheet and design notes say to fit no decoupler there.
+     - no row; the benches carry 0.5 pF
